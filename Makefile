@@ -1,0 +1,59 @@
+# ----------------------------------------------------------------------------
+# Makefile   willow-trim reference: tables, simulation, trim and checks
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= .venv/bin/python
+CONFIG  := signoff/willow.toml
+CORNER  ?= typ
+TEMP    ?= 27
+SAMPLE  ?= 1
+
+.PHONY: all venv tables sizing sim trim check test signoff layout model datasheet clean
+
+all: check
+
+# ---- environment -----------------------------------------------------------
+
+venv: .venv/bin/python
+
+.venv/bin/python: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+# ---- design ----------------------------------------------------------------
+
+tables: venv
+	$(PYTHON) -m willow.tables
+
+sizing: venv
+	$(PYTHON) -m willow.sizing
+
+sim: venv
+	$(PYTHON) -m willow.sim --corner $(CORNER) --temp $(TEMP)
+
+trim: venv
+	$(PYTHON) -m willow.sim --trim --corner $(CORNER) --sample $(SAMPLE)
+
+# ---- not built yet ---------------------------------------------------------
+
+layout model datasheet:
+	@echo "make $@: not built yet, listed in signoff/pending" >&2
+	@exit 1
+
+# ---- checks ----------------------------------------------------------------
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,112 @@
+# ----------------------------------------------------------------------------
+# test_measure.py   settling time and noise ranking
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from willow import measure
+
+
+# ---- settling --------------------------------------------------------------
+
+def first_order(tau, final=0.6, stop=300e-6, points=30001):
+    time = np.linspace(0, stop, points)
+    return time, final * (1 - np.exp(-time / tau))
+
+
+def test_first_order_settles_at_ln100_tau():
+    time, value = first_order(10e-6)
+    settle = measure.settle_time(time, value, 0.6)
+    assert settle == pytest.approx(10e-6 * math.log(100), abs=0.02e-6)
+
+
+def test_double_tau_doubles_time():
+    fast = measure.settle_time(*first_order(5e-6), 0.6)
+    slow = measure.settle_time(*first_order(10e-6), 0.6)
+    assert slow / fast == pytest.approx(2.0, rel=0.01)
+
+
+def test_overshoot_counts_the_last_exit():
+    time = np.linspace(0, 100e-6, 1001)
+    value = np.full_like(time, 0.6)
+    value[:100] = 0.0
+    value[400:450] = 0.62
+    assert measure.settle_time(time, value, 0.6) == pytest.approx(45e-6)
+
+
+def test_undershoot_and_overshoot_both_count():
+    time = np.linspace(0, 100e-6, 1001)
+    low = np.full_like(time, 0.6)
+    low[500] = 0.58
+    high = np.full_like(time, 0.6)
+    high[500] = 0.62
+    assert measure.settle_time(time, low, 0.6) == measure.settle_time(time, high, 0.6) == pytest.approx(50.1e-6)
+
+
+def test_never_settled_is_none():
+    time, value = first_order(100e-6, stop=100e-6)
+    assert measure.settle_time(time, value, 0.6) is None
+
+
+def test_wrong_state_gives_no_figure(tmp_path):
+    (tmp_path / "startup_final.data").write_text(" v(vref)\n 3.0e-01  3.0e-01\n")
+    time, value = first_order(10e-6, final=0.3, points=301)
+    rows = "\n".join(f"{t:.6e} {v:.6e}" for t, v in zip(time, value))
+    (tmp_path / "startup_wave.data").write_text(" time v(vref)\n" + rows + "\n")
+    lines = measure.startup_report(tmp_path)
+    assert not any(line.startswith("settle_us") for line in lines)
+    assert "outside 540 to 660 mV" in lines[-1]
+
+
+def test_garbled_wave_fails(tmp_path):
+    (tmp_path / "startup_final.data").write_text(" v(vref)\n 0.0 6.0e-01\n")
+    (tmp_path / "startup_wave.data").write_text(" time v(vref)\n0.0 0.0\n1e-6 nan?\n")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.startup_report(tmp_path)
+
+
+def test_missing_wave_fails(tmp_path):
+    (tmp_path / "startup_final.data").write_text(" v(vref)\n 0.0 6.0e-01\n")
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.startup_report(tmp_path)
+
+
+# ---- noise sources ---------------------------------------------------------
+
+TOTALS = """\
+inoise_total = 1.0e-05
+onoise_total = 5.0e-05
+onoise_total_n.xa.nr1 = 3.0e-05
+onoise_total_n.xa.nr1_body thermal noise = 3.0e-05
+onoise_total_n.xb.nsg13_hv_nmos = 4.0e-05
+onoise_total_n.xb.nsg13_hv_nmos_flicker = 1.0e-05
+onoise_total_n.xb.nsg13_hv_nmos_idid = 3.8e-05
+"""
+
+
+def test_largest_first_in_both_orders(tmp_path):
+    for text in (TOTALS, "\n".join(reversed(TOTALS.splitlines()))):
+        path = tmp_path / "noise_sources.txt"
+        path.write_text(text)
+        ranked = measure.largest_sources(measure.read_noise_totals(path))
+        assert [name for name, _, _ in ranked] == [
+            "n.xb.nsg13_hv_nmos_idid", "n.xa.nr1_body thermal noise", "n.xb.nsg13_hv_nmos_flicker"]
+        assert ranked[0][1] == pytest.approx(38.0)
+        assert ranked[1][2] == pytest.approx(0.36)
+
+
+def test_totals_without_output_fail(tmp_path):
+    path = tmp_path / "noise_sources.txt"
+    path.write_text("inoise_total = 1.0e-05\n")
+    with pytest.raises(measure.MeasureError, match="no onoise_total"):
+        measure.read_noise_totals(path)
+
+
+def test_garbled_totals_fail(tmp_path):
+    path = tmp_path / "noise_sources.txt"
+    path.write_text("onoise_total = 5.0e-05\nonoise_total_x 1e-6\n")
+    with pytest.raises(measure.MeasureError, match="no '='"):
+        measure.read_noise_totals(path)

@@ -1,0 +1,289 @@
+# ----------------------------------------------------------------------------
+# test_trim.py   trim fit, measurement files and bench figures
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from willow import tester, trim
+
+CASES   = Path(__file__).parent / "cases"
+UNIT_B1 = np.array([1, 2, 4, 8, 16]) / 128
+UNIT_B2 = np.array([1, 2, 4, 8, 16]) / 1024
+
+# weights of the die in tests/cases
+CASE_V0 = 571.3
+CASE_B1 = np.array([1.13, 1.84, 4.21, 7.88, 16.09]) / 128
+CASE_B2 = np.array([0.91, 2.23, 3.86, 8.35, 15.71]) / 1024
+
+# ----------------------------------------------------------------------------
+# Synthetic die
+# ----------------------------------------------------------------------------
+
+def die_mv(v0, a0, a, c, b1, b2):
+    return v0 * (a0 + trim.BIT_TABLE[b1] @ a) * (1 + trim.BIT_TABLE[b2] @ c)
+
+
+def die_readings(v0, a0, a, c):
+    return np.array([die_mv(v0, a0, a, c, b1, b2) for _, b1, b2 in trim.STEPS])
+
+
+def case_text(name):
+    return (CASES / name).read_text()
+
+# ----------------------------------------------------------------------------
+# Fit and choice
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("v0, a0, a, c", [
+    (600.0, 0.875, UNIT_B1, UNIT_B2),
+    (CASE_V0, 0.875, CASE_B1, CASE_B2),
+    (652.4, 0.91, UNIT_B1 * 1.15, UNIT_B2 * 0.85),
+])
+def test_fit_recovers_every_weight(v0, a0, a, c):
+    weights = trim.fit(die_readings(v0, a0, a, c))
+
+    assert weights.base_mv == pytest.approx(v0 * a0, rel=1e-12)
+    np.testing.assert_allclose(weights.b1_mv, v0 * a, rtol=1e-10)
+    np.testing.assert_allclose(weights.b2, c, rtol=1e-10)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("seed", range(6))
+def test_trim_within_limit_on_mismatched_dies(seed, sign):
+    rng = np.random.default_rng(seed)
+    spread = 0.15 if seed == 0 else rng.uniform(0, 0.15, size=(2, 5))
+    a = UNIT_B1 * (1 + sign * (spread if seed == 0 else spread[0]))
+    c = UNIT_B2 * (1 + sign * (spread if seed == 0 else spread[1]))
+
+    # core voltage anywhere inside the die's reach, 1% from its ends
+    highest = (0.875 + a.sum()) * (1 + c.sum())
+    v0 = rng.uniform(600 / highest * 1.01, 600 / 0.875 * 0.99)
+
+    weights = trim.fit(np.round(die_readings(v0, 0.875, a, c), 1))
+    b1, b2, predicted = trim.choose(weights)
+    trimmed = die_mv(v0, 0.875, a, c, b1, b2)
+
+    assert abs(trim.error_pct(trimmed)) <= trim.LIMIT_PCT
+    assert predicted == pytest.approx(trimmed, rel=5e-4)
+
+
+def test_choose_known_code():
+    v0 = 600 / ((0.875 + 20 / 128) * (1 + 7 / 1024))
+    weights = trim.fit(die_readings(v0, 0.875, UNIT_B1, UNIT_B2))
+
+    b1, b2, predicted = trim.choose(weights)
+
+    assert (b1, b2) == (20, 7)
+    assert predicted == pytest.approx(600.0, abs=1e-9)
+    assert trim.predict(weights).shape == (32, 32)
+
+
+def test_error_pct_sign():
+    assert trim.error_pct(601.5) == pytest.approx(0.25)
+    assert trim.error_pct(597.0) == pytest.approx(-0.5)
+
+# ----------------------------------------------------------------------------
+# Register word
+# ----------------------------------------------------------------------------
+
+def test_reset_word_is_unity_code():
+    assert trim.register_word(16, 0) == 0
+    assert trim.word_codes(0) == (16, 0)
+
+
+def test_word_both_ways():
+    assert trim.register_word(5, 19) == 0b1010110011
+    assert trim.format_word(0b1010110011) == "1010110011 (0x2b3)"
+    assert trim.word_codes(0x2b3) == (5, 19)
+
+
+def test_word_out_of_range():
+    with pytest.raises(ValueError, match="must lie in 0 to 31"):
+        trim.register_word(32, 0)
+    with pytest.raises(ValueError, match="outside 10 bits"):
+        trim.word_codes(1024)
+
+# ----------------------------------------------------------------------------
+# Measurement files
+# ----------------------------------------------------------------------------
+
+def test_case_die_met(capsys):
+    readings = trim.parse(CASES / "die_met.txt")
+    np.testing.assert_allclose(
+        readings.values, np.round(die_readings(CASE_V0, 0.875, CASE_B1, CASE_B2), 1))
+    assert readings.verify == (22, 2, 600.0)
+
+    assert trim.main([str(CASES / "die_met.txt")]) == 0
+    output = capsys.readouterr().out
+    assert "0011000010 (0x0c2)" in output
+    assert "verdict: met" in output
+
+
+def test_case_die_miss(capsys):
+    assert trim.main([str(CASES / "die_miss.txt")]) == 1
+    output = capsys.readouterr().out
+    assert "trimmed error +0.350 %" in output
+    assert "verdict: miss" in output
+    assert not any(line.startswith(("Error", "error:")) for line in output.splitlines())
+
+
+def test_case_die_open(capsys):
+    assert trim.main([str(CASES / "die_open.txt")]) == 0
+    assert "still to be taken" in capsys.readouterr().out
+
+
+def test_garbled_file_fails(capsys):
+    with pytest.raises(trim.MeasurementError,
+                       match=r"garbled.txt line 22: value '64l.3' is not a number"):
+        trim.parse(CASES / "garbled.txt")
+    assert trim.main([str(CASES / "garbled.txt")]) == 2
+    assert "is not a number" in capsys.readouterr().err
+
+
+def test_missing_reading_fails():
+    with pytest.raises(trim.MeasurementError,
+                       match=r"line 18: expected step b1_3, found b1_4"):
+        trim.parse(CASES / "missing_reading.txt")
+
+
+def test_missing_file_fails():
+    with pytest.raises(trim.MeasurementError, match="cannot read"):
+        trim.parse(CASES / "no_such_file.txt")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("b2_3     31  8   644.1", "b2_2     31  4   641.3", r"line 23: step b2_2 is repeated"),
+    ("b1_2      4 31", "b1_2      4 30", r"step b1_2 is taken at b1 4 and b2 31, found 4 30"),
+    ("499.9", "-499.9", r"value -499.9 mV is not positive"),
+    ("499.9", "0.0", r"value 0.0 mV is not positive"),
+    ("499.9", "499.90", r"must be in mV with one decimal"),
+    ("499.9", "5e2", r"must be in mV with one decimal"),
+    ("base      0  0   499.9", "base      0  0", r"found 3 fields"),
+    ("base      0", "bias      0", r"unknown step 'bias', expected base"),
+    ("verify   22  2", "verify   22 32", r"code 32 is outside 0 to 31"),
+    ("verify   22  2", "verify   22 x2", r"code 'x2' is not a whole number"),
+    ("verify   22  2   600.0", "verify   22  2   600.0\nverify   22  2   600.0",
+     r"extra line after the verify reading"),
+    ("b2_4     31 16   648.7\nverify   22  2   600.0\n", "",
+     r"die: step b2_4 is missing after line 23"),
+])
+def test_bad_line_fails(old, new, message):
+    text = case_text("die_met.txt")
+    assert old in text
+    with pytest.raises(trim.MeasurementError, match=message):
+        trim.parse_text(text.replace(old, new), "die")
+
+
+def test_empty_file_fails():
+    with pytest.raises(trim.MeasurementError, match="step base is missing"):
+        trim.parse_text("# no readings\n", "empty")
+
+
+def test_verify_at_other_code_fails():
+    text = case_text("die_met.txt").replace("verify   22  2", "verify   21  2")
+    with pytest.raises(trim.MeasurementError, match="taken at B1 21, B2 2"):
+        trim.report(trim.parse_text(text, "die"))
+
+
+def test_write_then_parse(tmp_path):
+    values = np.round(die_readings(CASE_V0, 0.875, CASE_B1, CASE_B2), 1)
+    trim.write(tmp_path / "die.txt", values, (22, 2, 600.04), comments=["round trip"])
+
+    readings = trim.parse(tmp_path / "die.txt")
+
+    np.testing.assert_array_equal(readings.values, values)
+    assert readings.verify == (22, 2, 600.0)
+
+
+def test_fit_refuses_bad_readings():
+    with pytest.raises(ValueError, match="expected 11 readings"):
+        trim.fit(np.full(10, 600.0))
+    with pytest.raises(ValueError, match="positive number"):
+        trim.fit(np.r_[np.full(10, 600.0), np.nan])
+
+# ----------------------------------------------------------------------------
+# Bench measurements
+# ----------------------------------------------------------------------------
+
+def test_box_tc_known_curves():
+    assert tester.box_tc_ppm([-40, 42.5, 125], [594, 600, 597]) == pytest.approx(60.9106137)
+    assert tester.box_tc_ppm([125, 42.5, -40], [597, 600, 594]) == pytest.approx(60.9106137)
+
+    temps = np.arange(-40, 126, 5.0)
+    rising = 600 * (1 + 50e-6 * (temps - 27))
+    falling = 600 * (1 - 50e-6 * (temps - 27))
+    assert tester.box_tc_ppm(temps, rising) == pytest.approx(49.96128, rel=1e-6)
+    assert tester.box_tc_ppm(temps, falling) == pytest.approx(50.03878, rel=1e-6)
+
+
+@pytest.mark.parametrize("temps, values", [
+    ([-40, 125], [600.0]),
+    ([27], [600.0]),
+    ([-40, 125], [600.0, np.nan]),
+    ([27, 27], [600.0, 601.0]),
+])
+def test_box_tc_refuses_bad_input(temps, values):
+    with pytest.raises(ValueError):
+        tester.box_tc_ppm(temps, values)
+
+
+def test_sanity_window():
+    assert tester.check_sane("base", 600.0) == 600.0
+    for value in (399.9, 800.1, np.nan):
+        with pytest.raises(tester.InsaneReading, match="outside 400 to 800 mV"):
+            tester.check_sane("base", value)
+
+
+def test_printed_value():
+    lines = ["Doing analysis at TEMP = 27.000000", "vref_mv = 5.859696045591e+02"]
+    assert tester.printed_value(lines, "vref_mv", "base") == pytest.approx(585.9696045591)
+    with pytest.raises(tester.SimulationError, match="no vref_mv printed at base"):
+        tester.printed_value(lines[:1], "vref_mv", "base")
+    with pytest.raises(tester.SimulationError, match="not a number"):
+        tester.printed_value(["vref_mv = nan(x)"], "vref_mv", "base")
+
+
+def test_failed_operating_point_is_caught():
+    tester.check_output(["Note: Starting dynamic gmin stepping", "No. of Data Rows : 1"], "op")
+    for line in ("Note: Transient op started", "Error: no such vector vref"):
+        with pytest.raises(tester.SimulationError, match="ngspice"):
+            tester.check_output(["Warning: source stepping failed", line], "op")
+
+
+def test_read_sweep(tmp_path):
+    table = tmp_path / "sweep.txt"
+    table.write_text(" temp-sweep  v(vref)\n-4.0e+01  5.96e-01\n 1.25e+02  6.01e-01\n")
+    temps, values = tester.read_sweep(table)
+    np.testing.assert_allclose(temps, [-40, 125])
+    np.testing.assert_allclose(values, [596.0, 601.0])
+
+    table.write_text(" temp-sweep  v(vref)\n-4.0e+01  5.96e-01\n 1.25e+02\n")
+    with pytest.raises(tester.SimulationError, match="cannot read"):
+        tester.read_sweep(table)
+    with pytest.raises(tester.SimulationError, match="cannot read"):
+        tester.read_sweep(tmp_path / "absent.txt")
+
+
+def test_pin_levels():
+    assert set(tester.pin_levels(16, 0, 1.2).values()) == {0.0}
+    levels = tester.pin_levels(5, 19, 1.2)
+    assert "".join("1" if levels[pin] else "0" for pin in tester.PINS) == "1010110011"
+    assert levels["d9"] == 1.2
+
+
+def test_bench_deck():
+    deck = tester.bench_deck("/h/header.spice", "/h/cells.spice", "/p/netlists/willow_ref.sp")
+    lines = deck.splitlines()
+
+    assert lines[0].startswith("*")
+    assert ".include /h/header.spice" in lines
+    assert ".include /p/netlists/willow_ref.sp" in lines
+    assert "xref vdd vddd 0 vref d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 willow_ref" in lines
+    assert "rtester  vref  0  3e+09" in lines
+    assert "itester  vref  0  2e-10" in lines
+    assert "rd0   sd0  d0  1000" in lines
+    assert ".nodeset v(xref.pg)={vdd-1.0}" in lines
+    assert lines[-1] == ".end"

@@ -1,0 +1,146 @@
+# ----------------------------------------------------------------------------
+# measure.py   figures that the benches' post scripts compute
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+VALID_MV = (540.0, 660.0)
+SETTLE_BAND = 0.01
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_columns(path, count, min_rows=2):
+    """A wrdata file with a header line and count columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing, the deck did not write it")
+    rows = []
+    with open(path) as handle:
+        header = handle.readline()
+        if not header.strip():
+            raise MeasureError(f"{path}: empty")
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if len(fields) != count:
+                raise MeasureError(f"{path}:{number}: expected {count} columns, found {len(fields)}")
+            try:
+                rows.append([float(value) for value in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+    if len(rows) < min_rows:
+        raise MeasureError(f"{path}: fewer than {min_rows} rows")
+    return np.array(rows).T
+
+
+def in_operating_state(vout_mv):
+    return VALID_MV[0] <= vout_mv <= VALID_MV[1]
+
+
+# ---- settling --------------------------------------------------------------
+
+def settle_time(time, value, final, band=SETTLE_BAND):
+    """First time after which value stays within band·final of final; None if it never does."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal vectors of two points or more")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time must not decrease")
+    outside = np.abs(value - final) > band * abs(final)
+    if outside[-1]:
+        return None
+    if not outside.any():
+        return float(time[0])
+    last = np.nonzero(outside)[0][-1]
+    return float(time[last + 1])
+
+
+def startup_report(run_dir):
+    final = read_columns(Path(run_dir) / "startup_final.data", 2, min_rows=1)[1][0]
+    time, vref = read_columns(Path(run_dir) / "startup_wave.data", 2)
+    final_mv = final * 1000
+    lines = [f"vout_mv = {final_mv:.3f}"]
+    if not in_operating_state(final_mv):
+        lines.append(f"no settling time: the operating point, {final_mv:.1f} mV, is outside "
+                     f"{VALID_MV[0]:g} to {VALID_MV[1]:g} mV")
+        return lines
+    settle = settle_time(time, vref, final)
+    if settle is None:
+        lines.append(f"no settling time: vref is {vref[-1] * 1000:.1f} mV at {time[-1] * 1e6:.0f} us, "
+                     f"outside 1% of {final_mv:.1f} mV")
+        return lines
+    lines.append(f"settle_us = {settle * 1e6:.2f}")
+    return lines
+
+
+# ---- noise sources ---------------------------------------------------------
+
+def leaf_sources(totals):
+    """The noise generators that no other entry breaks down further."""
+    names = list(totals)
+    return {name: value for name, value in totals.items()
+            if not any(other != name and other.startswith(name + "_") for other in names)}
+
+
+def read_noise_totals(path):
+    """'name = value' lines of ngspice's 'print all' on the noise2 plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing, the deck did not write it")
+    totals = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, separator, value = line.rpartition("=")
+        if not separator:
+            raise MeasureError(f"{path}:{number}: no '=' in '{line.strip()}'")
+        try:
+            totals[name.strip()] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+    if "onoise_total" not in totals:
+        raise MeasureError(f"{path}: no onoise_total")
+    return totals
+
+
+def largest_sources(totals, count=6):
+    """Output noise generators, largest first, as (name, uVrms, share of the total power)."""
+    prefix = "onoise_total_"
+    output = {name[len(prefix):]: value for name, value in totals.items() if name.startswith(prefix)}
+    if not output:
+        raise MeasureError("no output noise generator in the totals")
+    total = totals["onoise_total"]
+    ranked = sorted(leaf_sources(output).items(), key=lambda item: item[1], reverse=True)
+    return [(name, value * 1e6, (value / total) ** 2) for name, value in ranked[:count]]
+
+
+def noise_report(run_dir):
+    totals = read_noise_totals(Path(run_dir) / "noise_sources.txt")
+    lines = ["largest output noise sources, 10 Hz to 100 kHz:"]
+    for name, microvolts, share in largest_sources(totals):
+        lines.append(f"  {name:<60} {microvolts:8.2f} uVrms  {share:6.1%}")
+    return lines
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    reports = {"startup": startup_report, "noise": noise_report}
+    if len(argv) != 1 or argv[0] not in reports:
+        sys.exit(f"usage: python -m willow.measure {{{','.join(reports)}}}")
+    run_dir = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        lines = reports[argv[0]](run_dir)
+    except MeasureError as error:
+        sys.exit(f"measure failed: {error}")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,370 @@
+# ----------------------------------------------------------------------------
+# tester.py   trim and drift benches of willow_ref in ngspice
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from willow import trim
+
+# ----------------------------------------------------------------------------
+# Bench conditions
+# ----------------------------------------------------------------------------
+
+TRIM_VDD     = 3.3          # V
+TRIM_TEMP    = 27           # C
+TESTER_OHM   = 3e9          # tester input resistance
+TESTER_AMP   = 0.2e-9       # tester input current, sunk from vref as by the resistance
+DRIVE_OHM    = 1e3          # source impedance of each d pin
+SANE_MV      = (400.0, 800.0)
+SWEEP_TEMP   = (-40, 125, 5)
+TOP          = "netlists/willow_ref.sp"
+PINS         = tuple(f"d{k}" for k in range(9, -1, -1))
+OUTPUT_LINES = 200000
+
+# Start the core near its operating point at 27 C, away from its zero-current
+# state.  The mirror gate pg sits one V_SG of its W = 2 um, L = 4 um unit at
+# 1.0 uA below vdd.
+NODESET = {
+    "xref.va": "0.65",
+    "xref.vb": "0.65",
+    "xref.pg": "{vdd-1.0}",
+}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class InsaneReading(RuntimeError):
+    pass
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+def check_sane(step, value_mv):
+    low, high = SANE_MV
+    if not (np.isfinite(value_mv) and low <= value_mv <= high):
+        raise InsaneReading(
+            f"vref at {step} is {value_mv:.1f} mV, outside {low:.0f} to {high:.0f} mV")
+    return value_mv
+
+
+def pin_levels(b1, b2, vddd):
+    word = trim.register_word(b1, b2)
+    return {pin: (vddd if word >> (9 - k) & 1 else 0.0) for k, pin in enumerate(PINS)}
+
+
+def check_output(lines, command):
+    failures = ("Transient op started", "simulation(s) aborted", "no such vector",
+                "Can't evaluate", "Unknown")
+    for line in lines:
+        if line.startswith("Error") or any(text in line for text in failures):
+            raise SimulationError(f"ngspice: {line} (after {command!r})")
+
+
+def printed_value(lines, name, step):
+    pattern = re.compile(rf"{re.escape(name)}\s*=\s*(\S+)")
+    for line in lines:
+        found = pattern.fullmatch(line)
+        if found:
+            try:
+                return float(found.group(1))
+            except ValueError:
+                raise SimulationError(
+                    f"{name} at {step} is '{found.group(1)}', not a number") from None
+    raise SimulationError(f"no {name} printed at {step}")
+
+
+def box_tc_ppm(temps, values):
+    temps = np.asarray(temps, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if temps.ndim != 1 or temps.shape != values.shape or temps.size < 2:
+        raise ValueError("box_tc_ppm needs matching temperature and value lists of "
+                         "two points or more")
+    if not (np.all(np.isfinite(temps)) and np.all(np.isfinite(values))):
+        raise ValueError("box_tc_ppm got a value that is not a number")
+    span = temps.max() - temps.min()
+    mean = values.mean()
+    if span <= 0 or mean <= 0:
+        raise ValueError("box_tc_ppm needs a temperature span and a positive mean")
+    return (values.max() - values.min()) / mean / span * 1e6
+
+
+def read_sweep(path):
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as exc:
+        raise SimulationError(f"cannot read the sweep in {path} ({exc})") from None
+    if table.shape[1] != 2 or table.shape[0] < 2:
+        raise SimulationError(f"sweep in {path} has shape {table.shape}, "
+                              "expected two columns")
+    return table[:, 0], table[:, 1] * 1e3
+
+# ----------------------------------------------------------------------------
+# Deck and ngspice session
+# ----------------------------------------------------------------------------
+
+def bench_deck(header, netlist, top):
+    lines = [
+        "* willow_ref tester bench",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {top}",
+        "",
+        "* supplies",
+        "vvdd   vdd   0  {vdd}",
+        "vvddd  vddd  0  {vddd}",
+        "",
+        "* register word, 1 kOhm source impedance",
+    ]
+    for pin in PINS:
+        lines.append(f"v{pin}   s{pin}  0  0")
+        lines.append(f"r{pin}   s{pin}  {pin}  {DRIVE_OHM:g}")
+    lines += [
+        "",
+        "* tester input, removed for the trimmed figure",
+        f"rtester  vref  0  {TESTER_OHM:g}",
+        f"itester  vref  0  {TESTER_AMP:g}",
+        "",
+        "xref vdd vddd 0 vref " + " ".join(PINS) + " willow_ref",
+        "",
+        "* rshunt puts 1 TOhm from every node to ground, so that each operating",
+        "* point after a word change converges.  It moved vref by about 0.005 %.",
+        ".options method=gear reltol=1e-4 rshunt=1e12",
+    ]
+    if NODESET:
+        lines.append("")
+        lines += [f".nodeset v({node})={value}" for node, value in NODESET.items()]
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+class Spice:
+    _prompt = re.compile(r"^ngspice \d+ -> ")
+
+    def __init__(self, deck, folder, vddd):
+        self.folder = Path(folder)
+        self.vddd = vddd
+        self.marks = 0
+        self.word = (trim.RESET_B1, 0)
+        self.tester = True
+        self.log = open(self.folder / "ngspice.log", "w")
+        try:
+            self.process = subprocess.Popen(
+                ["ngspice", "-p", str(deck)], cwd=self.folder, text=True,
+                stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        except OSError as exc:
+            raise SimulationError(f"cannot start ngspice ({exc})") from None
+        self.send(["set numdgt=12", "set wr_singlescale", "set wr_vecnames"])
+
+    def send(self, commands):
+        self.marks += 1
+        mark = f"@@done {self.marks}"
+        try:
+            self.process.stdin.write("\n".join(commands + [f"echo {mark}"]) + "\n")
+            self.process.stdin.flush()
+        except OSError:
+            raise SimulationError("ngspice stopped reading commands") from None
+
+        output = []
+        for _ in range(OUTPUT_LINES):
+            raw = self.process.stdout.readline()
+            if not raw:
+                raise SimulationError("ngspice ended before the commands were done")
+            self.log.write(raw)
+            line = self._prompt.sub("", raw.rstrip("\n")).strip()
+            if line == mark:
+                break
+            output.append(line)
+        else:
+            raise SimulationError(f"ngspice wrote over {OUTPUT_LINES} lines")
+
+        check_output(output, commands[-1])
+        return output
+
+    def set_word(self, b1, b2):
+        levels = pin_levels(b1, b2, self.vddd)
+        self.send([f"alter v{pin} dc = {level:g}" for pin, level in levels.items()])
+        self.word = (b1, b2)
+
+    def set_tester(self, connected):
+        ohm = TESTER_OHM if connected else 1e18
+        amp = TESTER_AMP if connected else 0.0
+        self.send([f"alter rtester = {ohm:g}", f"alter itester dc = {amp:g}"])
+        self.tester = connected
+
+    def set_conditions(self, vdd, temp):
+        # The supply is changed through its parameter, so that the nodeset on pg
+        # follows it.  reset keeps the sample's mismatch but restores every
+        # altered source and option, so the word and the tester are set again.
+        self.send([f"alterparam vdd = {vdd:g}", "reset", f"option temp={temp:g}"])
+        self.set_tester(self.tester)
+        self.set_word(*self.word)
+
+    def vref_mv(self, step):
+        output = self.send(["op", "let vref_mv = v(vref)*1e3", "print vref_mv"])
+        return check_sane(step, printed_value(output, "vref_mv", step))
+
+    def sweep_temp_mv(self):
+        start, stop, step = SWEEP_TEMP
+        table = self.folder / "drift_sweep.txt"
+        self.send([f"dc temp {start} {stop} {step}", f"wrdata {table.name} v(vref)"])
+        temps, values = read_sweep(table)
+        if temps.size != (stop - start) // step + 1:
+            raise SimulationError(f"sweep has {temps.size} points")
+        for temp, value in zip(temps, values):
+            check_sane(f"{temp:g} C", value)
+        return temps, values
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except OSError:
+            pass
+        self.process.wait()
+        self.log.close()
+
+# ----------------------------------------------------------------------------
+# Trim on the simulated die
+# ----------------------------------------------------------------------------
+
+def tester_trim(spice, folder):
+    spice.set_conditions(TRIM_VDD, TRIM_TEMP)
+    spice.set_tester(True)
+
+    readings = []
+    for step, b1, b2 in trim.STEPS:
+        spice.set_word(b1, b2)
+        readings.append(round(spice.vref_mv(step), 1))
+    file = Path(folder) / "trim_readings.txt"
+    trim.write(file, readings, comments=["willow_ref die, simulated tester readings"])
+
+    weights = trim.fit(trim.parse(file).values)
+    b1, b2, predicted = trim.choose(weights)
+    spice.set_word(b1, b2)
+    verify = round(spice.vref_mv(trim.VERIFY), 1)
+    trim.write(file, readings, (b1, b2, verify),
+               comments=["willow_ref die, simulated tester readings"])
+    parsed = trim.parse(file)
+
+    spice.set_tester(False)
+    vout = spice.vref_mv("the chosen code, unloaded")
+    return {
+        "readings": parsed,
+        "b1": b1,
+        "b2": b2,
+        "predicted": predicted,
+        "verify": verify,
+        "vout": vout,
+        "measurements": len(parsed.values) + (parsed.verify is not None),
+    }
+
+
+def print_trim(result):
+    print("tester readings, mV")
+    for (step, b1, b2), value in zip(trim.STEPS, result["readings"].values):
+        print(f"  {step:<8s} {b1:2d} {b2:2d} {value:7.1f}")
+    print(f"  {trim.VERIFY:<8s} {result['b1']:2d} {result['b2']:2d} {result['verify']:7.1f}")
+    word = trim.register_word(result["b1"], result["b2"])
+    print(f"chosen B1 {result['b1']}, B2 {result['b2']}, d[9:0] {trim.format_word(word)}, "
+          f"predicted {result['predicted']:.2f} mV")
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+             "SIGNOFF_VDDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run by signoff, missing " + ", ".join(missing))
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vddd = float(os.environ["SIGNOFF_VDDD"])
+    except ValueError:
+        raise SimulationError("SIGNOFF_VDD or SIGNOFF_VDDD is not a number") from None
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    top = Path(TOP).resolve()
+    if not top.is_file():
+        raise SimulationError(f"top netlist {top} not found")
+    deck = folder / "tester.sp"
+    deck.write_text(bench_deck(os.environ["SIGNOFF_HEADER"],
+                               os.environ["SIGNOFF_NETLIST"], top))
+    return deck, folder, vdd, vddd
+
+
+def run_trim(spice, folder):
+    spice.set_conditions(TRIM_VDD, TRIM_TEMP)
+    spice.set_tester(False)
+    spice.set_word(trim.RESET_B1, 0)
+    untrimmed = spice.vref_mv("the reset code")
+
+    result = tester_trim(spice, folder)
+    print_trim(result)
+    error = trim.error_pct(result["vout"])
+    print(f"measurements = {result['measurements']}")
+    print(f"code = {trim.register_word(result['b1'], result['b2'])}")
+    print(f"untrimmed_pct = {trim.error_pct(untrimmed):.4f}")
+    print(f"verify_mv = {result['verify']:.1f}")
+    print(f"vout_mv = {result['vout']:.4f}")
+    print(f"error_pct = {abs(error):.4f}")
+    if abs(error) <= trim.LIMIT_PCT:
+        print(f"verdict: met, trimmed error {error:+.4f} % within ±{trim.LIMIT_PCT} %")
+    else:
+        print(f"verdict: miss, trimmed error {error:+.4f} % outside ±{trim.LIMIT_PCT} %")
+
+
+def run_drift(spice, folder, vdd):
+    result = tester_trim(spice, folder)
+    print_trim(result)
+    print(f"trim_error_pct = {abs(trim.error_pct(result['vout'])):.4f}")
+
+    spice.set_conditions(vdd, TRIM_TEMP)
+    vout = spice.vref_mv(f"{TRIM_TEMP} C, {vdd:g} V")
+    temps, values = spice.sweep_temp_mv()
+    tc = box_tc_ppm(temps, values)
+    print(f"drift over {temps.min():g} to {temps.max():g} C at {vdd:g} V, "
+          "box method on the mean of the sweep")
+    print(f"vmin_mv = {values.min():.4f}")
+    print(f"vmax_mv = {values.max():.4f}")
+    print(f"vout_mv = {vout:.4f}")
+    print(f"tc_ppm = {tc:.3f}")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in (["trim"], ["drift"]):
+        print("usage: python -m willow.tester trim|drift", file=sys.stderr)
+        return 2
+
+    spice = None
+    try:
+        deck, folder, vdd, vddd = environment()
+        spice = Spice(deck, folder, vddd)
+        if argv[0] == "trim":
+            run_trim(spice, folder)
+        else:
+            run_drift(spice, folder, vdd)
+    except SimulationError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+    except InsaneReading as exc:
+        print(f"no figure from this die: {exc}, so the core has not settled")
+        return 1
+    finally:
+        if spice is not None:
+            spice.close()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

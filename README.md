@@ -1,0 +1,104 @@
+# willow-trim
+
+willow-trim is a 600 mV reference macro for the LDOs and buck controllers of a
+power-management chip on IHP SG13G2. It runs from the 3.3 V rail (2.7 to 3.6 V,
+-40 to 125 C) and is trimmed once on the tester to within ±0.25% of 600 mV with
+at most 12 measurements. A Banba current-mode core on npn13G2 feeds a two-stage
+cascaded current-mirror DAC, whose output current develops the reference across
+a 300 kΩ rppd resistor.
+
+## 1. Design
+
+The core makes a temperature-independent current of 2.0 µA from V_BE/R2 and
+ΔV_BE/R0, and a cascoded copy of it feeds the trim DAC. The DAC scales it by
+A = alpha(B1)·beta(B2), so that Vref = A · Icore · Rout. Every resistor is
+rppd, so the resistor ratios and not the sheet resistance set the output. The
+trim follows S. Szczęsny, "Current-Mode FPAA with CMRR Elimination and Low
+Sensitivity to Mismatch" (Sect. 2.1, the two-stage DAC, and Sect. 3,
+programming by a grid of solutions).
+
+```
+  vdd (2.7 to 3.6 V) feeds every block below; vddd (1.2 V) feeds the shifters' inputs
+
+  startup ---inj---> banba_core <---ctl--- ota5t
+     ^                 |    |                 ^
+     +------ va -------+    +---- va, vb -----+
+                       |
+                       | icore, 2 uA (cascoded copy)
+                       v
+  trim_dac: stage 1 (NMOS, alpha) --> stage 2 (PMOS, beta) --> vref --+-- Rout 300 k -- vss
+                 ^ b1[4:0], b2[4:0] at 3.3 V                          +-- Cload 2 pF (bench)
+                 |
+  level_shift x10 <-- d[9:0] at 1.2 V <-- trim register (not built yet)
+```
+
+The blocks are hand-written SPICE subcircuits in `netlists/`, listed in the
+table below.
+
+| Block | File | Ports |
+|---|---|---|
+| banba_core | netlists/banba_core.sp | vdd vss ctl va vb pg pc icore |
+| ota5t | netlists/ota5t.sp | vdd vss pg inp inn out |
+| startup | netlists/startup.sp | vdd vss pg va ctl |
+| trim_dac | netlists/trim_dac.sp | vdd vss iin out b1_0..b1_4 b2_0..b2_4 |
+| level_shift | netlists/level_shift.sp | vdd vddd vss pg in out outb |
+| willow_ref (top) | netlists/willow_ref.sp | vdd vddd vss vref d9..d0 |
+
+## 2. Trim code
+
+The DAC words are B1 (alpha = 0.875 + B1/128) and B2 (beta = 1 + B2/1024). The
+register word d[9:0] stores them so that all zeros is the reset code A = 1.000,
+as the next table shows.
+
+| Bits | Content |
+|---|---|
+| d[9:5] | B1 XOR 10000, most significant bit first |
+| d[4:0] | B2, most significant bit first |
+
+## 3. Trim procedure
+
+The tester measures vref at 3.3 V and 27 C. It takes eleven readings: both
+words at zero, each bit of B1 alone with B2 = 31, and each bit of B2 alone with
+B1 = 31. `willow.trim` fits the base and unit weights from them in closed form,
+predicts all 1024 codes and picks the one nearest 600 mV. A twelfth reading at
+that code verifies it. Readings are taken to 0.1 mV.
+
+vref has no buffer, so the tester's input must load it by at most 0.01% of
+the output. The tester's input resistance must be at least 3 GΩ and its input
+current at most 0.2 nA. The trim bench applies exactly that load during all
+twelve readings and takes the trimmed error with the load removed.
+
+The measurement file holds one reading a line, `step b1 b2 value_mv`, with the
+steps base, b1_0 to b1_4, b2_0 to b2_4 and verify, in that order (see
+`tests/cases/die_met.txt`). `python -m willow.trim FILE` prints the fitted
+weights, the chosen code and register word, and the verify reading with its
+error, and marks a die outside ±0.25% as a miss.
+
+## 4. Use
+
+Every target runs from the project's root. The next table lists them.
+
+| Command | What it does |
+|---|---|
+| `make tables` | sweeps sg13_hv_nmos and sg13_hv_pmos at typical into gm/ID tables in build/tables |
+| `make sizing` | lists every MOS of the blocks with the current and gm/ID it was sized for, against the tables |
+| `make sim CORNER=slow TEMP=-40` | runs the whole reference at one corner and temperature from power-up, and prints vref, the supply current and the key node voltages |
+| `make trim SAMPLE=7 CORNER=typ` | treats mismatch sample 7 as a die, trims it on the transistors, and prints the readings, the chosen code and the trimmed error |
+| `make check` | the test command: pytest, then `signoff run` on each configuration in signoff/ |
+| `make layout`, `make model`, `make datasheet` | not built yet; each stops with an error |
+
+The corners are typ, slow and fast, as `signoff/willow.limits.toml` defines them.
+
+## 5. Tools
+
+The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, GNU make,
+Python 3.11 with the packages in `requirements.txt` (installed into `.venv` by
+`make venv` or `.ci/run`), and `signoff`, the sign-off command of this design
+flow. `signoff run` prints a verdict as its last line, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failure stands on the pending list,
+`signoff/pending`, which CI prints.
+
+## 6. Results
+
+<!-- results: generated by willow/results.py from a signoff run; do not edit -->
+<!-- results: end -->

@@ -5,7 +5,8 @@
 
 * The top's instances, with ctl split into ctl_ota (the OTA output, the
 * compensation capacitor and the injector) and ctl (the gain device's gate).
-* A 1 GH inductor closes the loop for the operating point and opens it at AC.
+* A unity buffer closes the loop at DC and in transients, and the AC test
+* voltage is injected in series with it.
 
 vdd   vdd  0 {vdd}
 vddd  vddd 0 {vddd}
@@ -15,9 +16,9 @@ vddd  vddd 0 {vddd}
 
 * ---- core loop ------------------------------------------------------------
 xcore   vdd 0 ctl va vb pg pc icore          banba_core
-xota    vdd 0 pg vb va ctl_ota               ota5t
+xota    vdd 0 pg va vb ctl_ota               ota5t
 xstart  vdd 0 pg va ctl_ota                  startup
-xcc     ctl_ota 0                            cap_cmim w=10u l=10u
+xcc     ctl_ota 0                            cap_cmim w=25u l=25u
 
 * ---- trim path, the load on pg and icore -------------------------------------
 xls9    vdd vddd 0 pg d9 nb9 b1_4            level_shift
@@ -35,9 +36,8 @@ xrout   vref 0 0                             rppd w=1u l=115.6u b=9
 cload   vref 0 2p
 
 * ---- break ------------------------------------------------------------------
-lbreak  ctl_ota ctl 1g
-cinject ctl inject 1
 vinject inject 0 dc 0 ac 1
+ebreak  ctl inject ctl_ota 0 1
 
 .include benches/nodeset_loop.inc
 
@@ -60,7 +60,7 @@ let crossover_khz = crossover_hz / 1000
 echo "crossover_khz = $&crossover_khz"
 
 * a core resting with its diodes off gives no figure
-if (vout_mv < 540) | (vout_mv > 660)
+if (op1.vout_mv < 540) | (op1.vout_mv > 660)
   echo "no phase margin: the operating point is outside 540 to 660 mV"
 else
   echo "pm_deg = $&pm_deg"

@@ -16,7 +16,6 @@ cload vref 0 2p
 .include benches/nodeset.inc
 
 .control
-save v(vref)
 op
 let vout_mv = v(vref) * 1000
 echo "vout_mv = $&vout_mv"
@@ -27,7 +26,7 @@ setplot noise2
 let vn_uvrms = onoise_total * 1e6
 print all > noise_sources.txt
 
-if (vout_mv < 540) | (vout_mv > 660)
+if (op1.vout_mv < 540) | (op1.vout_mv > 660)
   echo "no noise figure: the operating point is outside 540 to 660 mV"
 else
   echo "vn_uvrms = $&vn_uvrms"

@@ -28,7 +28,7 @@ let dc_db = -gain_dc
 let khz_db = -gain_khz
 
 * a core resting with its diodes off gives no figure
-if (vout_mv < 540) | (vout_mv > 660)
+if (op1.vout_mv < 540) | (op1.vout_mv > 660)
   echo "no PSRR figure: the operating point is outside 540 to 660 mV"
 else
   echo "dc_db = $&dc_db"

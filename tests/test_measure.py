@@ -110,3 +110,10 @@ def test_garbled_totals_fail(tmp_path):
     path.write_text("onoise_total = 5.0e-05\nonoise_total_x 1e-6\n")
     with pytest.raises(measure.MeasureError, match="no '='"):
         measure.read_noise_totals(path)
+
+
+def test_generators_of_one_name_add_in_power(tmp_path):
+    path = tmp_path / "noise_sources.txt"
+    path.write_text("onoise_total = 5.0e-05\nonoise_total_n.x_flicker = 3.0e-05\n"
+                    "onoise_total_n.x_flicker = 4.0e-05\n")
+    assert measure.read_noise_totals(path)["onoise_total_n.x_flicker"] == pytest.approx(5.0e-05)

@@ -248,7 +248,9 @@ def test_printed_value():
 
 def test_failed_operating_point_is_caught():
     tester.check_output(["Note: Starting dynamic gmin stepping", "No. of Data Rows : 1"], "op")
-    for line in ("Note: Transient op started", "Error: no such vector vref"):
+    tester.check_output(["Note: Transient op started",
+                         "Note: Transient op finished successfully"], "op")
+    for line in ("Note: Transient op failed", "Error: no such vector vref"):
         with pytest.raises(tester.SimulationError, match="ngspice"):
             tester.check_output(["Warning: source stepping failed", line], "op")
 

@@ -102,9 +102,12 @@ def read_noise_totals(path):
         if not separator:
             raise MeasureError(f"{path}:{number}: no '=' in '{line.strip()}'")
         try:
-            totals[name.strip()] = float(value)
+            value = float(value)
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        # ngspice names two PSP flicker generators alike; their powers add
+        name = name.strip()
+        totals[name] = (totals.get(name, 0.0) ** 2 + value ** 2) ** 0.5
     if "onoise_total" not in totals:
         raise MeasureError(f"{path}: no onoise_total")
     return totals

@@ -77,8 +77,17 @@ def load(kind, out_dir=OUT_DIR):
     path = out_dir / f"hv_{kind}.csv"
     if not path.is_file():
         raise TableError(f"{path}: missing, run 'make tables' first")
-    data = np.genfromtxt(path, delimiter=",", names=True, comments="#")
-    return {name: data[name] for name in COLUMNS}
+    with open(path, newline="") as handle:
+        rows = [row for row in csv.reader(handle) if row and not row[0].startswith("#")]
+    if not rows or rows[0] != COLUMNS:
+        raise TableError(f"{path}: the header is not {','.join(COLUMNS)}")
+    try:
+        data = np.array(rows[1:], dtype=float)
+    except ValueError:
+        raise TableError(f"{path}: a value is not a number") from None
+    if data.ndim != 2 or data.shape[0] == 0:
+        raise TableError(f"{path}: no data rows")
+    return {name: data[:, k] for k, name in enumerate(COLUMNS)}
 
 
 def main():

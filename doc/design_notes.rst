@@ -85,3 +85,94 @@ cascode gate, and Vbc is now -0.07 to -0.19 V.
 The start-up transient at ff and -40 C stopped with "timestep too small" in
 the sense transistor, at the npn13G2 self-heating node. Every bench runs with
 method=gear and reltol=1e-4, which cures it.
+
+4. Trim DAC
+===========
+
+4.1 Separate small unit moved the weights
+-----------------------------------------
+
+The first DAC built the small bits from a second, weaker unit (0.5/10 µm bits
+against an 8/10 µm stage-2 diode unit, and 1/10 µm against 2/10 µm in
+stage 1). The weights came out 22% and 7% off nominal, moved by 18% and 5%
+from -40 to 125 C, and changed with the stage-2 current, so the departure from
+the product model reached 0.035% at slow (DAC bench with an ideal 2.0 µA
+input, schematic). Every ratioed device of a stage is now the same unit
+(2/10 µm in stage 1, 0.5/10 µm in stage 2), with the small bits as series
+stacks of it. The departure is now under 0.001% at every corner, and every
+weight stays within 0.3% from -40 to 125 C.
+
+4.2 Bit edges from ideal sources stopped the transient
+------------------------------------------------------
+
+With ideal voltage sources on the bit pins, a transient stopped at the first
+bit edge with 'timestep too small' at iin, whatever the integration method or
+tolerance. The long series stacks (8 and 16 devices) were the cause. Driven
+by the real shifters the same transient runs at every corner. The benches
+carry 10 fF from every node to ground (cshunt), next to the netlists' own
+wire loads.
+
+4.3 Each bit steers its current
+-------------------------------
+
+A bit that only cut its output would leave its mirror unit at another drain
+voltage when off, so the weight measured with the bit on would differ from
+its share in other codes. Each bit now steers its current between the output
+cascode and a dump cascode to vdd, which keeps the mirror's current and drain
+voltage the same in both states. It costs up to 0.48 µA at codes with
+stage-1 bits off.
+
+5. Benches
+==========
+
+5.1 Operating point at -40 C
+----------------------------
+
+At slow (-40 C) the operating point of the whole reference failed: gmin
+stepping, source stepping and the transient fallback all stopped, with the
+npn13G2 self-heating node at NaN. With 1 TΩ and 10 fF from every node to
+ground (rshunt and cshunt), Newton and gmin stepping converge at every corner.
+The resistors move vref by under 1 ppm.
+
+5.2 Trim readings after a word change
+-------------------------------------
+
+Operating points taken one after another at the eleven trim words failed on
+some words (B1 = 31 with B2 = 1 at typical, sample 1), although a transient
+from power-up settled there at 660.03 mV. ngspice's operating point by
+transient (optran) converged, but its result differed from Newton's by up to
+0.1 mV, because the 16-device stack of b2_0 carries 2 nA and charges its
+nodes in about 200 µs after power-up. The readings are now taken as the
+tester takes them: one transient from power-up, held 400 µs at the first word
+and 80 µs at each later one, paused at the end of each slot. Each word is
+applied through 1 kΩ with 1 µs edges, because 20 ns edges kicked pg through
+the shifters and stopped the transient at the start-up's sense transistor. A
+reading that still moves by more than 0.02 mV over its last 10 µs is refused.
+At the end of a slot the output agreed with a converged operating point to
+1 µV.
+
+5.3 Power-up transient stopped at its first point
+-------------------------------------------------
+
+In the drift bench, the power-up transient at 65 C stopped at its first time
+point with the npn13G2 self-heating node at NaN. The start is now tried again
+with a print step of 0.2 µs and then 0.1 µs before the run fails.
+
+5.4 Loop break that a transient can cross
+-----------------------------------------
+
+The loop bench first broke ctl with a 1 GH inductor and a 1 F injection
+capacitor. Any operating point found by a transient then held ctl at 0 V and
+gave a wrong state (-5 dB loop gain at slow). A unity buffer now closes the
+loop at DC, with the AC test voltage in series.
+
+5.5 Figures around a core at rest
+---------------------------------
+
+The startup, psrr, loop and noise benches give no figure unless the output is
+within 540 to 660 mV, so that a core resting with its diodes off fails those
+rows. The start-up's final value is the mean of its last 20 µs; an operating
+point at the same corner and temperature did not converge at typical, 2.7 V
+and -40 C. The first PSRR deck lost the operating-point vector when the
+AC analysis made a new plot, and so gave no figure at all; it now reads the
+operating-point plot by name.

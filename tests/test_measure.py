@@ -51,25 +51,44 @@ def test_never_settled_is_none():
     assert measure.settle_time(time, value, 0.6) is None
 
 
+def write_wave(path, time, value):
+    rows = "\n".join(f"{t:.9e} {v:.9e}" for t, v in zip(time, value))
+    path.write_text(" time v(vref)\n" + rows + "\n")
+
+
+def test_startup_figure_from_the_final_value(tmp_path):
+    time, value = first_order(10e-6, points=3001)
+    write_wave(tmp_path / "startup_wave.data", time, value)
+    lines = measure.startup_report(tmp_path)
+    assert lines[0].startswith("vout_mv = 600.0")
+    name, _, number = lines[1].partition(" = ")
+    assert name == "settle_us"
+    assert float(number) == pytest.approx(10 * math.log(100), abs=0.2)
+
+
 def test_wrong_state_gives_no_figure(tmp_path):
-    (tmp_path / "startup_final.data").write_text(" v(vref)\n 3.0e-01  3.0e-01\n")
-    time, value = first_order(10e-6, final=0.3, points=301)
-    rows = "\n".join(f"{t:.6e} {v:.6e}" for t, v in zip(time, value))
-    (tmp_path / "startup_wave.data").write_text(" time v(vref)\n" + rows + "\n")
+    time, value = first_order(10e-6, final=0.3, points=3001)
+    write_wave(tmp_path / "startup_wave.data", time, value)
     lines = measure.startup_report(tmp_path)
     assert not any(line.startswith("settle_us") for line in lines)
     assert "outside 540 to 660 mV" in lines[-1]
 
 
+def test_final_value_is_the_mean_of_the_last_window():
+    time = np.linspace(0, 100e-6, 1001)
+    value = np.where(time < 90e-6, 0.5, 0.6)
+    assert measure.final_value(time, value, 5e-6) == pytest.approx(0.6)
+    with pytest.raises(measure.MeasureError, match="window"):
+        measure.final_value(time, value, 200e-6)
+
+
 def test_garbled_wave_fails(tmp_path):
-    (tmp_path / "startup_final.data").write_text(" v(vref)\n 0.0 6.0e-01\n")
     (tmp_path / "startup_wave.data").write_text(" time v(vref)\n0.0 0.0\n1e-6 nan?\n")
     with pytest.raises(measure.MeasureError, match="not a number"):
         measure.startup_report(tmp_path)
 
 
 def test_missing_wave_fails(tmp_path):
-    (tmp_path / "startup_final.data").write_text(" v(vref)\n 0.0 6.0e-01\n")
     with pytest.raises(measure.MeasureError, match="missing"):
         measure.startup_report(tmp_path)
 

@@ -73,3 +73,23 @@ def test_current_density_interpolates_in_log_length():
     assert sizing.current_density(table, 2e-6, 5.0) == pytest.approx(2.0)
     with pytest.raises(sizing.SizingError, match="outside the table"):
         sizing.current_density(table, 2e-6, 30.0)
+
+
+def test_tables_round_trip(tmp_path):
+    run_dir = tmp_path / "run"
+    run_dir.mkdir()
+    for kind, devices in tables.LENGTHS.items():
+        for device in devices:
+            sweep_file(run_dir / f"hv_{kind}_{device}.data",
+                       [[0.6, 1e-6, 20e-6, 0.1e-6, 8e-15, 1e-15, 1e-15],
+                        [0.8, 4e-6, 40e-6, 0.4e-6, 8e-15, 1e-15, 1e-15]])
+    tables.write_tables(run_dir, tmp_path / "tables")
+    loaded = tables.load("pmos", tmp_path / "tables")
+    assert sorted(set(loaded["l_um"])) == [0.4, 1.0, 2.0, 4.0, 10.0]
+    assert loaded["gm_id_per_v"][:2] == pytest.approx([20.0, 10.0])
+
+
+def test_garbled_table_fails(tmp_path):
+    (tmp_path / "hv_nmos.csv").write_text("l_um,vgs_v\n1,0.5\n")
+    with pytest.raises(tables.TableError, match="header"):
+        tables.load("nmos", tmp_path)

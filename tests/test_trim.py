@@ -255,20 +255,6 @@ def test_failed_operating_point_is_caught():
             tester.check_output(["Warning: source stepping failed", line], "op")
 
 
-def test_read_sweep(tmp_path):
-    table = tmp_path / "sweep.txt"
-    table.write_text(" temp-sweep  v(vref)\n-4.0e+01  5.96e-01\n 1.25e+02  6.01e-01\n")
-    temps, values = tester.read_sweep(table)
-    np.testing.assert_allclose(temps, [-40, 125])
-    np.testing.assert_allclose(values, [596.0, 601.0])
-
-    table.write_text(" temp-sweep  v(vref)\n-4.0e+01  5.96e-01\n 1.25e+02\n")
-    with pytest.raises(tester.SimulationError, match="cannot read"):
-        tester.read_sweep(table)
-    with pytest.raises(tester.SimulationError, match="cannot read"):
-        tester.read_sweep(tmp_path / "absent.txt")
-
-
 def test_pin_levels():
     assert set(tester.pin_levels(16, 0, 1.2).values()) == {0.0}
     levels = tester.pin_levels(5, 19, 1.2)

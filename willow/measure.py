@@ -10,6 +10,7 @@ import numpy as np
 
 VALID_MV = (540.0, 660.0)
 SETTLE_BAND = 0.01
+FINAL_WINDOW = 20e-6
 
 
 class MeasureError(Exception):
@@ -62,19 +63,28 @@ def settle_time(time, value, final, band=SETTLE_BAND):
     return float(time[last + 1])
 
 
+def final_value(time, value, window):
+    """Mean of value over the last window of time."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time[-1] - time[0] <= window:
+        raise MeasureError(f"the run lasts {time[-1] - time[0]:.3g} s, not more than the {window:.3g} s window")
+    return float(value[time >= time[-1] - window].mean())
+
+
 def startup_report(run_dir):
-    final = read_columns(Path(run_dir) / "startup_final.data", 2, min_rows=1)[1][0]
     time, vref = read_columns(Path(run_dir) / "startup_wave.data", 2)
+    final = final_value(time, vref, FINAL_WINDOW)
     final_mv = final * 1000
     lines = [f"vout_mv = {final_mv:.3f}"]
     if not in_operating_state(final_mv):
-        lines.append(f"no settling time: the operating point, {final_mv:.1f} mV, is outside "
+        lines.append(f"no settling time: the final value, {final_mv:.1f} mV, is outside "
                      f"{VALID_MV[0]:g} to {VALID_MV[1]:g} mV")
         return lines
     settle = settle_time(time, vref, final)
-    if settle is None:
-        lines.append(f"no settling time: vref is {vref[-1] * 1000:.1f} mV at {time[-1] * 1e6:.0f} us, "
-                     f"outside 1% of {final_mv:.1f} mV")
+    if settle is None or time[-1] - settle < FINAL_WINDOW:
+        lines.append(f"no settling time: vref has not stayed within 1% of {final_mv:.1f} mV "
+                     f"for the last {FINAL_WINDOW * 1e6:.0f} us")
         return lines
     lines.append(f"settle_us = {settle * 1e6:.2f}")
     return lines

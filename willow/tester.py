@@ -21,10 +21,14 @@ TRIM_TEMP    = 27           # C
 TESTER_OHM   = 3e9          # tester input resistance
 TESTER_AMP   = 0.2e-9       # tester input current, sunk from vref as by the resistance
 DRIVE_OHM    = 1e3          # source impedance of each d pin
+DRIVE_FARAD  = 1e-9         # with DRIVE_OHM, 1 us edges
 SANE_MV      = (400.0, 800.0)
 SWEEP_TEMP   = (-40, 125, 15)
-SETTLE_US    = 60           # each reading is the end of a power-up transient
-SETTLED_MV   = 0.02         # largest change over its last 10 us
+POWER_UP_US  = 400          # the 2 nA stack of b2_0 charges in about 200 us
+SLOT_US      = 80           # each later word, held in the same transient
+STEPS_US     = (0.5, 0.2, 0.1)   # print steps of the power-up, tried in turn
+CHECK_US     = 10           # a reading may move by SETTLED_MV over this time
+SETTLED_MV   = 0.02
 TOP          = "netlists/willow_ref.sp"
 PINS         = tuple(f"d{k}" for k in range(9, -1, -1))
 OUTPUT_LINES = 200000
@@ -99,16 +103,6 @@ def box_tc_ppm(temps, values):
     return (values.max() - values.min()) / mean / span * 1e6
 
 
-def read_sweep(path):
-    try:
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as exc:
-        raise SimulationError(f"cannot read the sweep in {path} ({exc})") from None
-    if table.shape[1] != 2 or table.shape[0] < 2:
-        raise SimulationError(f"sweep in {path} has shape {table.shape}, "
-                              "expected two columns")
-    return table[:, 0], table[:, 1] * 1e3
-
 # ----------------------------------------------------------------------------
 # Deck and ngspice session
 # ----------------------------------------------------------------------------
@@ -124,11 +118,12 @@ def bench_deck(header, netlist, top):
         "vvdd   vdd   0  dc {vdd} pwl(0 0 10u {vdd})",
         "vvddd  vddd  0  {vddd}",
         "",
-        "* register word, 1 kOhm source impedance",
+        "* register word through 1 kOhm, with 1 us edges",
     ]
     for pin in PINS:
         lines.append(f"v{pin}   s{pin}  0  0")
         lines.append(f"r{pin}   s{pin}  {pin}  {DRIVE_OHM:g}")
+        lines.append(f"c{pin}   {pin}  0  {DRIVE_FARAD:g}")
     lines += [
         "",
         "* tester input, removed for the trimmed figure",
@@ -157,6 +152,7 @@ class Spice:
         self.marks = 0
         self.word = (trim.RESET_B1, 0)
         self.tester = True
+        self.end_us = None
         self.log = open(self.folder / "ngspice.log", "w")
         try:
             self.process = subprocess.Popen(
@@ -207,27 +203,51 @@ class Spice:
         # follows it.  reset keeps the sample's mismatch but restores every
         # altered source and option, so the word and the tester are set again.
         self.send([f"alterparam vdd = {vdd:g}", "reset", f"option temp={temp:g}"])
+        self.end_us = None
         self.set_tester(self.tester)
         self.set_word(*self.word)
 
     # Newton and gmin stepping fail on some trim words, where the npn13G2
-    # self-heating node goes to NaN, so each reading is the end of a power-up
-    # transient; at its end the output agrees with an operating point to 1 uV.
+    # self-heating node goes to NaN. The readings are therefore taken like the
+    # tester's own: one transient from power-up, paused at the end of each word's
+    # slot, where the output agrees with a converged operating point to 1 uV.
     def vref_mv(self, step):
+        if self.end_us is None:
+            self.end_us = POWER_UP_US
+            self.power_up()
+        else:
+            self.end_us += SLOT_US
+            self.send(["delete all", f"stop when time = {self.end_us}u", "resume"])
         output = self.send([
-            "save v(vref)",
-            f"tran 0.05u {SETTLE_US}u uic",
             "let last = length(v(vref)) - 1",
             "let vref_mv = v(vref)[last] * 1e3",
-            f"meas tran earlier_v find v(vref) at={SETTLE_US - 10}u",
+            "let end_us = time[last] * 1e6",
+            f"meas tran earlier_v find v(vref) at={self.end_us - CHECK_US}u",
             "let settle_mv = abs(vref_mv - earlier_v * 1e3)",
-            "print vref_mv settle_mv",
+            "print vref_mv settle_mv end_us",
         ])
+        end_us = printed_value(output, "end_us", step)
+        if abs(end_us - self.end_us) > 0.01:
+            raise SimulationError(f"the transient stopped at {end_us:.2f} us, not {self.end_us} us")
         value = check_sane(step, printed_value(output, "vref_mv", step))
         moved = printed_value(output, "settle_mv", step)
         if moved > SETTLED_MV:
-            raise InsaneReading(f"vref at {step} still moved {moved:.3f} mV over the last 10 us")
+            raise InsaneReading(f"vref at {step} still moved {moved:.3f} mV over {CHECK_US} us")
         return value
+
+    # The power-up transient now and then stops at its first point with the
+    # npn13G2 self-heating node at NaN. A smaller print step moves the first
+    # time points, so the start is tried again with each step in turn.
+    def power_up(self):
+        for attempt, step_us in enumerate(STEPS_US):
+            try:
+                self.send(["delete all", "save v(vref)", f"stop when time = {self.end_us}u",
+                           f"tran {step_us}u {20 * POWER_UP_US}u uic"])
+                return
+            except SimulationError:
+                if attempt == len(STEPS_US) - 1:
+                    raise
+                print(f"power-up transient with a {step_us} us step stopped, run again")
 
     def sweep_temp_mv(self):
         start, stop, step = SWEEP_TEMP
@@ -235,6 +255,7 @@ class Spice:
         values = []
         for temp in temps:
             self.send([f"option temp={temp:g}"])
+            self.end_us = None
             values.append(self.vref_mv(f"{temp:g} C"))
         return temps, np.array(values)
 
@@ -253,6 +274,9 @@ class Spice:
 
 def tester_trim(spice, folder):
     spice.set_conditions(TRIM_VDD, TRIM_TEMP)
+    spice.set_tester(False)
+    spice.set_word(trim.RESET_B1, 0)
+    untrimmed = spice.vref_mv("the reset code, unloaded")
     spice.set_tester(True)
 
     readings = []
@@ -273,6 +297,7 @@ def tester_trim(spice, folder):
     spice.set_tester(False)
     vout = spice.vref_mv("the chosen code, unloaded")
     return {
+        "untrimmed": untrimmed,
         "readings": parsed,
         "b1": b1,
         "b2": b2,
@@ -318,12 +343,8 @@ def environment():
 
 
 def run_trim(spice, folder):
-    spice.set_conditions(TRIM_VDD, TRIM_TEMP)
-    spice.set_tester(False)
-    spice.set_word(trim.RESET_B1, 0)
-    untrimmed = spice.vref_mv("the reset code")
-
     result = tester_trim(spice, folder)
+    untrimmed = result["untrimmed"]
     print_trim(result)
     error = trim.error_pct(result["vout"])
     print(f"measurements = {result['measurements']}")

@@ -1,0 +1,364 @@
+* ----------------------------------------------------------------------------
+* trim_dac.sp   two-stage current-mirror trim DAC
+* ----------------------------------------------------------------------------
+
+.subckt trim_dac vdd vss iin out b1_0 b1_1 b1_2 b1_3 b1_4 b2_0 b2_1 b2_2 b2_3 b2_4
+
+* ---- stage 1 input ----------------------------------------------------------
+* The diode sits under a second diode whose gate level, iin, biases every
+* stage 1 cascode, so the outputs see the drain voltage of the input.
+xn1top    iin     iin    n1g     vss  sg13_hv_nmos  w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u    $ cascode bias diode, 2.0 uA, gm/ID 23
+xn1d01    n1g     n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ diode unit, 125 nA, gm/ID 12
+xn1d02    n1g     n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1d03    n1g     n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1d04    n1g     n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1d05    n1g     n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1d06    n1g     n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1d07    n1g     n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1d08    n1g     n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1d09    n1g     n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1d10    n1g     n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1d11    n1g     n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1d12    n1g     n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1d13    n1g     n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1d14    n1g     n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1d15    n1g     n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1d16    n1g     n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ---- stage 1 outputs --------------------------------------------------------
+
+* fixed, 14 units
+xn1f01    n1f     n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ unit, 125 nA, gm/ID 12
+xn1f02    n1f     n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1f03    n1f     n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1f04    n1f     n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1f05    n1f     n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1f06    n1f     n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1f07    n1f     n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1f08    n1f     n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1f09    n1f     n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1f10    n1f     n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1f11    n1f     n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1f12    n1f     n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1f13    n1f     n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1f14    n1f     n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1fcas   p2g     iin    n1f     vss  sg13_hv_nmos  w=14u l=1u as=4.76p ad=4.76p ps=28.68u pd=28.68u    $ cascode, 1.75 uA, gm/ID 23
+
+* b1_4 and b1_3, two units and one unit
+xn1b4a    n1b4    n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ unit, 125 nA, gm/ID 12
+xn1b4b    n1b4    n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1b4cas  p2g     c1_4   n1b4    vss  sg13_hv_nmos  w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u       $ to stage 2, 250 nA, gm/ID 24
+xn1b4dmp  vdd     d1_4   n1b4    vss  sg13_hv_nmos  w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u       $ to vdd when off, 250 nA, gm/ID 24
+xn1b3a    n1b3    n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ unit, 125 nA, gm/ID 12
+xn1b3cas  p2g     c1_3   n1b3    vss  sg13_hv_nmos  w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ to stage 2, 125 nA, gm/ID 26
+xn1b3dmp  vdd     d1_3   n1b3    vss  sg13_hv_nmos  w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ to vdd when off, 125 nA, gm/ID 26
+
+* b1_2 to b1_0, two, four and eight units in series
+xn1b2a    n1b2    n1g    n1b2_1  vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ stack of 2, 63 nA, gm/ID 15
+xn1b2b    n1b2_1  n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1b2cas  p2g     c1_2   n1b2    vss  sg13_hv_nmos  w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ to stage 2, 63 nA, gm/ID 27
+xn1b2dmp  vdd     d1_2   n1b2    vss  sg13_hv_nmos  w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ to vdd when off
+xn1b1a    n1b1    n1g    n1b1_1  vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ stack of 4, 31 nA, gm/ID 19
+xn1b1b    n1b1_1  n1g    n1b1_2  vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1b1c    n1b1_2  n1g    n1b1_3  vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1b1d    n1b1_3  n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1b1cas  p2g     c1_1   n1b1    vss  sg13_hv_nmos  w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ to stage 2, 31 nA, gm/ID 26
+xn1b1dmp  vdd     d1_1   n1b1    vss  sg13_hv_nmos  w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ to vdd when off
+xn1b0a    n1b0    n1g    n1b0_1  vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ stack of 8, 16 nA, gm/ID 22
+xn1b0b    n1b0_1  n1g    n1b0_2  vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1b0c    n1b0_2  n1g    n1b0_3  vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1b0d    n1b0_3  n1g    n1b0_4  vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1b0e    n1b0_4  n1g    n1b0_5  vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1b0f    n1b0_5  n1g    n1b0_6  vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1b0g    n1b0_6  n1g    n1b0_7  vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1b0h    n1b0_7  n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1b0cas  p2g     c1_0   n1b0    vss  sg13_hv_nmos  w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ to stage 2, 16 nA, gm/ID 23
+xn1b0dmp  vdd     d1_0   n1b0    vss  sg13_hv_nmos  w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ to vdd when off
+
+* bias current for the stage 2 cascodes
+xn1xa     n1x     n1g    n1x_1   vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ stack of 2, 63 nA, gm/ID 15
+xn1xb     n1x_1   n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1xcas   p2cas   iin    n1x     vss  sg13_hv_nmos  w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ cascode, 63 nA, gm/ID 26
+
+* ---- stage 2 input ----------------------------------------------------------
+* The diode gate is taken above its cascode, so the diode and every output
+* run at the same source-drain voltage, set by p2cas.
+xp2dcas   p2g     p2cas  p2d     vdd  sg13_hv_pmos  w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u    $ cascode, 2.0 uA, gm/ID 16
+xp2d01    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ diode unit, 31 nA, gm/ID 9
+xp2d02    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d03    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d04    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d05    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d06    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d07    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d08    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d09    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d10    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d11    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d12    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d13    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d14    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d15    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d16    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d17    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d18    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d19    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d20    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d21    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d22    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d23    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d24    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d25    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d26    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d27    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d28    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d29    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d30    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d31    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d32    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d33    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d34    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d35    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d36    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d37    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d38    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d39    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d40    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d41    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d42    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d43    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d44    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d45    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d46    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d47    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d48    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d49    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d50    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d51    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d52    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d53    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d54    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d55    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d56    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d57    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d58    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d59    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d60    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d61    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d62    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d63    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2d64    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ---- stage 2 cascode bias ---------------------------------------------------
+* The long device runs in triode and sets the mirrors' source-drain voltage
+* to about 0.32 V (0.27 V at slow, 0.39 V at fast).
+xp2xa     p2x1    p2cas  vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ triode, 63 nA
+xp2xb     p2x2    p2cas  p2x1    vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2xc     p2x     p2cas  p2x2    vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2xcas   p2cas   p2cas  p2x     vdd  sg13_hv_pmos  w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ cascode replica, 63 nA, gm/ID 16
+
+* ---- stage 2 outputs --------------------------------------------------------
+
+* fixed, 64 units
+xp2f01    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ unit, 31 nA, gm/ID 9
+xp2f02    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f03    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f04    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f05    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f06    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f07    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f08    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f09    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f10    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f11    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f12    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f13    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f14    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f15    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f16    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f17    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f18    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f19    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f20    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f21    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f22    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f23    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f24    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f25    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f26    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f27    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f28    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f29    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f30    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f31    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f32    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f33    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f34    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f35    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f36    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f37    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f38    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f39    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f40    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f41    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f42    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f43    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f44    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f45    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f46    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f47    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f48    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f49    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f50    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f51    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f52    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f53    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f54    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f55    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f56    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f57    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f58    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f59    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f60    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f61    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f62    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f63    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2f64    p2f     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2fcas   out     p2cas  p2f     vdd  sg13_hv_pmos  w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u    $ cascode, 2.0 uA, gm/ID 16
+
+* b2_4 to b2_0, 1, 2, 4, 8 and 16 units in series
+xp2b4a    p2b4    p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ unit, 31 nA, gm/ID 9
+xp2b4cas  out     c2_4   p2b4    vdd  sg13_hv_pmos  w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ to out, 31 nA, gm/ID 16
+xp2b4dmp  vss     d2_4   p2b4    vdd  sg13_hv_pmos  w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ to vss when off
+xp2b3a    p2b3_1  p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ stack of 2, 16 nA
+xp2b3b    p2b3    p2g    p2b3_1  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2b3cas  out     c2_3   p2b3    vdd  sg13_hv_pmos  w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ to out, 16 nA, gm/ID 16
+xp2b3dmp  vss     d2_3   p2b3    vdd  sg13_hv_pmos  w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ to vss when off
+xp2b2a    p2b2_1  p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ stack of 4, 7.8 nA
+xp2b2b    p2b2_2  p2g    p2b2_1  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2b2c    p2b2_3  p2g    p2b2_2  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2b2d    p2b2    p2g    p2b2_3  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2b2cas  out     c2_2   p2b2    vdd  sg13_hv_pmos  w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ to out, 7.9 nA, gm/ID 15
+xp2b2dmp  vss     d2_2   p2b2    vdd  sg13_hv_pmos  w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ to vss when off
+xp2b1a    p2b1_1  p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ stack of 8, 3.9 nA
+xp2b1b    p2b1_2  p2g    p2b1_1  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2b1c    p2b1_3  p2g    p2b1_2  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2b1d    p2b1_4  p2g    p2b1_3  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2b1e    p2b1_5  p2g    p2b1_4  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2b1f    p2b1_6  p2g    p2b1_5  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2b1g    p2b1_7  p2g    p2b1_6  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2b1h    p2b1    p2g    p2b1_7  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2b1cas  out     c2_1   p2b1    vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ to out, 4.0 nA, gm/ID 18
+xp2b1dmp  vss     d2_1   p2b1    vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ to vss when off
+xp2b001   p2b0_1  p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ stack of 16, 2.0 nA
+xp2b002   p2b0_2  p2g    p2b0_1  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2b003   p2b0_3  p2g    p2b0_2  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2b004   p2b0_4  p2g    p2b0_3  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2b005   p2b0_5  p2g    p2b0_4  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2b006   p2b0_6  p2g    p2b0_5  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2b007   p2b0_7  p2g    p2b0_6  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2b008   p2b0_8  p2g    p2b0_7  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2b009   p2b0_9  p2g    p2b0_8  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2b010   p2b0_10 p2g    p2b0_9  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2b011   p2b0_11 p2g    p2b0_10 vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2b012   p2b0_12 p2g    p2b0_11 vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2b013   p2b0_13 p2g    p2b0_12 vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2b014   p2b0_14 p2g    p2b0_13 vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2b015   p2b0_15 p2g    p2b0_14 vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2b016   p2b0    p2g    p2b0_15 vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2b0cas  out     c2_0   p2b0    vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ to out, 2.0 nA, gm/ID 21
+xp2b0dmp  vss     d2_0   p2b0    vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ to vss when off
+
+* ---- bit switches -----------------------------------------------------------
+* Each bit steers its current between the output cascode and a dump
+* cascode, so its mirror keeps the same current and drain voltage whether
+* the bit is on or off. The switches carry no DC current.
+
+* b1_0
+xs10p     nb1_0   b1_0   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs10n     nb1_0   b1_0   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs10t     c1_0    b1_0   iin     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs10o     c1_0    nb1_0  vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs10u     d1_0    nb1_0  iin     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs10v     d1_0    b1_0   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* b1_1
+xs11p     nb1_1   b1_1   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs11n     nb1_1   b1_1   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs11t     c1_1    b1_1   iin     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs11o     c1_1    nb1_1  vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs11u     d1_1    nb1_1  iin     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs11v     d1_1    b1_1   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* b1_2
+xs12p     nb1_2   b1_2   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs12n     nb1_2   b1_2   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs12t     c1_2    b1_2   iin     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs12o     c1_2    nb1_2  vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs12u     d1_2    nb1_2  iin     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs12v     d1_2    b1_2   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* b1_3
+xs13p     nb1_3   b1_3   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs13n     nb1_3   b1_3   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs13t     c1_3    b1_3   iin     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs13o     c1_3    nb1_3  vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs13u     d1_3    nb1_3  iin     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs13v     d1_3    b1_3   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* b1_4
+xs14p     nb1_4   b1_4   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs14n     nb1_4   b1_4   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs14t     c1_4    b1_4   iin     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs14o     c1_4    nb1_4  vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs14u     d1_4    nb1_4  iin     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs14v     d1_4    b1_4   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* b2_0
+xs20p     nb2_0   b2_0   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs20n     nb2_0   b2_0   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs20t     c2_0    nb2_0  p2cas   vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs20o     c2_0    b2_0   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs20u     d2_0    b2_0   p2cas   vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs20v     d2_0    nb2_0  vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* b2_1
+xs21p     nb2_1   b2_1   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs21n     nb2_1   b2_1   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs21t     c2_1    nb2_1  p2cas   vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs21o     c2_1    b2_1   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs21u     d2_1    b2_1   p2cas   vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs21v     d2_1    nb2_1  vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* b2_2
+xs22p     nb2_2   b2_2   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs22n     nb2_2   b2_2   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs22t     c2_2    nb2_2  p2cas   vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs22o     c2_2    b2_2   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs22u     d2_2    b2_2   p2cas   vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs22v     d2_2    nb2_2  vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* b2_3
+xs23p     nb2_3   b2_3   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs23n     nb2_3   b2_3   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs23t     c2_3    nb2_3  p2cas   vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs23o     c2_3    b2_3   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs23u     d2_3    b2_3   p2cas   vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs23v     d2_3    nb2_3  vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* b2_4
+xs24p     nb2_4   b2_4   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs24n     nb2_4   b2_4   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs24t     c2_4    nb2_4  p2cas   vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs24o     c2_4    b2_4   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs24u     d2_4    b2_4   p2cas   vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs24v     d2_4    nb2_4  vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ---- wire loads -------------------------------------------------------------
+* Estimated for the bias lines that run along the arrays.
+xwiin     iin     vss    cparasitic c=5f
+xwn1g     n1g     vss    cparasitic c=5f
+xwp2g     p2g     vss    cparasitic c=5f
+xwp2cas   p2cas   vss    cparasitic c=5f
+
+.ends trim_dac

@@ -68,7 +68,8 @@ def pin_levels(b1, b2, vddd):
 
 
 def check_output(lines, command):
-    failures = ("Transient op failed", "simulation(s) aborted", "no such vector",
+    failures = ("Transient op failed", "simulation(s) aborted", "simulation aborted",
+                "Timestep too small", "no such vector",
                 "Can't evaluate", "Unknown")
     for line in lines:
         if line.startswith("Error") or any(text in line for text in failures):
@@ -153,6 +154,7 @@ class Spice:
         self.word = (trim.RESET_B1, 0)
         self.tester = True
         self.end_us = None
+        self.first_step = 0
         self.log = open(self.folder / "ngspice.log", "w")
         try:
             self.process = subprocess.Popen(
@@ -239,13 +241,14 @@ class Spice:
     # npn13G2 self-heating node at NaN. A smaller print step moves the first
     # time points, so the start is tried again with each step in turn.
     def power_up(self):
-        for attempt, step_us in enumerate(STEPS_US):
+        steps = STEPS_US[self.first_step:] + STEPS_US[:self.first_step]
+        for attempt, step_us in enumerate(steps):
             try:
                 self.send(["delete all", "save v(vref)", f"stop when time = {self.end_us}u",
                            f"tran {step_us}u {20 * POWER_UP_US}u uic"])
                 return
             except SimulationError:
-                if attempt == len(STEPS_US) - 1:
+                if attempt == len(steps) - 1:
                     raise
                 print(f"power-up transient with a {step_us} us step stopped, run again")
 
@@ -272,7 +275,21 @@ class Spice:
 # Trim on the simulated die
 # ----------------------------------------------------------------------------
 
+# A transient that stops at a word change can't be resumed, so the whole trim
+# is run again from power-up, starting with the next print step.
 def tester_trim(spice, folder):
+    for attempt in range(len(STEPS_US)):
+        spice.first_step = attempt
+        try:
+            return trim_sequence(spice, folder)
+        except SimulationError:
+            if attempt == len(STEPS_US) - 1:
+                raise
+            print(f"the transient stopped at a word change; trim run again from power-up "
+                  f"with a {STEPS_US[attempt + 1]} us step")
+
+
+def trim_sequence(spice, folder):
     spice.set_conditions(TRIM_VDD, TRIM_TEMP)
     spice.set_tester(False)
     spice.set_word(trim.RESET_B1, 0)

@@ -14,9 +14,9 @@ all: check
 
 # ---- environment -----------------------------------------------------------
 
-venv: .venv/bin/python
+venv: .venv/installed
 
-.venv/bin/python: requirements.txt
+.venv/installed: requirements.txt
 	python3 -m venv .venv
 	.venv/bin/pip install --quiet -r requirements.txt
 	touch $@

@@ -131,8 +131,10 @@ stage-1 bits off.
 At slow (-40 C) the operating point of the whole reference failed: gmin
 stepping, source stepping and the transient fallback all stopped, with the
 npn13G2 self-heating node at NaN. With 1 TΩ and 10 fF from every node to
-ground (rshunt and cshunt), Newton and gmin stepping converge at every corner.
-The resistors move vref by under 1 ppm.
+ground (rshunt and cshunt), Newton and gmin stepping converge at the three
+corners. The resistors move vref by under 1 ppm. At typical process, 2.7 V
+and -40 C the operating point still fails, so the start-up bench takes its
+final value from the end of its own run (5.5).
 
 5.2 Trim readings after a word change
 -------------------------------------
@@ -148,8 +150,8 @@ and 80 µs at each later one, paused at the end of each slot. Each word is
 applied through 1 kΩ with 1 µs edges, because 20 ns edges kicked pg through
 the shifters and stopped the transient at the start-up's sense transistor. A
 reading that still moves by more than 0.02 mV over its last 10 µs is refused.
-At the end of a slot the output agreed with a converged operating point to
-1 µV.
+At the end of a power-up transient the output agreed with a converged
+operating point to 1 µV (B1 = 2, B2 = 31 at typical, sample 1).
 
 5.3 Power-up transient stopped at its first point
 -------------------------------------------------

@@ -35,7 +35,7 @@ the corner and the netlist kind (schematic, since no block is drawn yet).
      - R2/R0 from a temperature sweep of the core at typical. The sweep put
        the zero TC at 7.88 (design notes 1.1).
      - drift and ref benches at every corner
-     - RESULT_R1
+     - met: box drift after trim 7.9 ppm/C at typ, 20.3 at slow and 10.8 at fast (drift bench); 600.14 mV at the reset code at typ (ref bench); schematic
    * - R2
      - Start-up released inside the Banba dead zone
      - A release by a branch-current copy lets a die with a wrong-sign OTA
@@ -45,14 +45,14 @@ the corner and the netlist kind (schematic, since no block is drawn yet).
        below R2a, so vb lies below va while the diodes are off.
      - startup bench at every corner and both temperature ends; 20
        mismatch samples at slow, once outside CI
-     - RESULT_R2
+     - met: 16.6 to 20.6 µs at every corner and both temperature ends (startup bench, schematic); 20 of 20 mismatch samples at slow started with stand-ins for the DAC and shifters; on the whole top not run yet, listed
    * - R3
      - No inverted shifter output for B1[4]
      - A reset register or an absent vddd gives B1 = 0 and 525 mV.
      - high
      - level_shift has out and outb, and b1_4 takes outb.
      - ref bench (word at zero), startup bench (vddd at 0 V)
-     - RESULT_R3
+     - met: 600.14 mV at typ, 601.65 at slow and 597.34 at fast with the word at zero (ref bench); 596.8 to 603.6 mV with vddd at 0 V (startup bench); schematic
    * - R4
      - Noise budget counted only Rout
      - The core's noise reaches vref with a gain of about Rout/R0; the
@@ -60,7 +60,7 @@ the corner and the netlist kind (schematic, since no block is drawn yet).
      - medium
      - Per-source estimate; the stretch row is printed with its figure.
      - noise bench at typical, with its largest sources
-     - RESULT_R4
+     - missed as expected: 245 µVrms at typ (noise bench, schematic), led by the OTA pair and load and the core mirrors; printed, listed as a stretch miss
    * - R5
      - Untrimmed spread underestimated
      - A 10% area spread on every npn13G2 instance and the OTA offset give
@@ -68,7 +68,7 @@ the corner and the netlist kind (schematic, since no block is drawn yet).
      - medium
      - Q1 of 4 and Q2 of 32 separate npn13G2; OTA load devices of 40 µm².
      - trim bench, 20 samples at every corner (untrimmed_pct)
-     - RESULT_R5
+     - reported: untrimmed error from -2.5% to +6.5% (mean +1.0%, σ 2.2%) over 60 dies, 20 at each corner, all inside the trim's reach (trim bench, schematic)
    * - R6
      - Trim budget lines too small
      - Tester rounding through the quadratic and 15% bit mismatch widen the
@@ -76,7 +76,7 @@ the corner and the netlist kind (schematic, since no block is drawn yet).
      - medium
      - Grid 0.08%, tester 0.04%, model departure 0.05%, margin 0.08%.
      - trim unit tests (rounded readings, 15% mismatch); trim bench
-     - RESULT_R6
+     - met: unit tests on 12 seeded dies with 15% mismatch and 0.1 mV rounding; worst trimmed error 0.051% over 60 dies, 20 at each corner (trim bench, schematic)
    * - R7
      - Unknown code while vddd ramps after vdd
      - With the core running, the shifters follow a register that may still
@@ -103,7 +103,7 @@ the corner and the netlist kind (schematic, since no block is drawn yet).
        0.2 nA. The trim bench applies that load to all twelve readings and
        takes the error with it removed.
      - trim bench
-     - RESULT_R9
+     - met: the trim bench reads with the tester load and reports the unloaded error; worst trimmed error 0.051% over 60 dies, 20 at each corner (trim bench, schematic)
    * - R10
      - Start-up, PSRR and loop rows can pass with the core at rest
      - settle_us to 1% of a wrong final value, and a PSRR or loop figure
@@ -113,7 +113,7 @@ the corner and the netlist kind (schematic, since no block is drawn yet).
        output is within 540 to 660 mV; the start-up's final value is the
        operating point at the same corner and temperature.
      - startup, psrr, loop and noise benches; test_measure
-     - RESULT_R10
+     - fixed: the benches print no figure outside 540 to 660 mV (test_measure covers the start-up case); every corner gave a figure
    * - R11
      - otp_load has no defined timing
      - With sclk idle after reset, an otp_load pulse that is sampled by sclk
@@ -133,7 +133,7 @@ the corner and the netlist kind (schematic, since no block is drawn yet).
        pins, through the shifters, to the DAC.
      - trim unit tests (word mapping); trim bench (code through the
        shifters); register path from sdi and otp_code
-     - RESULT_R12
+     - partly: the mapping is tested both ways, and the trim bench drives every chosen word through the shifters; the register path from sdi and otp_code is not built yet, listed
 
 2. Points without a failing case
 ================================
@@ -142,3 +142,37 @@ The gate area of the shifters' bias sources on pg moves a pole of the core
 loop, so the loop bench carries all ten shifters and the DAC. HV MOS see up to
 3.6 V across drain and source, above the 3.0 V that the model's
 safe-operating-area flags use, and the datasheet must say so.
+
+3. Crossings run outside CI
+===========================
+
+The ref, psrr, startup and loop benches were run once on the whole top at the
+crossings of process with temperature and supply that the corners leave out,
+with `signoff sim` and the schematic netlists. The table gives their figures.
+Every bench gave its figure and every row held. The crossing of passives
+against transistors (for instance wcs resistors with ff MOS) was not run,
+because the locked corners define no such corner, and it stays listed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - vref at reset code
+     - PSRR DC / 1 kHz
+     - Start-up (2.7 V)
+     - Phase margin
+   * - ss, 2.7 V, 125 C
+     - 603.64 mV
+     - 70.4 / 70.2 dB
+     - 20.6 µs
+     - 71.8 deg at 231 kHz
+   * - ff, 3.6 V, -40 C
+     - 598.03 mV
+     - 60.9 / 60.9 dB
+     - 16.6 µs
+     - 63.0 deg at 519 kHz
+   * - ff, 2.7 V, 125 C
+     - 596.75 mV
+     - 70.5 / 70.5 dB
+     - 16.7 µs
+     - 66.9 deg at 330 kHz

@@ -273,5 +273,6 @@ def test_bench_deck():
     assert "rtester  vref  0  3e+09" in lines
     assert "itester  vref  0  2e-10" in lines
     assert "rd0   sd0  d0  1000" in lines
-    assert ".nodeset v(xref.pg)={vdd-1.0}" in lines
+    assert "vvdd   vdd   0  dc {vdd} pwl(0 0 10u {vdd})" in lines
+    assert "cd0   d0  0  1e-09" in lines
     assert lines[-1] == ".end"

@@ -33,15 +33,6 @@ TOP          = "netlists/willow_ref.sp"
 PINS         = tuple(f"d{k}" for k in range(9, -1, -1))
 OUTPUT_LINES = 200000
 
-# Start the core near its operating point at 27 C, away from its zero-current
-# state.  The mirror gate pg sits one V_SG of its W = 2 um, L = 4 um unit at
-# 1.0 uA below vdd.
-NODESET = {
-    "xref.va": "0.65",
-    "xref.vb": "0.65",
-    "xref.pg": "{vdd-1.0}",
-}
-
 
 class SimulationError(RuntimeError):
     pass
@@ -133,14 +124,8 @@ def bench_deck(header, netlist, top):
         "",
         "xref vdd vddd 0 vref " + " ".join(PINS) + " willow_ref",
         "",
-        "* rshunt puts 1 TOhm from every node to ground, so that each operating",
-        "* point after a word change converges.  It moved vref by about 0.005 %.",
-        ".options method=gear reltol=1e-4 rshunt=1e12",
+        ".end",
     ]
-    if NODESET:
-        lines.append("")
-        lines += [f".nodeset v({node})={value}" for node, value in NODESET.items()]
-    lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
@@ -201,9 +186,9 @@ class Spice:
         self.tester = connected
 
     def set_conditions(self, vdd, temp):
-        # The supply is changed through its parameter, so that the nodeset on pg
-        # follows it.  reset keeps the sample's mismatch but restores every
-        # altered source and option, so the word and the tester are set again.
+        # The supply is changed through its parameter, which the ramp uses too.
+        # reset keeps the sample's mismatch but restores every altered source
+        # and option, so the word and the tester are set again.
         self.send([f"alterparam vdd = {vdd:g}", "reset", f"option temp={temp:g}"])
         self.end_us = None
         self.set_tester(self.tester)
@@ -212,7 +197,8 @@ class Spice:
     # Newton and gmin stepping fail on some trim words, where the npn13G2
     # self-heating node goes to NaN. The readings are therefore taken like the
     # tester's own: one transient from power-up, paused at the end of each word's
-    # slot, where the output agrees with a converged operating point to 1 uV.
+    # slot. On the word compared, the end of a power-up agreed with a
+    # converged operating point to 1 uV.
     def vref_mv(self, step):
         if self.end_us is None:
             self.end_us = POWER_UP_US

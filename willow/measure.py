@@ -17,7 +17,7 @@ class MeasureError(Exception):
     pass
 
 
-def read_columns(path, count, min_rows=2):
+def read_columns(path, count):
     """A wrdata file with a header line and count columns."""
     path = Path(path)
     if not path.is_file():
@@ -35,8 +35,8 @@ def read_columns(path, count, min_rows=2):
                 rows.append([float(value) for value in fields])
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-    if len(rows) < min_rows:
-        raise MeasureError(f"{path}: fewer than {min_rows} rows")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
     return np.array(rows).T
 
 

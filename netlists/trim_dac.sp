@@ -78,7 +78,7 @@ xn1b0dmp  vdd     d1_0   n1b0    vss  sg13_hv_nmos  w=0.5u l=4u as=0.17p ad=0.17
 * bias current for the stage 2 cascodes
 xn1xa     n1x     n1g    n1x_1   vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ stack of 2, 63 nA, gm/ID 15
 xn1xb     n1x_1   n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xn1xcas   p2cas   iin    n1x     vss  sg13_hv_nmos  w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ cascode, 63 nA, gm/ID 26
+xn1xcas   p2casb  iin    n1x     vss  sg13_hv_nmos  w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ cascode, 63 nA, gm/ID 26
 
 * ---- stage 2 input ----------------------------------------------------------
 * The diode gate is taken above its cascode, so the diode and every output
@@ -150,12 +150,17 @@ xp2d63    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.1
 xp2d64    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---- stage 2 cascode bias ---------------------------------------------------
-* The long device runs in triode and sets the mirrors' source-drain voltage
-* to about 0.32 V (0.27 V at slow, 0.39 V at fast).
+* The long devices run in triode and set the mirrors' source-drain voltage
+* to about 0.32 V (0.27 V at slow, 0.39 V at fast). The bit stacks need more,
+* because their drain-side unit sees only part of it, so the bit cascodes
+* take p2casb from one more triode device below the replica. The diode's
+* cascode stays on p2cas, because its own margin at fast is what is left of
+* the mirror's V_SG.
 xp2xa     p2x1    p2cas  vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ triode, 63 nA
 xp2xb     p2x2    p2cas  p2x1    vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp2xc     p2x     p2cas  p2x2    vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp2xcas   p2cas   p2cas  p2x     vdd  sg13_hv_pmos  w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ cascode replica, 63 nA, gm/ID 16
+xp2xr     p2casb  vss    p2cas   vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ triode, 63 nA, drops the bit cascodes' gates
 
 * ---- stage 2 outputs --------------------------------------------------------
 
@@ -317,41 +322,41 @@ xs14v     d1_4    b1_4   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.
 * b2_0
 xs20p     nb2_0   b2_0   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs20n     nb2_0   b2_0   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs20t     c2_0    nb2_0  p2cas   vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs20t     c2_0    nb2_0  p2casb  vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs20o     c2_0    b2_0   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs20u     d2_0    b2_0   p2cas   vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs20u     d2_0    b2_0   p2casb  vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs20v     d2_0    nb2_0  vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * b2_1
 xs21p     nb2_1   b2_1   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs21n     nb2_1   b2_1   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs21t     c2_1    nb2_1  p2cas   vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs21t     c2_1    nb2_1  p2casb  vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs21o     c2_1    b2_1   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs21u     d2_1    b2_1   p2cas   vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs21u     d2_1    b2_1   p2casb  vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs21v     d2_1    nb2_1  vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * b2_2
 xs22p     nb2_2   b2_2   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs22n     nb2_2   b2_2   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs22t     c2_2    nb2_2  p2cas   vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs22t     c2_2    nb2_2  p2casb  vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs22o     c2_2    b2_2   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs22u     d2_2    b2_2   p2cas   vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs22u     d2_2    b2_2   p2casb  vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs22v     d2_2    nb2_2  vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * b2_3
 xs23p     nb2_3   b2_3   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs23n     nb2_3   b2_3   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs23t     c2_3    nb2_3  p2cas   vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs23t     c2_3    nb2_3  p2casb  vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs23o     c2_3    b2_3   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs23u     d2_3    b2_3   p2cas   vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs23u     d2_3    b2_3   p2casb  vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs23v     d2_3    nb2_3  vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * b2_4
 xs24p     nb2_4   b2_4   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs24n     nb2_4   b2_4   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs24t     c2_4    nb2_4  p2cas   vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs24t     c2_4    nb2_4  p2casb  vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs24o     c2_4    b2_4   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs24u     d2_4    b2_4   p2cas   vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs24u     d2_4    b2_4   p2casb  vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs24v     d2_4    nb2_4  vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---- wire loads -------------------------------------------------------------

@@ -136,3 +136,63 @@ def test_generators_of_one_name_add_in_power(tmp_path):
     path.write_text("onoise_total = 5.0e-05\nonoise_total_n.x_flicker = 3.0e-05\n"
                     "onoise_total_n.x_flicker = 4.0e-05\n")
     assert measure.read_noise_totals(path)["onoise_total_n.x_flicker"] == pytest.approx(5.0e-05)
+
+
+# ---- DAC bit matching ------------------------------------------------------
+
+def branch_lines(errors):
+    """'print all' lines for two copies of each stage, with the given errors by output."""
+    lines = ["v(xs1c01.g) = 7.2e-01", "e.xs1c01.ehold#branch = -2.2e-06"]
+    for stage, shares in measure.BIT_SHARES.items():
+        for name, share in shares.items():
+            for copy, sign in ((1, 1), (2, -1)):
+                error = sign * errors.get(f"{stage}_{name}", 0.0)
+                current = share * measure.BIT_INPUT_A * (1 + error)
+                lines.append(f"v.xs{stage[-1]}c{copy:02d}.v{name}#branch = {current:.9e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_bit_errors_known_answer(tmp_path):
+    (tmp_path / "bit_currents.txt").write_text(
+        branch_lines({"stage1_b3": 0.01, "stage2_b0": 0.03}))
+
+    errors = measure.bit_errors(measure.read_branch_currents(tmp_path / "bit_currents.txt"))
+    np.testing.assert_allclose(errors["stage1_b3"], [0.01, -0.01], atol=1e-9)
+    np.testing.assert_allclose(errors["stage2_b0"], [0.03, -0.03], atol=1e-9)
+    np.testing.assert_allclose(errors["stage1_fix"], [0.0, 0.0], atol=1e-9)
+
+    lines = measure.bit_match_report(tmp_path)
+    assert "stage1_b3_sigma_pct = 1.4142" in lines
+    assert "stage2_b0_sigma_pct = 4.2426" in lines
+    assert "stage1_b3_mean_pct = 0.0000" in lines
+
+
+def test_bit_errors_catch_a_doubled_share(tmp_path):
+    text = branch_lines({}).replace("v.xs2c01.vb0#branch = 1.953125000e-09",
+                                    "v.xs2c01.vb0#branch = 3.906250000e-09")
+    (tmp_path / "bit_currents.txt").write_text(text)
+    errors = measure.bit_errors(measure.read_branch_currents(tmp_path / "bit_currents.txt"))
+    assert errors["stage2_b0"][0] == pytest.approx(1.0)
+
+
+def test_bit_currents_missing_output_fails(tmp_path):
+    text = "\n".join(line for line in branch_lines({}).splitlines() if ".vb2#" not in line
+                     or "xs1c02" not in line)
+    (tmp_path / "bit_currents.txt").write_text(text)
+    with pytest.raises(measure.MeasureError, match="stage1: every output needs the same copies"):
+        measure.bit_errors(measure.read_branch_currents(tmp_path / "bit_currents.txt"))
+
+
+def test_bit_currents_garbled_or_missing_fail(tmp_path):
+    path = tmp_path / "bit_currents.txt"
+    path.write_text(branch_lines({}).replace("v.xs1c01.vb4#branch = ", "v.xs1c01.vb4#branch = x"))
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.read_branch_currents(path)
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.read_branch_currents(tmp_path / "none.txt")
+
+
+def test_noise_band_is_named(tmp_path):
+    (tmp_path / "noise_sources.txt").write_text(TOTALS)
+    assert measure.noise_report(tmp_path, "0.1 Hz to 5 Hz")[0] == \
+        "largest output noise sources, 0.1 Hz to 5 Hz:"

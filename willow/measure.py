@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -134,17 +135,77 @@ def largest_sources(totals, count=6):
     return [(name, value * 1e6, (value / total) ** 2) for name, value in ranked[:count]]
 
 
-def noise_report(run_dir):
+def noise_report(run_dir, band="10 Hz to 100 kHz"):
     totals = read_noise_totals(Path(run_dir) / "noise_sources.txt")
-    lines = ["largest output noise sources, 10 Hz to 100 kHz:"]
+    lines = [f"largest output noise sources, {band}:"]
     for name, microvolts, share in largest_sources(totals):
         lines.append(f"  {name:<60} {microvolts:8.2f} uVrms  {share:6.1%}")
     return lines
 
 
+# ---- DAC bit matching ------------------------------------------------------
+
+BIT_INPUT_A = 2e-6
+BIT_SHARES = {
+    "stage1": {"fix": 14 / 16, "b4": 2 / 16, "b3": 1 / 16, "b2": 1 / 32, "b1": 1 / 64, "b0": 1 / 128},
+    "stage2": {"fix": 1.0, "b4": 1 / 64, "b3": 1 / 128, "b2": 1 / 256, "b1": 1 / 512, "b0": 1 / 1024},
+}
+_BRANCH = re.compile(r"v\.xs([12])c([0-9]+)\.v(fix|b[0-4])#branch")
+
+
+def read_branch_currents(path):
+    """Output currents of every copy of each stage, from 'print all' after an op."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing, the deck did not write it")
+    currents = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        name, separator, value = line.rpartition("=")
+        found = _BRANCH.fullmatch(name.strip())
+        if not separator or not found:
+            continue
+        try:
+            value = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        stage, copy, output = found.groups()
+        currents.setdefault(f"stage{stage}", {}).setdefault(output, {})[int(copy)] = value
+    return currents
+
+
+def bit_errors(currents):
+    """Relative error of every output against its nominal share of the diode's current."""
+    errors = {}
+    for stage, shares in BIT_SHARES.items():
+        outputs = currents.get(stage, {})
+        copies = {frozenset(outputs.get(name, {})) for name in shares}
+        if len(copies) != 1 or len(next(iter(copies))) < 2:
+            raise MeasureError(f"{stage}: every output needs the same copies, two or more")
+        for name, share in shares.items():
+            values = np.array([outputs[name][copy] for copy in sorted(outputs[name])])
+            if not np.all(np.isfinite(values)) or np.any(values <= 0):
+                raise MeasureError(f"{stage} {name}: a current is not a positive number")
+            errors[f"{stage}_{name}"] = values / (share * BIT_INPUT_A) - 1
+    return errors
+
+
+def bit_match_report(run_dir):
+    errors = bit_errors(read_branch_currents(Path(run_dir) / "bit_currents.txt"))
+    lines = []
+    for name, values in errors.items():
+        lines.append(f"{name}_mean_pct = {values.mean() * 100:.4f}")
+        lines.append(f"{name}_sigma_pct = {values.std(ddof=1) * 100:.4f}")
+    return lines
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    reports = {"startup": startup_report, "noise": noise_report}
+    reports = {
+        "startup":      startup_report,
+        "noise":        noise_report,
+        "noise_tester": lambda run_dir: noise_report(run_dir, "0.1 Hz to 5 Hz"),
+        "bit_match":    bit_match_report,
+    }
     if len(argv) != 1 or argv[0] not in reports:
         sys.exit(f"usage: python -m willow.measure {{{','.join(reports)}}}")
     run_dir = os.environ.get("SIGNOFF_DIR", ".")

@@ -2,6 +2,7 @@
 # test_trim.py   trim fit, measurement files and bench figures
 # ----------------------------------------------------------------------------
 
+import itertools
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +13,13 @@ from willow import tester, trim
 CASES   = Path(__file__).parent / "cases"
 UNIT_B1 = np.array([1, 2, 4, 8, 16]) / 128
 UNIT_B2 = np.array([1, 2, 4, 8, 16]) / 1024
+
+# Bit weight errors against the stage's own diode at 1 sigma, from the kit's
+# mismatch model (bit_match bench, typ, 2 samples of 24 copies, schematic).
+# The dies below cover every bit out to COVERED_SIGMA, with either sign.
+SIGMA_B1      = np.array([0.80, 1.34, 1.41, 1.93, 1.59]) / 100
+SIGMA_B2      = np.array([0.47, 0.76, 1.14, 1.53, 1.83]) / 100
+COVERED_SIGMA = 4
 
 # weights of the die in tests/cases
 CASE_V0 = 571.3
@@ -32,6 +40,36 @@ def die_readings(v0, a0, a, c):
 
 def case_text(name):
     return (CASES / name).read_text()
+
+
+def reach_v0(a, c, fraction):
+    highest = (0.875 + a.sum()) * (1 + c.sum())
+    low, high = 600 / highest * 1.01, 600 / 0.875 * 0.99
+    return low + fraction * (high - low)
+
+
+def kit_dies(seed, count):
+    rng = np.random.default_rng(seed)
+    for _ in range(count):
+        a = UNIT_B1 * (1 + SIGMA_B1 * rng.standard_normal(5))
+        c = UNIT_B2 * (1 + SIGMA_B2 * rng.standard_normal(5))
+        yield reach_v0(a, c, rng.uniform()), a, c
+
+
+def trimmed_error(v0, a, c, noise_mv=0.0, rng=None):
+    readings = die_readings(v0, 0.875, a, c)
+    if noise_mv:
+        readings = readings + noise_mv * rng.standard_normal(readings.size)
+    weights = trim.fit(np.round(readings, 1))
+    b1, b2, predicted = trim.choose(weights)
+    trimmed = die_mv(v0, 0.875, a, c, b1, b2)
+    return trim.error_pct(trimmed), predicted, trimmed
+
+
+def worst_error(noise_mv, seed=11, count=300):
+    rng = np.random.default_rng(seed + 1000)
+    return max(abs(trimmed_error(v0, a, c, noise_mv, rng)[0])
+               for v0, a, c in kit_dies(seed, count))
 
 # ----------------------------------------------------------------------------
 # Fit and choice
@@ -68,6 +106,68 @@ def test_trim_within_limit_on_mismatched_dies(seed, sign):
 
     assert abs(trim.error_pct(trimmed)) <= trim.LIMIT_PCT
     assert predicted == pytest.approx(trimmed, rel=5e-4)
+
+
+def test_trim_within_limit_on_kit_mismatch():
+    for v0, a, c in kit_dies(seed=5, count=300):
+        error, predicted, trimmed = trimmed_error(v0, a, c)
+
+        assert abs(error) <= trim.LIMIT_PCT
+        assert predicted == pytest.approx(trimmed, rel=5e-4)
+
+
+# Every sign pattern of the ten bits at COVERED_SIGMA, at both ends and the
+# middle of the core voltages that the die can reach.
+def test_trim_within_limit_at_covered_sigma_any_signs():
+    worst = 0.0
+    for signs in itertools.product((-1, 1), repeat=10):
+        signs = np.array(signs)
+        a = UNIT_B1 * (1 + COVERED_SIGMA * SIGMA_B1 * signs[:5])
+        c = UNIT_B2 * (1 + COVERED_SIGMA * SIGMA_B2 * signs[5:])
+        for fraction in (0.0, 0.5, 1.0):
+            error, _, _ = trimmed_error(reach_v0(a, c, fraction), a, c)
+            worst = max(worst, abs(error))
+
+    assert worst <= trim.LIMIT_PCT
+
+
+# Listed miss: this die's bits are within ±15% but of mixed signs, up to
+# 11 sigma of the kit's mismatch, far outside COVERED_SIGMA. Alpha jumps 3.8%
+# from B1 15 to 16 while beta spans 2.9%, so no code comes within the limit,
+# and the trim must print the die as a miss.
+MIXED_B1 = np.array([1.05, 1.70, 3.81, 6.85, 18.13]) / 128
+MIXED_B2 = np.array([1.12, 2.13, 3.92, 7.72, 14.81]) / 1024
+
+
+def test_mixed_sign_die_outside_coverage_is_a_miss(capsys):
+    table = np.array([[die_mv(591.98, 0.875, MIXED_B1, MIXED_B2, b1, b2)
+                       for b2 in range(32)] for b1 in range(32)])
+    best = table.flat[np.argmin(np.abs(table - 600))]
+    assert trim.error_pct(best) == pytest.approx(0.305, abs=0.001)
+
+    readings = trim.parse(CASES / "die_mixed_signs.txt")
+    np.testing.assert_allclose(
+        readings.values, np.round(die_readings(591.98, 0.875, MIXED_B1, MIXED_B2), 1))
+    assert trim.main([str(CASES / "die_mixed_signs.txt")]) == 1
+    output = capsys.readouterr().out
+    assert "trimmed error +0.300 %" in output
+    assert "verdict: miss" in output
+
+
+# Reading noise of the trim bench, seeded, through the fit
+def test_trim_within_limit_with_reading_noise():
+    assert worst_error(tester.READING_NOISE_MV) <= trim.LIMIT_PCT
+
+
+# Listed miss: at 0.5 mV rms the same dies are no longer held within the
+# limit. The worst error grows about in proportion to the reading noise.
+def test_reading_noise_growth_to_a_miss():
+    rounding = worst_error(0.0)
+    nominal = worst_error(tester.READING_NOISE_MV)
+    large = worst_error(0.5)
+
+    assert rounding < nominal < large
+    assert large > trim.LIMIT_PCT
 
 
 def test_choose_known_code():
@@ -276,3 +376,91 @@ def test_bench_deck():
     assert "vvdd   vdd   0  dc {vdd} pwl(0 0 10u {vdd})" in lines
     assert "cd0   d0  0  1e-09" in lines
     assert lines[-1] == ".end"
+
+
+# ----------------------------------------------------------------------------
+# Tester session
+# ----------------------------------------------------------------------------
+
+class FakeSession(tester.Spice):
+    """A synthetic die behind the session's own reading counter."""
+
+    def __init__(self):
+        self.readings = 0
+        self.word = (trim.RESET_B1, 0)
+        self.tester = True
+        self.taken = []
+
+    def set_conditions(self, vdd, temp):
+        pass
+
+    def set_word(self, b1, b2):
+        self.word = (b1, b2)
+
+    def set_tester(self, connected):
+        self.tester = connected
+
+    def power_up_at(self, b1, b2):
+        self.set_word(b1, b2)
+
+    def settled_vref_mv(self, step):
+        self.taken.append((step, self.tester))
+        return die_mv(CASE_V0, 0.875, CASE_B1, CASE_B2, *self.word)
+
+
+def test_measurements_count_every_reading(tmp_path):
+    session = FakeSession()
+
+    result = tester.trim_sequence(session, tmp_path, seed=3)
+
+    loaded = [step for step, connected in session.taken if connected]
+    assert result["measurements"] == len(loaded) == 12
+    assert loaded == list(trim.STEP_NAMES) + [trim.VERIFY]
+    assert session.taken[-1] == ("the chosen code, unloaded", False)
+    assert session.readings == len(session.taken) == 13
+
+    # the untrimmed figure is the fit's, from noisy readings
+    assert result["untrimmed"] == pytest.approx(
+        die_mv(CASE_V0, 0.875, CASE_B1, CASE_B2, trim.RESET_B1, 0), rel=2e-3)
+
+
+def test_extra_reading_is_counted():
+    session = FakeSession()
+    session.vref_mv("base")
+    session.vref_mv("base")
+    assert session.readings == 2
+
+
+def test_reading_noise_is_seeded_and_sized():
+    assert tester.reading_noise_mv(7, 3) == tester.reading_noise_mv(7, 3)
+    assert tester.reading_noise_mv(7, 3) != tester.reading_noise_mv(7, 4)
+    assert tester.reading_noise_mv(7, 3) != tester.reading_noise_mv(8, 3)
+
+    draws = np.array([tester.reading_noise_mv(7, index) for index in range(20000)])
+    assert draws.std() == pytest.approx(tester.READING_NOISE_MV, rel=0.03)
+    assert abs(draws.mean()) < 0.03 * tester.READING_NOISE_MV
+
+
+def test_noisy_readings_repeat(tmp_path):
+    first = tester.trim_sequence(FakeSession(), tmp_path, seed=3)["readings"]
+    again = tester.trim_sequence(FakeSession(), tmp_path, seed=3)["readings"]
+    other = tester.trim_sequence(FakeSession(), tmp_path, seed=4)["readings"]
+
+    assert first == again
+    assert first.values != other.values
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "SIGNOFF_SEED is missing"),
+    ("", "SIGNOFF_SEED is missing"),
+    ("seven", "not a whole number"),
+    ("-3", "not a whole number"),
+    ("1.5", "not a whole number"),
+])
+def test_bad_seed_fails(text, message):
+    with pytest.raises(tester.SimulationError, match=message):
+        tester.signoff_seed(text)
+
+
+def test_seed_read():
+    assert tester.signoff_seed("12") == 12

@@ -22,6 +22,8 @@ TESTER_OHM   = 3e9          # tester input resistance
 TESTER_AMP   = 0.2e-9       # tester input current, sunk from vref as by the resistance
 DRIVE_OHM    = 1e3          # source impedance of each d pin
 DRIVE_FARAD  = 1e-9         # with DRIVE_OHM, 1 us edges
+READING_NOISE_MV = 0.16     # rms of one 100 ms reading, 0.1 Hz to 5 Hz
+VERIFY_INDEX = len(trim.STEPS)
 SANE_MV      = (400.0, 800.0)
 SWEEP_TEMP   = (-40, 125, 15)
 POWER_UP_US  = 400          # the 2 nA stack of b2_0 charges in about 200 us
@@ -44,6 +46,22 @@ class InsaneReading(RuntimeError):
 # ----------------------------------------------------------------------------
 # Measurements
 # ----------------------------------------------------------------------------
+
+# The noise_tester bench gives 0.135 mV at typ, 0.140 at slow and 0.130 at
+# fast (reset code, 3.3 V, 27 C). The readings at B1 = 31 run at a gain up
+# to 1.15 times the reset code's, so the slow figure is scaled by that.
+def reading_noise_mv(seed, index):
+    rng = np.random.default_rng([seed, index])
+    return READING_NOISE_MV * rng.standard_normal()
+
+
+def signoff_seed(text):
+    if text is None or not text.strip():
+        raise SimulationError("SIGNOFF_SEED is missing, so the reading noise can't be drawn")
+    if not text.strip().isdigit():
+        raise SimulationError(f"SIGNOFF_SEED is '{text}', not a whole number")
+    return int(text)
+
 
 def check_sane(step, value_mv):
     low, high = SANE_MV
@@ -136,6 +154,7 @@ class Spice:
         self.folder = Path(folder)
         self.vddd = vddd
         self.marks = 0
+        self.readings = 0
         self.word = (trim.RESET_B1, 0)
         self.tester = True
         self.end_us = None
@@ -194,12 +213,21 @@ class Spice:
         self.set_tester(self.tester)
         self.set_word(*self.word)
 
+    def vref_mv(self, step):
+        self.readings += 1
+        return self.settled_vref_mv(step)
+
+    def power_up_at(self, b1, b2):
+        self.set_word(b1, b2)
+        self.end_us = POWER_UP_US
+        self.power_up()
+
     # Newton and gmin stepping fail on some trim words, where the npn13G2
     # self-heating node goes to NaN. The readings are therefore taken like the
     # tester's own: one transient from power-up, paused at the end of each word's
     # slot. On the word compared, the end of a power-up agreed with a
     # converged operating point to 1 uV.
-    def vref_mv(self, step):
+    def settled_vref_mv(self, step):
         if self.end_us is None:
             self.end_us = POWER_UP_US
             self.power_up()
@@ -263,11 +291,11 @@ class Spice:
 
 # A transient that stops at a word change can't be resumed, so the whole trim
 # is run again from power-up, starting with the next print step.
-def tester_trim(spice, folder):
+def tester_trim(spice, folder, seed):
     for attempt in range(len(STEPS_US)):
         spice.first_step = attempt
         try:
-            return trim_sequence(spice, folder)
+            return trim_sequence(spice, folder, seed)
         except SimulationError:
             if attempt == len(STEPS_US) - 1:
                 raise
@@ -275,39 +303,49 @@ def tester_trim(spice, folder):
                   f"with a {STEPS_US[attempt + 1]} us step")
 
 
-def trim_sequence(spice, folder):
+def tester_reading(spice, seed, index, step):
+    noise = 0.0 if seed is None else reading_noise_mv(seed, index)
+    return round(spice.vref_mv(step) + noise, 1)
+
+
+def trim_sequence(spice, folder, seed):
     spice.set_conditions(TRIM_VDD, TRIM_TEMP)
-    spice.set_tester(False)
-    spice.set_word(trim.RESET_B1, 0)
-    untrimmed = spice.vref_mv("the reset code, unloaded")
     spice.set_tester(True)
+    spice.power_up_at(trim.RESET_B1, 0)
+    first = spice.readings
+    noise = "none" if seed is None else f"{READING_NOISE_MV} mV rms, seed {seed}"
+    comments = ["willow_ref die, simulated tester readings", f"reading noise {noise}"]
 
+    # eleven readings and the fit
     readings = []
-    for step, b1, b2 in trim.STEPS:
+    for index, (step, b1, b2) in enumerate(trim.STEPS):
         spice.set_word(b1, b2)
-        readings.append(round(spice.vref_mv(step), 1))
+        readings.append(tester_reading(spice, seed, index, step))
     file = Path(folder) / "trim_readings.txt"
-    trim.write(file, readings, comments=["willow_ref die, simulated tester readings"])
-
+    trim.write(file, readings, comments=comments)
     weights = trim.fit(trim.parse(file).values)
     b1, b2, predicted = trim.choose(weights)
-    spice.set_word(b1, b2)
-    verify = round(spice.vref_mv(trim.VERIFY), 1)
-    trim.write(file, readings, (b1, b2, verify),
-               comments=["willow_ref die, simulated tester readings"])
-    parsed = trim.parse(file)
 
+    # verify reading
+    spice.set_word(b1, b2)
+    verify = tester_reading(spice, seed, VERIFY_INDEX, trim.VERIFY)
+    trim.write(file, readings, (b1, b2, verify), comments=comments)
+    parsed = trim.parse(file)
+    measurements = spice.readings - first
+
+    # The bench's own look at the die's true output, without the tester and
+    # without reading noise. No tester takes it, so it is left out of the count.
     spice.set_tester(False)
     vout = spice.vref_mv("the chosen code, unloaded")
     return {
-        "untrimmed": untrimmed,
+        "untrimmed": float(trim.predict(weights)[trim.RESET_B1, 0]),
         "readings": parsed,
         "b1": b1,
         "b2": b2,
         "predicted": predicted,
         "verify": verify,
         "vout": vout,
-        "measurements": len(parsed.values) + (parsed.verify is not None),
+        "measurements": measurements,
     }
 
 
@@ -345,10 +383,12 @@ def environment():
     return deck, folder, vdd, vddd
 
 
-def run_trim(spice, folder):
-    result = tester_trim(spice, folder)
+def run_trim(spice, folder, seed_text):
+    seed = signoff_seed(seed_text)
+    result = tester_trim(spice, folder, seed)
     untrimmed = result["untrimmed"]
     print_trim(result)
+    print(f"untrimmed output {untrimmed:.2f} mV, predicted by the fit at B1 {trim.RESET_B1}, B2 0")
     error = trim.error_pct(result["vout"])
     print(f"measurements = {result['measurements']}")
     print(f"code = {trim.register_word(result['b1'], result['b2'])}")
@@ -362,8 +402,13 @@ def run_trim(spice, folder):
         print(f"verdict: miss, trimmed error {error:+.4f} % outside ±{trim.LIMIT_PCT} %")
 
 
-def run_drift(spice, folder, vdd):
-    result = tester_trim(spice, folder)
+# A drift run has nominal devices and no seed. Its trim then reads without
+# noise, which moves the chosen code by a step at most and the drift not at all.
+def run_drift(spice, folder, vdd, seed_text):
+    seed = signoff_seed(seed_text) if seed_text else None
+    if seed is None:
+        print("nominal devices: trim readings taken without reading noise")
+    result = tester_trim(spice, folder, seed)
     print_trim(result)
     print(f"trim_error_pct = {abs(trim.error_pct(result['vout'])):.4f}")
 
@@ -388,11 +433,12 @@ def main(argv=None):
     spice = None
     try:
         deck, folder, vdd, vddd = environment()
+        seed_text = os.environ.get("SIGNOFF_SEED")
         spice = Spice(deck, folder, vddd)
         if argv[0] == "trim":
-            run_trim(spice, folder)
+            run_trim(spice, folder, seed_text)
         else:
-            run_drift(spice, folder, vdd)
+            run_drift(spice, folder, vdd, seed_text)
     except SimulationError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1

@@ -11,7 +11,8 @@ willow-trim design review
 
 The plan was reviewed before any design work by reviewers who had no part in
 it, working concrete cases by reading and arithmetic. A second reading of the
-plan and the specification later added cases R9 to R12. The table gives each
+plan and the specification later added cases R9 to R12, and a review of the
+trim procedure and its testbench added R13 to R16. The table gives each
 finding with its failing case, its severity, the fix now in the design, the
 run or test that covers it, and its result so far. Results name the bench,
 the corner and the netlist kind (schematic, since no block is drawn yet).
@@ -134,6 +135,55 @@ the corner and the netlist kind (schematic, since no block is drawn yet).
      - trim unit tests (word mapping); trim bench (code through the
        shifters); register path from sdi and otp_code
      - partly: the mapping is tested both ways, and the trim bench drives every chosen word through the shifters; the register path from sdi and otp_code is not built yet, listed
+   * - R13
+     - Reading noise missing from the trim
+     - The output's flicker noise, about 145 µVrms from 0.1 to 10 Hz at typ
+       (noise bench with that band, schematic), is 1.5 times the tester's
+       0.1 mV step, and no reading had a defined band. Through the fit on
+       synthetic dies, 0.145, 0.25 and 0.5 mV rms raise the worst trimmed
+       error to about 0.14%, 0.21% and 0.41%.
+     - high
+     - A reading is the mean of vref over 100 ms, so it sees 0.1 Hz to 5 Hz.
+       The trim bench adds 0.16 mV rms to every reading, seeded from the
+       sample and the step, and the budget carries it.
+     - noise_tester bench at typ, slow and fast; trim unit tests with
+       reading noise; trim bench
+     - met: 135 µVrms at typ, 140 at slow and 130 at fast, 0.1 Hz to 5 Hz (noise_tester bench, 3.3 V, 27 C, schematic); worst trimmed error 0.047% without noise and 0.130% with 0.16 mV rms on 300 dies, 0.162% on 4σ dies (unit tests); 0.357% at 0.5 mV rms, kept as a listed case; trimmed error 0.060% and 0.023% with the noise (trim bench, typ, samples 1 and 2, schematic)
+   * - R14
+     - Test dies with bit errors of one sign
+     - Bits within ±15% of mixed signs (a_i·128 = 1.05, 1.70, 3.81, 6.85,
+       18.13 and c_j·1024 = 1.12, 2.13, 3.92, 7.72, 14.81 at V0 = 591.98 mV)
+       make alpha jump 3.8% from B1 = 15 to 16 while beta spans 2.9%, and
+       the best code is 601.83 mV (+0.31%).
+     - medium
+     - Test dies drawn with both signs from the kit's mismatch (σ of 0.47% to
+       1.93% a bit), and every sign pattern at 4σ. The code grid line is
+       set from these. The ±15% die is kept as a case outside that cover.
+     - trim unit tests; bit_match bench at typ
+     - met: code grid 0.085% at 4σ of either sign, against 0.08% stated before for mismatch of no given size; worst trimmed error 0.056% on 4σ dies with rounding (unit tests); σ from the bit_match bench (typ, 2 samples of 24 copies, schematic); the ±15% die is printed as a miss at +0.300%, listed
+   * - R15
+     - Measurement count fixed by construction
+     - measurements was the parsed file's length plus one, which the parser
+       holds at 12, while the bench took a thirteenth, uncounted reading at
+       the reset code for the untrimmed figure.
+     - medium
+     - The tester session counts every reading it takes, loaded or not, and
+       the bench prints that count. The untrimmed figure is the fit's
+       prediction at the reset code. The final unloaded look at vref for
+       error_pct is the testbench's own, not a tester reading, and is not
+       counted.
+     - trim unit test with a fake session; trim bench
+     - met: 13 readings taken and 12 printed before; 12 counted of 12 taken now (unit test); measurements = 12 on both dies, untrimmed error -1.02% and +1.91% from the fit (trim bench, typ, samples 1 and 2, schematic)
+   * - R16
+     - make trim simulates more dies than it prints
+     - make trim SAMPLE=7 runs seven dies to print one, because signoff sim
+       gets --samples of at least SAMPLE.
+     - low
+     - None: signoff sim can't select one sample (--samples sets a count,
+       --seed draws another set). The README gives the cost beside the
+       command.
+     - signoff sim options; README Sect. 4
+     - open: SAMPLE=N runs N dies of 1 to 2 minutes each, stated
 
 2. Points without a failing case
 ================================

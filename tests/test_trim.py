@@ -116,16 +116,31 @@ def test_trim_within_limit_on_kit_mismatch():
         assert predicted == pytest.approx(trimmed, rel=5e-4)
 
 
-# Every sign pattern of the ten bits at COVERED_SIGMA, at both ends and the
-# middle of the core voltages that the die can reach.
-def test_trim_within_limit_at_covered_sigma_any_signs():
-    worst = 0.0
+# every sign pattern of the ten bits at COVERED_SIGMA
+def covered_dies():
     for signs in itertools.product((-1, 1), repeat=10):
         signs = np.array(signs)
-        a = UNIT_B1 * (1 + COVERED_SIGMA * SIGMA_B1 * signs[:5])
-        c = UNIT_B2 * (1 + COVERED_SIGMA * SIGMA_B2 * signs[5:])
-        for fraction in (0.0, 0.5, 1.0):
-            error, _, _ = trimmed_error(reach_v0(a, c, fraction), a, c)
+        yield (UNIT_B1 * (1 + COVERED_SIGMA * SIGMA_B1 * signs[:5]),
+               UNIT_B2 * (1 + COVERED_SIGMA * SIGMA_B2 * signs[5:]))
+
+
+def test_code_grid_within_budget_at_covered_sigma():
+    worst = 0.0
+    for a, c in covered_dies():
+        table = np.sort(np.outer(0.875 + trim.BIT_TABLE @ a, 1 + trim.BIT_TABLE @ c).ravel())
+        worst = max(worst, (np.diff(table) / table[1:]).max() / 2 * 100)
+
+    assert worst <= 0.085
+
+
+# seven core voltages across the die's reach, with and without reading noise
+@pytest.mark.parametrize("noise_mv", [0.0, tester.READING_NOISE_MV])
+def test_trim_within_limit_at_covered_sigma_any_signs(noise_mv):
+    rng = np.random.default_rng(3)
+    worst = 0.0
+    for a, c in covered_dies():
+        for fraction in np.linspace(0, 1, 7):
+            error, _, _ = trimmed_error(reach_v0(a, c, fraction), a, c, noise_mv, rng)
             worst = max(worst, abs(error))
 
     assert worst <= trim.LIMIT_PCT

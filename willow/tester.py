@@ -16,24 +16,24 @@ from willow import trim
 # Bench conditions
 # ----------------------------------------------------------------------------
 
-TRIM_VDD     = 3.3          # V
-TRIM_TEMP    = 27           # C
-TESTER_OHM   = 3e9          # tester input resistance
-TESTER_AMP   = 0.2e-9       # tester input current, sunk from vref as by the resistance
-DRIVE_OHM    = 1e3          # source impedance of each d pin
-DRIVE_FARAD  = 1e-9         # with DRIVE_OHM, 1 us edges
-READING_NOISE_MV = 0.16     # rms of one 100 ms reading, 0.1 Hz to 5 Hz
-VERIFY_INDEX = len(trim.STEPS)
-SANE_MV      = (400.0, 800.0)
-SWEEP_TEMP   = (-40, 125, 15)
-POWER_UP_US  = 400          # the 2 nA stack of b2_0 charges in about 200 us
-SLOT_US      = 80           # each later word, held in the same transient
-STEPS_US     = (0.5, 0.2, 0.1)   # print steps of the power-up, tried in turn
-CHECK_US     = 10           # a reading may move by SETTLED_MV over this time
-SETTLED_MV   = 0.02
-TOP          = "netlists/willow_ref.sp"
-PINS         = tuple(f"d{k}" for k in range(9, -1, -1))
-OUTPUT_LINES = 200000
+TRIM_VDD         = 3.3          # V
+TRIM_TEMP        = 27           # C
+TESTER_OHM       = 3e9          # tester input resistance
+TESTER_AMP       = 0.2e-9       # tester input current, sunk from vref as by the resistance
+DRIVE_OHM        = 1e3          # source impedance of each d pin
+DRIVE_FARAD      = 1e-9         # with DRIVE_OHM, 1 us edges
+READING_NOISE_MV = 0.16         # rms of one 100 ms reading, 0.1 Hz to 5 Hz
+VERIFY_INDEX     = len(trim.STEPS)
+SANE_MV          = (400.0, 800.0)
+SWEEP_TEMP       = (-40, 125, 15)
+POWER_UP_US      = 400          # the 2 nA stack of b2_0 charges in about 200 us
+SLOT_US          = 80           # each later word, held in the same transient
+STEPS_US         = (0.5, 0.2, 0.1)   # print steps of the power-up, tried in turn
+CHECK_US         = 10           # a reading may move by SETTLED_MV over this time
+SETTLED_MV       = 0.02
+TOP              = "netlists/willow_ref.sp"
+PINS             = tuple(f"d{k}" for k in range(9, -1, -1))
+OUTPUT_LINES     = 200000
 
 
 class SimulationError(RuntimeError):

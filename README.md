@@ -61,12 +61,101 @@ The tester measures vref at 3.3 V and 27 C. It takes eleven readings: both
 words at zero, each bit of B1 alone with B2 = 31, and each bit of B2 alone with
 B1 = 31. `willow.trim` fits the base and unit weights from them in closed form,
 predicts all 1024 codes and picks the one nearest 600 mV. A twelfth reading at
-that code verifies it. Readings are taken to 0.1 mV.
+that code verifies it. These twelve are the only readings taken from the die.
+The untrimmed output is not read but predicted by the fit at the reset code
+(B1 = 16, B2 = 0).
+
+### 3.1 Readings
+
+Each reading is the mean of vref over an aperture of 100 ms (5 cycles of
+50 Hz and 6 of 60 Hz), taken after the word has settled, and is rounded to
+0.1 mV. A 100 ms mean has a noise bandwidth of 5 Hz, and the twelve readings
+take a few seconds, so a reading sees the output noise from 0.1 Hz to 5 Hz.
+The table gives that noise from the noise_tester bench (reset code, 3.3 V,
+27 C, schematic).
+
+| Corner | Noise, 0.1 Hz to 5 Hz |
+|---|---|
+| typ | 135 µVrms |
+| slow (ss) | 140 µVrms |
+| fast (ff) | 130 µVrms |
+
+The noise is flicker noise, mostly of the core's PMOS mirror and the OTA input
+pair (80% of the power at typ). Averaging therefore does little: flicker noise
+holds the same power in every decade, so a longer aperture, which also
+lengthens the session, leaves a reading's noise about where it is. The
+readings at B1 = 31 run at up to 1.15 times the gain of the reset code, so the
+trim bench adds a Gaussian error of 0.16 mV rms to every reading before
+rounding. It is seeded from the run's sample (SIGNOFF_SEED) and the step, so a
+rerun gives the same readings, and the bench fails if the seed is missing or
+is not a whole number. The drift bench trims nominal devices, which have no
+seed, and takes its readings without noise.
 
 vref has no buffer, so the tester's input must load it by at most 0.01% of
 the output. The tester's input resistance must be at least 3 GΩ and its input
 current at most 0.2 nA. The trim bench applies exactly that load during all
-twelve readings and takes the trimmed error with the load removed.
+twelve readings.
+
+The trim bench counts every reading of its tester session and prints the count
+as measurements. After the verify reading it looks once more at vref, at the
+chosen code with the tester's load removed and without reading noise, and
+reports the trimmed error (error_pct) from that value. No tester takes that
+reading. It is the testbench's measure of the die's true output, and it is not
+counted.
+
+### 3.2 Error budget
+
+The specification allows ±0.25% (1.5 mV) after trim. The code grid, the
+tester's resolution and the reading noise act together through the fit, so
+they are budgeted by their joint worst case on synthetic dies, as the next
+table shows.
+
+| Contribution | Budget |
+|---|---|
+| Code grid, tester resolution of 0.1 mV and reading noise of 0.16 mV rms, through the fit | 0.17% |
+| Departure from the product model (finite output resistance, Vref moving with the code, leakage) | 0.05% |
+| Margin | 0.03% |
+
+The next table breaks the first line down, from the unit tests of the trim
+(tests/test_trim.py). Their dies have every bit at 4σ of the kit's mismatch
+in all 1024 sign patterns, each at seven core voltages across the trim's
+reach, or are 300 dies drawn from the same σ.
+
+| Dies | Code grid alone | With 0.1 mV rounding | With rounding and 0.16 mV rms noise |
+|---|---|---|---|
+| Every bit at 4σ, either sign | 0.085% (half the largest gap of A) | 0.056% | 0.162% |
+| 300 dies drawn from the kit's σ | | 0.047% | 0.130% |
+
+With 0.5 mV rms of reading noise the same 300 dies reach 0.357%, outside the
+limit, so the reading noise must stay near the figure above.
+
+The bit errors are drawn from the σ in the next table, each bit's current
+against its stage's diode. They come from the bit_match bench (typ, 2 samples
+of 24 copies of each stage, so 48 a bit, schematic), which applies the kit's
+mismatch model to the DAC's own units: sg13_hv_nmos W/L = 2/10 µm in stage 1
+and sg13_hv_pmos W/L = 0.5/10 µm in stage 2. Each figure is known to about
+±10%. By hand, the model's Pelgrom coefficients (7 mV·µm for the NMOS and
+4.5 mV·µm for the PMOS threshold, with a 3 nm width spread) give 1.9% for
+either unit, as the single-unit bits show.
+
+| Bit | Built as | σ | Bit | Built as | σ |
+|---|---|---|---|---|---|
+| b1_4 | 2 units in parallel | 1.59% | b2_4 | 1 unit | 1.83% |
+| b1_3 | 1 unit | 1.93% | b2_3 | stack of 2 | 1.53% |
+| b1_2 | stack of 2 | 1.41% | b2_2 | stack of 4 | 1.14% |
+| b1_1 | stack of 4 | 1.34% | b2_1 | stack of 8 | 0.76% |
+| b1_0 | stack of 8 | 0.80% | b2_0 | stack of 16 | 0.47% |
+
+The unit tests cover every bit out to 4σ with either sign. Further out, the
+step of alpha from B1 = 15 to 16 can exceed the span of beta, and no code may
+lie within the limit. The test case tests/cases/die_mixed_signs.txt is
+such a die, with bits within ±15% of mixed signs (up to 11σ): alpha jumps
+3.8% while beta spans 2.9%, its best code is 601.83 mV (+0.31%), and the trim
+prints it as a miss. The bench also shows stacked bits 0.6% to 1.4% above
+their nominal weight on every copy, which the trim measures like any other
+error.
+
+### 3.3 Measurement file
 
 The measurement file holds one reading a line, `step b1 b2 value_mv`, with the
 steps base, b1_0 to b1_4, b2_0 to b2_4 and verify, in that order (see
@@ -83,11 +172,16 @@ Every target runs from the project's root. The next table lists them.
 | `make tables` | sweeps sg13_hv_nmos and sg13_hv_pmos at typical into gm/ID tables in build/tables |
 | `make sizing` | lists every MOS of the blocks with the current and gm/ID it was sized for, against the tables |
 | `make sim CORNER=slow TEMP=-40` | runs the whole reference at one corner and temperature from power-up, and prints vref, the supply current and the key node voltages |
-| `make trim SAMPLE=7 CORNER=typ` | treats mismatch sample 7 as a die, trims it on the transistors, and prints the readings, the chosen code and the trimmed error |
+| `make trim SAMPLE=7 CORNER=typ` | treats mismatch sample 7 as a die, trims it on the transistors, and prints the readings, the chosen code and the trimmed error (see below for its cost) |
 | `make check` | the test command: pytest, then `signoff run` on each configuration in signoff/ |
 | `make layout`, `make model`, `make datasheet` | not built yet; each stops with an error |
 
 The corners are typ, slow and fast, as `signoff/willow.limits.toml` defines them.
+
+`signoff sim` can't select one mismatch sample, because `--samples` sets how
+many are drawn and `--seed` draws another set. `make trim SAMPLE=N` therefore
+simulates samples 1 to N (at least 2) and prints sample N, so it costs N trims
+of 1 to 2 minutes each.
 
 ## 5. Benches
 
@@ -99,13 +193,15 @@ instantiates the top, netlists/willow_ref.sp, with every block as transistors.
 | Bench | Kind | Figures |
 |---|---|---|
 | ref | deck, transient from all nodes at 0 V | vout_mv at the reset code |
-| trim | command, `willow.tester trim`, 20 mismatch samples at 3.3 V and 27 C | error_pct, measurements, untrimmed_pct |
+| trim | command, `willow.tester trim`, 20 mismatch samples at 3.3 V and 27 C | error_pct, measurements (tester readings counted), untrimmed_pct (predicted by the fit) |
 | drift | command, `willow.tester drift`: trim, then -40 to 125 C at the corner's supply | tc_ppm (box method on the mean) |
 | psrr | deck, .ac with a 2 pF load | dc_db, khz_db |
 | startup | deck, 10 µs ramp to 2.7 V, vddd at 0 V, -40 and 125 C | settle_us |
 | loop | deck, loop broken at ctl by a unity buffer | pm_deg, with loop gain and crossover |
 | supply | deck, transient from 0 V | idd_ua, with the key node voltages |
 | noise | deck, .noise from 10 Hz to 100 kHz | vn_uvrms, with the largest sources in post.log |
+| noise_tester | deck, .noise from 0.1 Hz to 5 Hz, no row | vn_uvrms, the noise of one tester reading |
+| bit_match | deck, 24 copies of each DAC stage's diode and outputs, with mismatch, no row | stage1_b4_sigma_pct and the like, the bit errors of the unit tests |
 
 The startup, psrr, loop and noise benches give no figure unless the output
 lies within 540 to 660 mV, so that a core resting with its diodes off fails

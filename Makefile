@@ -35,9 +35,14 @@ sim: venv
 trim: venv
 	$(PYTHON) -m willow.sim --trim --corner $(CORNER) --sample $(SAMPLE)
 
+# ---- layout ----------------------------------------------------------------
+
+layout: venv
+	$(PYTHON) layout/trim_dac.py
+
 # ---- not built yet ---------------------------------------------------------
 
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 
@@ -46,7 +51,7 @@ layout model datasheet:
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \

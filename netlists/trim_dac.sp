@@ -359,11 +359,4 @@ xs24o     c2_4    b2_4   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.
 xs24u     d2_4    b2_4   p2casb  vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs24v     d2_4    nb2_4  vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* ---- wire loads -------------------------------------------------------------
-* Estimated for the bias lines that run along the arrays.
-xwiin     iin     vss    cparasitic c=5f
-xwn1g     n1g     vss    cparasitic c=5f
-xwp2g     p2g     vss    cparasitic c=5f
-xwp2cas   p2cas   vss    cparasitic c=5f
-
 .ends trim_dac

@@ -90,7 +90,7 @@ STAGE2_UNITS = {
 }
 
 # ----------------------------------------------------------------------------
-# Rows outside the arrays, bottom to top
+# Rows outside the arrays
 # ----------------------------------------------------------------------------
 
 NMOS_SWITCHES = ["xs1%d%s" % (bit, s) for bit in range(5) for s in "ntouv"] \
@@ -210,7 +210,6 @@ class Row:
         self.placed = placed        # (device, x of its active area)
         self.gate_tracks = {}
         self.strap_tracks = {}
-        self.jumpers = []
 
 
 def snap(value):
@@ -286,24 +285,22 @@ def pack(spans):
     return tracks
 
 
-def assign_tracks(row, trunks):
+def assign_tracks(row, order):
+    """Tracks of a row's two channels; global nets come first, in order."""
     gates, straps = terminals(row)
 
     def spans(points):
         found = {}
         for x, net, _ in points:
             found.setdefault(net, []).append(x)
-        return [(net, trunks[net] - 0.2 if net in trunks else min(xs) - 0.2, max(xs) + 0.2)
+        return [(net, order[net] - 1e4 if net in order else min(xs) - 0.2, max(xs) + 0.2)
                 for net, xs in found.items()]
 
     # a local net between two neighbouring strips takes a Metal1 jumper
     local = {}
     for index, (x, net, _) in enumerate(straps):
-        if net not in trunks:
+        if net not in order:
             local.setdefault(net, []).append(index)
-    for net, indexes in local.items():
-        if len(indexes) == 2 and indexes[1] == indexes[0] + 1:
-            row.jumpers.append((straps[indexes[0]][0], straps[indexes[1]][0]))
     jumped = {net for net, indexes in local.items()
               if len(indexes) == 2 and indexes[1] == indexes[0] + 1}
     row.gate_tracks = pack(spans(gates))
@@ -370,7 +367,8 @@ def draw_row(top, wiring, row, base, height):
         box(top, METAL1, x - STRAP / 2, base + device_height - 0.1, x + STRAP / 2, end)
         if net not in row.jumped:
             square(top, VIA1, x, strap_y[net], VIA)
-    for x0, x1 in row.jumpers:
+    for net in row.jumped:
+        x0, x1 = [x for x, other, _ in straps if other == net]
         box(top, METAL1, x0 - STRAP / 2, jumper_top - STRAP, x1 + STRAP / 2, jumper_top)
 
     # tracks
@@ -441,32 +439,16 @@ def stack_rows(top, wiring, rows, y, kind, rail):
 # ----------------------------------------------------------------------------
 
 
-def main():
-    global DEVICES, FOOTPRINTS
-    DEVICES = read_schematic(NETLIST)
-    library = gdstk.Library("trim_dac", unit=1e-6, precision=1e-9)
-    specs = {d.spec for d in DEVICES.values()}
-    specs |= {dummy("nmosHV", "vss").spec, dummy("pmosHV", "vdd").spec}
-    FOOTPRINTS = build_cells(specs, library)
-
-    # the spine of Metal3 trunks sits left of the rows
-    unit = FOOTPRINTS[DEVICES["xn1d01"].spec]
-    pitch = unit.right - unit.left + UNIT_GAP
-    nmos = [list_row(NMOS_SWITCHES, 0, "switches1"), list_row(NMOS_BIAS, 0, "bias1")]
-    nmos += map_rows(STAGE1, STAGE1_UNITS, "nmosHV", "vss", 0, pitch, "stage1")
-    pmos = [list_row(PMOS_BIAS, 0, "bias2"), list_row(PMOS_REPLICA, 0, "replica")]
-    pmos += map_rows(STAGE2, STAGE2_UNITS, "pmosHV", "vdd", 0, pitch, "stage2")
-    pmos += [list_row(PMOS_SWITCHES, 0, "switches2")]
-
-    nets = find_globals(nmos + pmos)
-    spine = TRACK * len(nets) + 2.0
-    trunks = {net: 0.5 + TRACK * index for index, net in enumerate(nets)}
+def draw(nmos, pmos, columns, width):
+    """The top cell with the spine of Metal3 trunks left of the rows."""
+    spine = TRACK * width + 2.0
+    trunks = {net: 0.5 + TRACK * column for net, column in columns.items()}
+    shifted = []
     for row in nmos + pmos:
+        shifted.append(row.placed)
         row.placed = [(device, x + spine) for device, x in row.placed]
-        assign_tracks(row, trunks)
-    count = sum(len(row.placed) for row in nmos + pmos)
 
-    top = library.new_cell("trim_dac")
+    top = gdstk.Cell("trim_dac")
     wiring = Wiring(top, trunks)
     left, bottom, right, y = stack_rows(top, wiring, nmos, 0.0, "nmosHV", "vss")
     box(top, THICKOX, left - 0.5, bottom, right + 0.5, y)
@@ -475,7 +457,52 @@ def main():
     box(top, NWELL, left - 1.0, bottom - 0.5, right + 1.0, y + 0.5)
     wiring.trunks_and_ports()
 
+    for row, placed in zip(nmos + pmos, shifted):
+        row.placed = placed
+    return top, wiring.reach
+
+
+def main():
+    global DEVICES, FOOTPRINTS
+    DEVICES = read_schematic(NETLIST)
+    library = gdstk.Library("trim_dac", unit=1e-6, precision=1e-9)
+    specs = {d.spec for d in DEVICES.values()}
+    specs |= {dummy("nmosHV", "vss").spec, dummy("pmosHV", "vdd").spec}
+    FOOTPRINTS = build_cells(specs, library)
+
+    unit = FOOTPRINTS[DEVICES["xn1d01"].spec]
+    pitch = unit.right - unit.left + UNIT_GAP
+    # the switches meet at the NWell edge, which keeps the bit lines short
+    nmos = map_rows(STAGE1, STAGE1_UNITS, "nmosHV", "vss", 0, pitch, "stage1")
+    nmos += [list_row(NMOS_BIAS, 0, "bias1"), list_row(NMOS_SWITCHES, 0, "switches1")]
+    pmos = [list_row(PMOS_SWITCHES, 0, "switches2"), list_row(PMOS_BIAS, 0, "bias2"),
+            list_row(PMOS_REPLICA, 0, "replica")]
+    pmos += map_rows(STAGE2, STAGE2_UNITS, "pmosHV", "vdd", 0, pitch, "stage2")
+
+    nets = find_globals(nmos + pmos)
+    for row in nmos + pmos:
+        assign_tracks(row, {net: index for index, net in enumerate(nets)})
+    count = sum(len(row.placed) for row in nmos + pmos)
+
+    # a first pass with one column a net finds each trunk's reach, and
+    # trunks whose reaches are apart then share a column
+    columns = {net: index for index, net in enumerate(nets)}
+    reach = draw(nmos, pmos, columns, len(nets))[1]
+    ends = []
+    for net in sorted(nets, key=lambda net: (net not in ("vdd", "vss"), reach[net][0])):
+        low, high = reach[net]
+        for index, end in enumerate(ends):
+            if end + 1.0 < low:
+                ends[index] = high
+                columns[net] = index
+                break
+        else:
+            columns[net] = len(ends)
+            ends.append(high)
+    top = draw(nmos, pmos, columns, len(ends))[0]
+
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    library.add(top)
     library.write_gds(OUTPUT)
     (x0, y0), (x1, y1) = top.bounding_box()
     print("trim_dac: %d devices, %.1f x %.1f um, %s" % (count, x1 - x0, y1 - y0, OUTPUT))

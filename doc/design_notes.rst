@@ -9,7 +9,8 @@ willow-trim design notes
 Each failure below was met in simulation while the blocks were built. The
 note gives the case, its cause and the fix that is now in the netlists. The
 bench is named where the failure showed, with its corner and the netlist kind
-(schematic throughout, since no block is drawn yet).
+(schematic throughout). The drawn trim DAC core, its checks and the failures
+met while drawing it are in Sect. 6.
 
 1. Core
 =======
@@ -178,3 +179,126 @@ point at the same corner and temperature did not converge at typical, 2.7 V
 and -40 C. The first PSRR deck lost the operating-point vector when the
 AC analysis made a new plot, and so gave no figure at all; it now reads the
 operating-point plot by name.
+
+6. Trim DAC layout
+==================
+
+6.1 Arrangement
+---------------
+
+The DAC core is drawn by ``make layout`` (layout/trim_dac.py). The kit's
+nmosHV and pmosHV PCells are generated one size at a time through KLayout's
+Python, and gdstk places them and draws every strap. Devices stand in rows.
+Each row has a channel of Metal2 gate tracks below it and a channel of Metal2
+source and drain tracks above it, reached by Metal1 straps and Via1. Series
+units that sit side by side are joined by a Metal1 jumper. Every net that
+leaves a row runs on a Metal3 trunk in a spine left of the rows, and trunks
+whose spans do not overlap share a column. A substrate or well tie runs under
+every row and above the last. The rows are listed below, from the bottom.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Rows
+     - Device
+     - Content
+   * - stage 1 array, 9 rows of 9
+     - NMOS 2/10 µm
+     - 16 diode, 14 fixed, 2 b1_4 and 1 b1_3 units in a 5 by 7 common-centroid
+       core with 2 inner dummies, a ring of dummies, and strips above and below
+       with half of each stack (b1_2, b1_1, b1_0 and the n1x bias stack)
+   * - stage 1 bias
+     - NMOS
+     - input cascode diode, fixed-output cascode, the bit cascodes and dump
+       devices, n1x cascode
+   * - NMOS switches
+     - NMOS 0.5/0.5 µm
+     - the inverter NMOS and four switches of each b1 bit, the inverter NMOS
+       of each b2 bit
+   * - PMOS switches
+     - PMOS 0.5/0.5 µm
+     - the inverter PMOS of each b1 bit, the inverter PMOS and four switches
+       of each b2 bit
+   * - stage 2 bias, 2 rows
+     - PMOS
+     - diode and output cascodes, the bit cascodes and dump devices, the p2cas
+       replica stack and p2xr
+   * - stage 2 array, 22 rows of 10
+     - PMOS 0.5/10 µm
+     - 64 diode and 64 fixed units, four middle rows with the b2 stacks
+       (16, 8, 4 and 2 units) and the b2_4 unit, a ring of dummies
+
+Every row of both arrays reads the same from either end, and the arrays are
+symmetric through their centres, so a linear gradient along the gate lines
+and the source rails, or across the array, moves the diode and each output by
+the same amount. Each stage-2 row holds four diode and four fixed units
+(pattern D F F D D F F D or its complement). Each stack is split into two
+strips that mirror each other through the centre. The single b2_4 unit cannot
+sit on the centre of an even array and lies 3.5 columns off it. Its weight is
+measured by the trim. Rows that mirror each other get the same channel
+heights. Dummies have gate, source and drain on their own rail, so that LVS
+drops them. The maps are written at the top of layout/trim_dac.py.
+
+6.2 Results
+-----------
+
+The table gives the results of ``signoff run signoff/trim_dac.toml --only
+drc,lvs,pex,faults -j 2`` (signoff 1.6c) on the layout now built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Result
+   * - Size
+     - 137.1 by 337.9 µm, 46306 µm² (trim_dac.area_um2), 298 devices and
+       93 dummies
+   * - DRC
+     - no violation of the kit's deck (density and antenna rules not run)
+   * - LVS
+     - match, 157 devices and 103 nets after parallel devices are merged
+   * - Extraction
+     - passes; n1g 446 fF, p2g 895 fF, iin 51 fF, p2cas 65 fF, out 62 fF
+   * - Planted fault
+     - b1_3_via_missing caught by LVS (104 nets in the layout, 103 in the
+       schematic)
+
+The capacitances come from ``signoff extract signoff/trim_dac.toml
+trim_dac``. They replace the 5 fF wire loads once estimated for iin, n1g, p2g
+and p2cas, which were taken out of the schematic. Most of p2g's load is to
+vdd (763 fF), its own source rail, and most of n1g's is to vss (339 fF). The
+code_grid row of the configuration needs the DAC bench, which is not part of
+this layout.
+
+6.3 NWell enclosure of the outer ties
+-------------------------------------
+
+The first DRC run failed NW.e1 twice, at the lowest and highest well ties of
+the PMOS rows. The NWell ended 0.5 µm past those ties, and inside thick oxide
+the rule is 0.62 µm. The NWell and the thick oxide of the PMOS rows now reach
+1.0 µm past the outer ties.
+
+6.4 Long bit lines
+------------------
+
+With the NMOS switches at the bottom of the block and the PMOS switches at
+the top, every bit line ran the full height on its trunk. The extraction gave
+81 fF on b1_0, of which 59 fF was to b1_1. Both switch rows now sit at the
+NWell edge, and b1_0 carries 11 fF.
+
+6.5 Jumpers at the first spine width
+------------------------------------
+
+After trunks began to share columns, LVS found 136 nets against 103. The
+jumpers of the series stacks had been placed with the spine of one column a
+net, before the rows moved left. They are now drawn from the straps' final
+positions.
+
+6.6 Planted layout fault
+------------------------
+
+tests/faults/b1_3_via_missing.patch drops the Via1 that joins the drain of
+the b1_3 unit to its track in the stage-1 array. signoff's faults check
+builds the patched copy with ``make layout``, and LVS must fail on it.

@@ -85,9 +85,11 @@ Every target runs from the project's root. The next table lists them.
 | `make sim CORNER=slow TEMP=-40` | runs the whole reference at one corner and temperature from power-up, and prints vref, the supply current and the key node voltages |
 | `make trim SAMPLE=7 CORNER=typ` | treats mismatch sample 7 as a die, trims it on the transistors, and prints the readings, the chosen code and the trimmed error |
 | `make check` | the test command: pytest, then `signoff run` on each configuration in signoff/ |
-| `make layout`, `make model`, `make datasheet` | not built yet; each stops with an error |
+| `make layout` | draws the trim DAC core into build/gds/trim_dac.gds from the kit's PCells (layout/trim_dac.py) |
+| `make model`, `make datasheet` | not built yet; each stops with an error |
 
 The corners are typ, slow and fast, as `signoff/willow.limits.toml` defines them.
+`make check` builds the layout before it runs signoff.
 
 ## 5. Benches
 
@@ -112,6 +114,11 @@ lies within 540 to 660 mV, so that a core resting with its diodes off fails
 their rows. Three planted faults are kept as [[fault]] entries: the OTA's
 inputs swapped in the top (caught by reference_typical), and the trim's B1 and
 B2 swapped and one unit weight halved (each caught by tests/test_trim.py).
+
+The drawn DAC core has its own configuration, `signoff/trim_dac.toml` (kind
+analog), which checks build/gds/trim_dac.gds for DRC, LVS and extraction and
+holds the code_grid row. Its planted fault, a missing via on the b1_3 output,
+is caught by LVS (willow-trim design notes, Sect. 6).
 
 ## 6. Tools
 

@@ -2,8 +2,7 @@
 # pcells.py   IHP HV MOS PCells written to one GDS per size
 # ----------------------------------------------------------------------------
 #
-# Run by KLayout's Python: pcells.py FOLDER KIND:W:L:NG ...
-# Each size becomes FOLDER/KIND_W_L_NG.gds with one flat cell of that name.
+# Run by KLayout's Python ($PYTHON_EXE) as pcells.py FOLDER KIND:W:L:NG ...
 
 import os
 import sys

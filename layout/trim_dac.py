@@ -66,8 +66,8 @@ STAGE2 = """
     X X X X X X X X X X
 """
 
-# instances of each letter, in the order the map is read; a stack's
-# units follow its chain from the supply
+# Instances of each letter, in the order the map is read. A stack's units
+# follow its chain from the supply.
 STAGE1_UNITS = {
     "D": ["xn1d%02d" % i for i in range(1, 17)],
     "F": ["xn1f%02d" % i for i in range(1, 15)],
@@ -286,7 +286,7 @@ def pack(spans):
 
 
 def assign_tracks(row, order):
-    """Tracks of a row's two channels; global nets come first, in order."""
+    """Tracks of a row's two channels, with the global nets first and in order."""
     gates, straps = terminals(row)
 
     def spans(points):
@@ -401,7 +401,7 @@ def draw_tap(top, wiring, y, left, right, rail, kind):
 
 
 def stack_rows(top, wiring, rows, y, kind, rail):
-    """Rows bottom to top with a tie below each; gives the region's extent."""
+    """Rows bottom to top with a tie below each, giving the region's extent."""
     heights = {}
     for row in rows:
         height = max(FOOTPRINTS[d.spec].height for d, _ in row.placed)

@@ -238,7 +238,11 @@ strips that mirror each other through the centre. The single b2_4 unit cannot
 sit on the centre of an even array and lies 3.5 columns off it. Its weight is
 measured by the trim. Rows that mirror each other get the same channel
 heights. Dummies have gate, source and drain on their own rail, so that LVS
-drops them. The maps are written at the top of layout/trim_dac.py.
+drops them. The maps are written at the top of layout/trim_dac.py. The plot
+below is made from the GDS by layout/plot_trim_dac.py, with stage 2 at the top.
+
+.. image:: trim_dac_layout.png
+   :width: 40%
 
 6.2 Results
 -----------

@@ -1,0 +1,124 @@
+# ----------------------------------------------------------------------------
+# test_dac.py   code grid of the trim DAC bench
+# ----------------------------------------------------------------------------
+
+import re
+
+import numpy as np
+import pytest
+
+from willow import dac, trim
+from willow.measure import MeasureError
+
+# ----------------------------------------------------------------------------
+# Largest gap
+# ----------------------------------------------------------------------------
+
+def test_even_grid_gives_half_step_over_target():
+    grid = np.linspace(1.0, 2.0, 11)
+    gap = dac.largest_gap_pct(grid, 1.0, 2.0)
+    assert gap == pytest.approx(100 * 0.05 / 1.05, rel=1e-9)
+
+
+def test_double_step_doubles_gap():
+    fine = dac.largest_gap_pct(np.linspace(1.0, 1.2, 201), 1.0, 1.2)
+    coarse = dac.largest_gap_pct(np.linspace(1.0, 1.2, 101), 1.0, 1.2)
+    assert coarse / fine == pytest.approx(2.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_widest_gap_wins_in_either_order(order):
+    grid = np.array([1.0, 1.01, 1.02, 1.05, 1.06, 1.07])[::order]
+    gap = dac.largest_gap_pct(grid, 1.0, 1.07)
+    assert gap == pytest.approx(100 * 0.015 / 1.035, rel=1e-9)
+
+
+def test_span_ends_between_codes():
+    grid = np.array([0.9, 1.0, 1.02, 1.04, 1.06, 1.3])
+    # targets stop at 1.15, short of the 1.06 to 1.3 midpoint
+    gap = dac.largest_gap_pct(grid, 0.99, 1.15)
+    assert gap == pytest.approx(100 * 0.09 / 1.15, rel=1e-9)
+
+
+def test_uncovered_span_fails():
+    with pytest.raises(MeasureError, match="does not cover"):
+        dac.largest_gap_pct(np.linspace(1.0, 1.1, 5), 0.9, 1.1)
+
+
+@pytest.mark.parametrize("values", [[1.0], [1.0, np.nan, 1.2], []])
+def test_garbled_outputs_fail(values):
+    with pytest.raises(MeasureError):
+        dac.largest_gap_pct(values, 1.0, 1.2)
+
+# ----------------------------------------------------------------------------
+# Code order and bit drivers
+# ----------------------------------------------------------------------------
+
+def test_gray_order_visits_every_code_once():
+    codes = [dac.gray(slot) for slot in range(dac.CODES)]
+    assert sorted(codes) == list(range(dac.CODES))
+    steps = [bin(a ^ b).count("1") for a, b in zip(codes[:-1], codes[1:])]
+    assert set(steps) == {1}
+
+
+def test_bit_sources_follow_gray_codes():
+    deck = dac.bench_deck("header.spice", "netlist.spice", 3.3, count=32)
+    ends = dac.slot_ends(32)
+    for bit, pin in enumerate(dac.PINS):
+        line = next(text for text in deck.splitlines() if text.startswith(f"v{pin} "))
+        pairs = re.search(r"pwl\((.*)\)", line).group(1).split()
+        times = np.array([float(text[:-1]) for text in pairs[0::2]])
+        levels = np.array([float(text) for text in pairs[1::2]])
+        for slot, end in enumerate(ends):
+            level = np.interp(end, times, levels)
+            assert level == pytest.approx(3.3 * (dac.gray(slot) >> bit & 1))
+
+
+def test_code_index_matches_pin_order():
+    assert dac.code_index(trim.RESET_B1, 0) == 1 << dac.PINS.index("b1_4")
+    assert dac.code_index(0, 1) == 1 << dac.PINS.index("b2_0")
+
+
+def test_slot_values_read_each_end():
+    ends = dac.slot_ends(4) * 1e-6
+    time = np.sort(np.concatenate(([0.0], ends, ends[:-1] + 1e-6)))
+    value = np.interp(time, ends, [1.0, 2.0, 3.0, 4.0])
+    np.testing.assert_allclose(dac.slot_values(time, value, 4), [1.0, 2.0, 3.0, 4.0])
+
+
+def test_slot_values_fail_without_a_point_at_an_end():
+    ends = dac.slot_ends(4) * 1e-6
+    time = np.array([0.0, ends[0], ends[1] + 2e-6, ends[2], ends[3]])
+    with pytest.raises(dac.BenchError, match="slot 1"):
+        dac.slot_values(time, np.ones(5), 4)
+
+
+def test_short_transient_fails():
+    ends = dac.slot_ends(4) * 1e-6
+    time = np.array([0.0, ends[0], ends[1], ends[2]])
+    with pytest.raises(dac.BenchError, match="before the last slot"):
+        dac.slot_values(time, np.ones(4), 4)
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+def ideal_outputs(reset_mv=600.0):
+    b1 = np.arange(dac.CODES) >> trim.BITS
+    b2 = np.arange(dac.CODES) & trim.FULL
+    return reset_mv * (0.875 + b1 / 128) * (1 + b2 / 1024)
+
+
+def test_report_of_an_ideal_dac(capsys):
+    dac.report(ideal_outputs())
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))
+    assert float(figures["reset_mv"]) == pytest.approx(600.0)
+    # half a step of beta over the target, 1/2048 at most
+    assert 0.04 < float(figures["gap_pct"]) < 100 / 2048
+
+
+def test_report_refuses_a_dead_output():
+    outputs = ideal_outputs()
+    outputs[5] = 2.0
+    with pytest.raises(dac.BenchError, match="outside"):
+        dac.report(outputs)

@@ -1,0 +1,205 @@
+# ----------------------------------------------------------------------------
+# dac.py   code grid of the trim DAC alone
+# ----------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from willow import trim
+from willow.measure import MeasureError, read_columns
+
+IIN_AMP    = 2.0e-6
+SPAN       = (0.875, 1.15)      # targets, as gains of the reset code's output
+CODES      = 2**(2 * trim.BITS)
+DRIVE_OHM  = 1e3
+FIRST_US   = 60.0               # power-up settling at code 0
+SLOT_US    = 10.0
+EDGE_US    = 0.002
+STEP_US    = 0.5
+MAX_STEP_US = 5.0
+SANE_MV    = (300.0, 900.0)
+PINS       = ([f"b2_{j}" for j in range(trim.BITS)]
+              + [f"b1_{i}" for i in range(trim.BITS)])
+
+
+class BenchError(RuntimeError):
+    pass
+
+# ----------------------------------------------------------------------------
+# Code grid
+# ----------------------------------------------------------------------------
+
+def code_index(b1, b2):
+    return (b1 << trim.BITS) | b2
+
+
+def largest_gap_pct(values, low, high):
+    """Largest distance from a target in [low, high] to the nearest value, in
+    percent of that target."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise MeasureError("the code grid needs two finite outputs or more")
+    if not 0 < low < high:
+        raise MeasureError(f"the target span {low:g} to {high:g} is empty")
+
+    grid = np.sort(values)
+    if grid[0] > low or grid[-1] < high:
+        raise MeasureError(f"the codes span {grid[0]:.3f} to {grid[-1]:.3f}, "
+                           f"which does not cover the targets {low:.3f} to {high:.3f}")
+
+    # worst target of each gap, its midpoint held inside the span
+    inside = grid[(grid > low) & (grid < high)]
+    edges = np.concatenate(([low], inside, [high]))
+    worst = 0.0
+    for left, right in zip(edges[:-1], edges[1:]):
+        lower = grid[grid <= left].max()
+        upper = grid[grid >= right].min()
+        middle = 0.5 * (lower + upper)
+        for target in (left, right, min(max(middle, left), right)):
+            distance = min(abs(target - lower), abs(upper - target))
+            worst = max(worst, distance / target)
+    return 100 * worst
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+# Operating points fail or crawl through gmin stepping at most codes, as the
+# tester's readings did, so the codes are visited in one transient. Gray
+# order changes one bit a slot, and each output is read at its slot's end.
+def gray(index):
+    return index ^ (index >> 1)
+
+
+def slot_ends(count=CODES):
+    return FIRST_US + SLOT_US * np.arange(count)
+
+
+def bit_source(pin, bit, vdd, count=CODES):
+    points = [(0.0, vdd * (gray(0) >> bit & 1))]
+    for slot in range(1, count):
+        before, after = gray(slot - 1) >> bit & 1, gray(slot) >> bit & 1
+        if before != after:
+            start = FIRST_US + SLOT_US * (slot - 1)
+            points.append((start, vdd * before))
+            points.append((start + EDGE_US, vdd * after))
+    pairs = " ".join(f"{time:g}u {level:g}" for time, level in points)
+    return f"v{pin}  s{pin}  0  pwl({pairs})"
+
+
+def bench_deck(header, netlist, vdd, count=CODES):
+    lines = [
+        "* trim_dac code grid, 2.0 uA in, 300 kOhm rppd and 2 pF out",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        f"vvdd  vdd  0  {vdd:g}",
+        f"iin   vdd  iin  {IIN_AMP:g}",
+        "",
+        "* bit drivers through 1 kOhm, Gray order",
+    ]
+    for bit, pin in enumerate(PINS):
+        lines.append(bit_source(pin, bit, vdd, count))
+        lines.append(f"r{pin}   s{pin}  {pin}  {DRIVE_OHM:g}")
+    stop = FIRST_US + SLOT_US * (count - 1)
+    lines += [
+        "",
+        "xdac  vdd 0 iin out " + " ".join(f"b1_{i}" for i in range(trim.BITS)) + " "
+        + " ".join(f"b2_{j}" for j in range(trim.BITS)) + " trim_dac",
+        "xrout out 0 0 rppd w=1u l=115.6u b=9",
+        "cload out 0 2p",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(out)",
+        f"tran {STEP_US:g}u {stop:g}u 0 {MAX_STEP_US:g}u",
+        "wrdata dac_wave.data v(out)",
+        "echo dac_sweep_done",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def slot_values(time, value, count=CODES):
+    """The output at the end of each slot, in Gray order. Every slot ends on
+    a bit edge, which is a breakpoint of the transient."""
+    ends = slot_ends(count) * 1e-6
+    if time.size < 2 or time[-1] < ends[-1] * (1 - 1e-9):
+        raise BenchError(f"the transient ends at {time[-1] * 1e6:.1f} us, "
+                         f"before the last slot at {ends[-1] * 1e6:.1f} us")
+    nearest = np.abs(time[None, :] - ends[:, None]).min(axis=1)
+    if nearest.max() > 1e-9:
+        slot = int(nearest.argmax())
+        raise BenchError(f"the transient has no point at the end of slot {slot}")
+    return np.interp(ends, time, value)
+
+
+def run(folder, header, netlist, vdd, count=CODES):
+    deck = folder / "dac.sp"
+    deck.write_text(bench_deck(header, netlist, vdd, count))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    if result.returncode != 0 or "dac_sweep_done" not in log:
+        raise BenchError(f"ngspice stopped on the code sweep, see {folder / 'ngspice.log'}")
+    for line in log.splitlines():
+        if line.startswith("Error") or "aborted" in line or "Timestep too small" in line:
+            raise BenchError(f"ngspice: {line.strip()}")
+
+    time, out = read_columns(folder / "dac_wave.data", 2)
+    means = slot_values(time, out, count)
+    outputs = np.empty(count)
+    outputs[[gray(slot) for slot in range(count)]] = means
+    return outputs * 1e3
+
+
+def report(outputs_mv):
+    outputs_mv = np.asarray(outputs_mv, dtype=float)
+    low, high = SANE_MV
+    if not np.all((outputs_mv > low) & (outputs_mv < high)):
+        worst = outputs_mv[np.argmax(np.abs(outputs_mv - 600.0))]
+        raise BenchError(f"an output of {worst:.1f} mV lies outside {low:g} to {high:g} mV")
+
+    reset = outputs_mv[code_index(trim.RESET_B1, 0)]
+    gap = largest_gap_pct(outputs_mv, SPAN[0] * reset, SPAN[1] * reset)
+    print(f"reset_mv = {reset:.4f}")
+    print(f"lowest_mv = {outputs_mv.min():.4f}")
+    print(f"highest_mv = {outputs_mv.max():.4f}")
+    print(f"span_low = {outputs_mv.min() / reset:.5f}")
+    print(f"span_high = {outputs_mv.max() / reset:.5f}")
+    print(f"gap_pct = {gap:.5f}")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        print("usage: python -m willow.dac (run by signoff)", file=sys.stderr)
+        return 2
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        print("error: not run by signoff, missing " + ", ".join(missing), file=sys.stderr)
+        return 1
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        outputs = run(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+                      os.environ["SIGNOFF_NETLIST"], vdd)
+        report(outputs)
+    except ValueError:
+        print("error: SIGNOFF_VDD is not a number", file=sys.stderr)
+        return 1
+    except (BenchError, MeasureError) as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -28,9 +28,9 @@ cload vref 0 2p
 
 .control
 * margins in V, of one device a group and the drain-side unit of each series
-* stack; the dump cascodes carry the bits' current where a bit is off
-save v(vref) @n.xref.xdac.xn1top.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1d01.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1f01.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1fcas.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b4a.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b4cas.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b4dmp.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b3a.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b3cas.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b2a.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b2cas.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b1a.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b1cas.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b0a.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b0cas.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1xa.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1xcas.nsg13_hv_nmos[vsat]
-save @n.xref.xdac.xp2dcas.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2d01.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2f01.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2fcas.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b4a.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b4cas.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b4dmp.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b3b.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b3cas.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b2d.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b2cas.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b1h.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b1cas.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b016.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b0cas.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2xcas.nsg13_hv_pmos[vsat]
+* stack
+save v(vref) @n.xref.xdac.xn1top.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1d01.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1f01.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1fcas.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b4a.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b4cas.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b3a.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b3cas.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b2a.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b2cas.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b1a.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b1cas.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b0a.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b0cas.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1xa.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1xcas.nsg13_hv_nmos[vsat]
+save @n.xref.xdac.xp2dcas.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2d01.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2f01.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2fcas.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b4a.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b4cas.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b3b.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b3cas.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b2d.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b2cas.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b1h.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b1cas.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b016.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b0cas.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2xcas.nsg13_hv_pmos[vsat]
 tran 0.1u 600u uic
 
 meas tran vlow find v(vref) at=399u
@@ -47,7 +47,6 @@ meas tran low_n1f01 find @n.xref.xdac.xn1f01.nsg13_hv_nmos[vsat] at=399u
 meas tran low_n1fcas find @n.xref.xdac.xn1fcas.nsg13_hv_nmos[vsat] at=399u
 meas tran low_n1b4a find @n.xref.xdac.xn1b4a.nsg13_hv_nmos[vsat] at=399u
 meas tran low_n1b4cas find @n.xref.xdac.xn1b4cas.nsg13_hv_nmos[vsat] at=399u
-meas tran low_n1b4dmp find @n.xref.xdac.xn1b4dmp.nsg13_hv_nmos[vsat] at=399u
 meas tran low_n1b3a find @n.xref.xdac.xn1b3a.nsg13_hv_nmos[vsat] at=399u
 meas tran low_n1b3cas find @n.xref.xdac.xn1b3cas.nsg13_hv_nmos[vsat] at=399u
 meas tran low_n1b2a find @n.xref.xdac.xn1b2a.nsg13_hv_nmos[vsat] at=399u
@@ -64,7 +63,6 @@ meas tran low_p2f01 find @n.xref.xdac.xp2f01.nsg13_hv_pmos[vsat] at=399u
 meas tran low_p2fcas find @n.xref.xdac.xp2fcas.nsg13_hv_pmos[vsat] at=399u
 meas tran low_p2b4a find @n.xref.xdac.xp2b4a.nsg13_hv_pmos[vsat] at=399u
 meas tran low_p2b4cas find @n.xref.xdac.xp2b4cas.nsg13_hv_pmos[vsat] at=399u
-meas tran low_p2b4dmp find @n.xref.xdac.xp2b4dmp.nsg13_hv_pmos[vsat] at=399u
 meas tran low_p2b3b find @n.xref.xdac.xp2b3b.nsg13_hv_pmos[vsat] at=399u
 meas tran low_p2b3cas find @n.xref.xdac.xp2b3cas.nsg13_hv_pmos[vsat] at=399u
 meas tran low_p2b2d find @n.xref.xdac.xp2b2d.nsg13_hv_pmos[vsat] at=399u
@@ -82,7 +80,6 @@ meas tran high_n1f01 find @n.xref.xdac.xn1f01.nsg13_hv_nmos[vsat] at=599u
 meas tran high_n1fcas find @n.xref.xdac.xn1fcas.nsg13_hv_nmos[vsat] at=599u
 meas tran high_n1b4a find @n.xref.xdac.xn1b4a.nsg13_hv_nmos[vsat] at=599u
 meas tran high_n1b4cas find @n.xref.xdac.xn1b4cas.nsg13_hv_nmos[vsat] at=599u
-meas tran high_n1b4dmp find @n.xref.xdac.xn1b4dmp.nsg13_hv_nmos[vsat] at=599u
 meas tran high_n1b3a find @n.xref.xdac.xn1b3a.nsg13_hv_nmos[vsat] at=599u
 meas tran high_n1b3cas find @n.xref.xdac.xn1b3cas.nsg13_hv_nmos[vsat] at=599u
 meas tran high_n1b2a find @n.xref.xdac.xn1b2a.nsg13_hv_nmos[vsat] at=599u
@@ -99,7 +96,6 @@ meas tran high_p2f01 find @n.xref.xdac.xp2f01.nsg13_hv_pmos[vsat] at=599u
 meas tran high_p2fcas find @n.xref.xdac.xp2fcas.nsg13_hv_pmos[vsat] at=599u
 meas tran high_p2b4a find @n.xref.xdac.xp2b4a.nsg13_hv_pmos[vsat] at=599u
 meas tran high_p2b4cas find @n.xref.xdac.xp2b4cas.nsg13_hv_pmos[vsat] at=599u
-meas tran high_p2b4dmp find @n.xref.xdac.xp2b4dmp.nsg13_hv_pmos[vsat] at=599u
 meas tran high_p2b3b find @n.xref.xdac.xp2b3b.nsg13_hv_pmos[vsat] at=599u
 meas tran high_p2b3cas find @n.xref.xdac.xp2b3cas.nsg13_hv_pmos[vsat] at=599u
 meas tran high_p2b2d find @n.xref.xdac.xp2b2d.nsg13_hv_pmos[vsat] at=599u

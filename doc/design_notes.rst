@@ -123,6 +123,103 @@ cascode and a dump cascode to vdd, which keeps the mirror's current and drain
 voltage the same in both states. It costs up to 0.48 µA at codes with
 stage-1 bits off.
 
+4.4 Stage-2 saturation margin
+-----------------------------
+
+The dac_margin bench sets the word for A = 0.875 and then A = 1.151 in one
+transient from power-up and reads vds - vdsat (PSP's vsat) of one device of
+each group, and of the drain-side unit of each series stack, at the end of
+each word. The stage-2 bit stacks had too little margin, because their
+drain-side unit sees only part of the source-drain voltage that p2cas sets
+for the single units, and the stage-2 current grows with alpha while p2cas
+stays put. The bit cascodes and their dump cascodes now take p2casb from one
+more triode device (0.5/10 µm, gate at vss) under the bias replica. The shift
+is larger at slow than at fast, which suits the diode cascode, whose margin at
+fast is what the mirror's V_SG leaves over the units' own.
+
+Widening the stage-2 units to 2/10 µm was tried first. It raised the units'
+margin but took the diode cascode's margin at fast to -8 mV, so it was
+dropped. A fourth triode device in the replica raised every margin by 8 mV
+and cost the diode cascode 12 mV at fast, and a second device under the
+replica starved the n1x sink at slow, so neither was kept.
+
+The table gives the worst margin of each group, in mV, over both words
+(`signoff sim signoff/willow.toml dac_margin --corner slow`, and
+`--corner fast`, schematic netlists).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Slow before
+     - Slow after
+     - Fast before
+     - Fast after
+   * - Stage 1 cascode bias diode
+     - 807
+     - 807
+     - 481
+     - 481
+   * - Stage 1 diode and fixed units
+     - 631
+     - 631
+     - 349
+     - 349
+   * - Stage 1 bit units, drain side
+     - 602
+     - 602
+     - 318
+     - 318
+   * - Stage 1 cascodes
+     - 649
+     - 497
+     - 1760
+     - 1760
+   * - Stage 2 diode and fixed units
+     - 109
+     - 109
+     - 160
+     - 160
+   * - Stage 2 diode cascode
+     - 546
+     - 546
+     - 133
+     - 133
+   * - Stage 2 b2_4 unit
+     - 112
+     - 218
+     - 158
+     - 181
+   * - Stage 2 bit stacks, drain side
+     - 77
+     - 184
+     - 100
+     - 122
+   * - Stage 2 cascodes
+     - 819
+     - 819
+     - 536
+     - 536
+
+Every group now keeps at least 100 mV at both ends of the code range at slow
+and fast. The thinnest are the stage-2 diode and fixed units at slow with
+A = 1.151 (109 mV), set by p2cas.
+
+4.5 Bit edges short the bias lines
+----------------------------------
+
+Each bit's switches connect its cascode gates either to the bias line or to
+a rail, and during an edge both switches of a pair conduct. A stage-1 edge
+then ties iin towards vss and a stage-2 edge ties p2casb towards vdd, so all
+the DAC's current stops for a moment. On the DAC alone (dac bench, typ,
+schematic) a b2_0 edge of 0.2 µs took out from 525 mV down to 31 mV and up to
+1.3 V, and the output was still 10 mV off 8 µs later. With 2 ns edges the
+output settles to 1 µV within 5 µs. A trimmed reference
+holds its word, so only the tester's slots and the boot load see this. The
+trim bench waits 80 µs a word and refuses a reading that still moves. A
+break-before-make drive of the switch pairs is the fix, and it is listed in
+signoff/pending until it is built.
+
 5. Benches
 ==========
 
@@ -179,6 +276,19 @@ point at the same corner and temperature did not converge at typical, 2.7 V
 and -40 C. The first PSRR deck lost the operating-point vector when the
 AC analysis made a new plot, and so gave no figure at all; it now reads the
 operating-point plot by name.
+
+5.6 Code grid on the DAC alone
+------------------------------
+
+The dac bench first swept a code source in one DC analysis, with each bit
+decoded from it. Every code needed dynamic gmin stepping, about 2400 Newton
+iterations and 4.7 s, and ramping each bit over 20 steps still failed where
+its switches cross over (4.5). The codes are now visited in one transient in
+Gray order, so that each slot changes one bit. The bit sources have 2 ns
+edges through 1 kΩ, each slot is 10 µs, and the output is read at the end of
+each slot, where the next edge puts a breakpoint. On the first 64 codes the
+output moved by under 1 µV over the last 2 µs of every slot (dac bench, typ,
+schematic), and the 1024 codes take about 0.7 s each.
 
 6. Trim DAC layout
 ==================

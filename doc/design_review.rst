@@ -111,8 +111,8 @@ the corner and the netlist kind (schematic, since no block is drawn yet).
        taken around a core with its diodes off, each pass their rows.
      - high
      - The startup, psrr, loop and noise benches give no figure unless the
-       output is within 540 to 660 mV; the start-up's final value is the
-       operating point at the same corner and temperature.
+       output is within 540 to 660 mV. The start-up's final value is the
+       mean of the last 20 µs of its own transient.
      - startup, psrr, loop and noise benches; test_measure
      - fixed: the benches print no figure outside 540 to 660 mV (test_measure covers the start-up case); every corner gave a figure
    * - R11
@@ -184,6 +184,29 @@ the corner and the netlist kind (schematic, since no block is drawn yet).
        command.
      - signoff sim options; README Sect. 4
      - open: SAMPLE=N runs N dies of 1 to 2 minutes each, stated
+   * - R17
+     - Stage-2 units short of saturation margin
+     - At slow with B1 = 31 and B2 = 31 (A = 1.151) the drain-side units of
+       the stage-2 bit stacks had vds - vdsat of 77 to 93 mV and the diode
+       units 109 mV, and at fast the b2_2 stack 100 mV. The stage-2 current
+       grows with alpha while the cascode bias p2cas stays put.
+     - medium
+     - The bit cascodes and their dump cascodes take p2casb, 0.1 to 0.2 V
+       below p2cas, from a triode device (0.5/10 µm, gate at vss) under the
+       bias replica. The diode and fixed cascodes stay on p2cas, because the
+       diode cascode's own margin at fast is what the mirror's V_SG leaves.
+     - dac_margin bench at slow and fast, A = 0.875 and A = 1.151
+     - met: worst stage-2 margin 109 mV at slow (diode units, A = 1.151) and 122 mV at fast (b2_2 stack), against 77 and 100 mV before; every group in design notes 4.4 (dac_margin bench, schematic)
+   * - R18
+     - R10's fix named the wrong final value
+     - The table said that the start-up's final value is the operating point,
+       while the bench takes the mean of the last 20 µs of its own run,
+       because the operating point at typ, 2.7 V and -40 C does not
+       converge.
+     - low
+     - The text of R10 now names the mean of the last 20 µs.
+     - startup bench, willow/measure.py
+     - fixed: the text matches the bench
 
 2. Points without a failing case
 ================================

@@ -47,23 +47,19 @@ xn1fcas   p2g     iin    n1f     vss  sg13_hv_nmos  w=14u l=1u as=4.76p ad=4.76p
 * b1_4 and b1_3, two units and one unit
 xn1b4a    n1b4    n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ unit, 125 nA, gm/ID 12
 xn1b4b    n1b4    n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xn1b4cas  p2g     c1_4   n1b4    vss  sg13_hv_nmos  w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u       $ to stage 2, 250 nA, gm/ID 24
-xn1b4dmp  vdd     d1_4   n1b4    vss  sg13_hv_nmos  w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u       $ to vdd when off, 250 nA, gm/ID 24
+xn1b4cas  k1_4    iin    n1b4    vss  sg13_hv_nmos  w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u       $ to stage 2, 250 nA, gm/ID 24
 xn1b3a    n1b3    n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ unit, 125 nA, gm/ID 12
-xn1b3cas  p2g     c1_3   n1b3    vss  sg13_hv_nmos  w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ to stage 2, 125 nA, gm/ID 26
-xn1b3dmp  vdd     d1_3   n1b3    vss  sg13_hv_nmos  w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ to vdd when off, 125 nA, gm/ID 26
+xn1b3cas  k1_3    iin    n1b3    vss  sg13_hv_nmos  w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ to stage 2, 125 nA, gm/ID 26
 
 * b1_2 to b1_0, two, four and eight units in series
 xn1b2a    n1b2    n1g    n1b2_1  vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ stack of 2, 63 nA, gm/ID 15
 xn1b2b    n1b2_1  n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xn1b2cas  p2g     c1_2   n1b2    vss  sg13_hv_nmos  w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ to stage 2, 63 nA, gm/ID 27
-xn1b2dmp  vdd     d1_2   n1b2    vss  sg13_hv_nmos  w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ to vdd when off
+xn1b2cas  k1_2    iin    n1b2    vss  sg13_hv_nmos  w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ to stage 2, 63 nA, gm/ID 27
 xn1b1a    n1b1    n1g    n1b1_1  vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ stack of 4, 31 nA, gm/ID 19
 xn1b1b    n1b1_1  n1g    n1b1_2  vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xn1b1c    n1b1_2  n1g    n1b1_3  vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xn1b1d    n1b1_3  n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xn1b1cas  p2g     c1_1   n1b1    vss  sg13_hv_nmos  w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ to stage 2, 31 nA, gm/ID 26
-xn1b1dmp  vdd     d1_1   n1b1    vss  sg13_hv_nmos  w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ to vdd when off
+xn1b1cas  k1_1    iin    n1b1    vss  sg13_hv_nmos  w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ to stage 2, 31 nA, gm/ID 26
 xn1b0a    n1b0    n1g    n1b0_1  vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ stack of 8, 16 nA, gm/ID 22
 xn1b0b    n1b0_1  n1g    n1b0_2  vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xn1b0c    n1b0_2  n1g    n1b0_3  vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -72,8 +68,7 @@ xn1b0e    n1b0_4  n1g    n1b0_5  vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p
 xn1b0f    n1b0_5  n1g    n1b0_6  vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xn1b0g    n1b0_6  n1g    n1b0_7  vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xn1b0h    n1b0_7  n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xn1b0cas  p2g     c1_0   n1b0    vss  sg13_hv_nmos  w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ to stage 2, 16 nA, gm/ID 23
-xn1b0dmp  vdd     d1_0   n1b0    vss  sg13_hv_nmos  w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ to vdd when off
+xn1b0cas  k1_0    iin    n1b0    vss  sg13_hv_nmos  w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ to stage 2, 16 nA, gm/ID 23
 
 * bias current for the stage 2 cascodes
 xn1xa     n1x     n1g    n1x_1   vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ stack of 2, 63 nA, gm/ID 15
@@ -233,18 +228,15 @@ xp2fcas   out     p2cas  p2f     vdd  sg13_hv_pmos  w=16u l=1u as=5.44p ad=5.44p
 
 * b2_4 to b2_0, 1, 2, 4, 8 and 16 units in series
 xp2b4a    p2b4    p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ unit, 31 nA, gm/ID 9
-xp2b4cas  out     c2_4   p2b4    vdd  sg13_hv_pmos  w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ to out, 31 nA, gm/ID 16
-xp2b4dmp  vss     d2_4   p2b4    vdd  sg13_hv_pmos  w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ to vss when off
+xp2b4cas  k2_4    p2casb p2b4    vdd  sg13_hv_pmos  w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ to out, 31 nA, gm/ID 16
 xp2b3a    p2b3_1  p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ stack of 2, 16 nA
 xp2b3b    p2b3    p2g    p2b3_1  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xp2b3cas  out     c2_3   p2b3    vdd  sg13_hv_pmos  w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ to out, 16 nA, gm/ID 16
-xp2b3dmp  vss     d2_3   p2b3    vdd  sg13_hv_pmos  w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ to vss when off
+xp2b3cas  k2_3    p2casb p2b3    vdd  sg13_hv_pmos  w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ to out, 16 nA, gm/ID 16
 xp2b2a    p2b2_1  p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ stack of 4, 7.8 nA
 xp2b2b    p2b2_2  p2g    p2b2_1  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp2b2c    p2b2_3  p2g    p2b2_2  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp2b2d    p2b2    p2g    p2b2_3  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xp2b2cas  out     c2_2   p2b2    vdd  sg13_hv_pmos  w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ to out, 7.9 nA, gm/ID 15
-xp2b2dmp  vss     d2_2   p2b2    vdd  sg13_hv_pmos  w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ to vss when off
+xp2b2cas  k2_2    p2casb p2b2    vdd  sg13_hv_pmos  w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ to out, 7.9 nA, gm/ID 15
 xp2b1a    p2b1_1  p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ stack of 8, 3.9 nA
 xp2b1b    p2b1_2  p2g    p2b1_1  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp2b1c    p2b1_3  p2g    p2b1_2  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -253,8 +245,7 @@ xp2b1e    p2b1_5  p2g    p2b1_4  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.1
 xp2b1f    p2b1_6  p2g    p2b1_5  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp2b1g    p2b1_7  p2g    p2b1_6  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp2b1h    p2b1    p2g    p2b1_7  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xp2b1cas  out     c2_1   p2b1    vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ to out, 4.0 nA, gm/ID 18
-xp2b1dmp  vss     d2_1   p2b1    vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ to vss when off
+xp2b1cas  k2_1    p2casb p2b1    vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ to out, 4.0 nA, gm/ID 18
 xp2b001   p2b0_1  p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ stack of 16, 2.0 nA
 xp2b002   p2b0_2  p2g    p2b0_1  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp2b003   p2b0_3  p2g    p2b0_2  vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -271,92 +262,72 @@ xp2b013   p2b0_13 p2g    p2b0_12 vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.1
 xp2b014   p2b0_14 p2g    p2b0_13 vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp2b015   p2b0_15 p2g    p2b0_14 vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp2b016   p2b0    p2g    p2b0_15 vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xp2b0cas  out     c2_0   p2b0    vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ to out, 2.0 nA, gm/ID 21
-xp2b0dmp  vss     d2_0   p2b0    vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ to vss when off
+xp2b0cas  k2_0    p2casb p2b0    vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ to out, 2.0 nA, gm/ID 21
 
 * ---- bit switches -----------------------------------------------------------
-* Each bit steers its current between the output cascode and a dump
-* cascode, so its mirror keeps the same current and drain voltage whether
-* the bit is on or off. The switches carry no DC current.
+* Each bit's cascode stays biased, and two switches after it steer its
+* current to the output or to a rail. Its unit then keeps the same current
+* and drain voltage in both states, and an edge, while both switches
+* conduct, never touches a bias line.
 
 * b1_0
 xs10p     nb1_0   b1_0   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs10n     nb1_0   b1_0   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs10t     c1_0    b1_0   iin     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs10o     c1_0    nb1_0  vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs10u     d1_0    nb1_0  iin     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs10v     d1_0    b1_0   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs10t     k1_0    nb1_0  p2g     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ to stage 2 when set
+xs10d     k1_0    b1_0   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ to vdd when clear
 
 * b1_1
 xs11p     nb1_1   b1_1   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs11n     nb1_1   b1_1   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs11t     c1_1    b1_1   iin     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs11o     c1_1    nb1_1  vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs11u     d1_1    nb1_1  iin     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs11v     d1_1    b1_1   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs11t     k1_1    nb1_1  p2g     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs11d     k1_1    b1_1   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * b1_2
 xs12p     nb1_2   b1_2   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs12n     nb1_2   b1_2   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs12t     c1_2    b1_2   iin     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs12o     c1_2    nb1_2  vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs12u     d1_2    nb1_2  iin     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs12v     d1_2    b1_2   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs12t     k1_2    nb1_2  p2g     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs12d     k1_2    b1_2   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * b1_3
 xs13p     nb1_3   b1_3   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs13n     nb1_3   b1_3   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs13t     c1_3    b1_3   iin     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs13o     c1_3    nb1_3  vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs13u     d1_3    nb1_3  iin     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs13v     d1_3    b1_3   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs13t     k1_3    nb1_3  p2g     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs13d     k1_3    b1_3   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * b1_4
 xs14p     nb1_4   b1_4   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs14n     nb1_4   b1_4   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs14t     c1_4    b1_4   iin     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs14o     c1_4    nb1_4  vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs14u     d1_4    nb1_4  iin     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs14v     d1_4    b1_4   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs14t     k1_4    nb1_4  p2g     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs14d     k1_4    b1_4   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * b2_0
 xs20p     nb2_0   b2_0   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs20n     nb2_0   b2_0   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs20t     c2_0    nb2_0  p2casb  vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs20o     c2_0    b2_0   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs20u     d2_0    b2_0   p2casb  vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs20v     d2_0    nb2_0  vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs20t     k2_0    b2_0   out     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ to out when set
+xs20d     k2_0    nb2_0  vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ to vss when clear
 
 * b2_1
 xs21p     nb2_1   b2_1   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs21n     nb2_1   b2_1   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs21t     c2_1    nb2_1  p2casb  vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs21o     c2_1    b2_1   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs21u     d2_1    b2_1   p2casb  vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs21v     d2_1    nb2_1  vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs21t     k2_1    b2_1   out     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs21d     k2_1    nb2_1  vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * b2_2
 xs22p     nb2_2   b2_2   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs22n     nb2_2   b2_2   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs22t     c2_2    nb2_2  p2casb  vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs22o     c2_2    b2_2   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs22u     d2_2    b2_2   p2casb  vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs22v     d2_2    nb2_2  vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs22t     k2_2    b2_2   out     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs22d     k2_2    nb2_2  vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * b2_3
 xs23p     nb2_3   b2_3   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs23n     nb2_3   b2_3   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs23t     c2_3    nb2_3  p2casb  vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs23o     c2_3    b2_3   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs23u     d2_3    b2_3   p2casb  vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs23v     d2_3    nb2_3  vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs23t     k2_3    b2_3   out     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs23d     k2_3    nb2_3  vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * b2_4
 xs24p     nb2_4   b2_4   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs24n     nb2_4   b2_4   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs24t     c2_4    nb2_4  p2casb  vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs24o     c2_4    b2_4   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs24u     d2_4    b2_4   p2casb  vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs24v     d2_4    nb2_4  vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs24t     k2_4    b2_4   out     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs24d     k2_4    nb2_4  vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 .ends trim_dac

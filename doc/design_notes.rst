@@ -205,20 +205,28 @@ Every group now keeps at least 100 mV at both ends of the code range at slow
 and fast. The thinnest are the stage-2 diode and fixed units at slow with
 A = 1.151 (109 mV), set by p2cas.
 
-4.5 Bit edges short the bias lines
-----------------------------------
+4.5 Bit edges shorted the bias lines
+------------------------------------
 
-Each bit's switches connect its cascode gates either to the bias line or to
-a rail, and during an edge both switches of a pair conduct. A stage-1 edge
-then ties iin towards vss and a stage-2 edge ties p2casb towards vdd, so all
-the DAC's current stops for a moment. On the DAC alone (dac bench, typ,
+Each bit first switched its cascodes' gates between the bias line and a
+rail, and during an edge both switches of a pair conducted. A stage-1 edge
+then tied iin towards vss and a stage-2 edge tied p2casb towards vdd, so all
+the DAC's current stopped for a moment. On the DAC alone (dac bench, typ,
 schematic) a b2_0 edge of 0.2 µs took out from 525 mV down to 31 mV and up to
-1.3 V, and the output was still 10 mV off 8 µs later. With 2 ns edges the
-output settles to 1 µV within 5 µs. A trimmed reference
-holds its word, so only the tester's slots and the boot load see this. The
-trim bench waits 80 µs a word and refuses a reading that still moves. A
-break-before-make drive of the switch pairs is the fix, and it is listed in
-signoff/pending until it is built.
+1.3 V, and the output was still 10 mV off 8 µs later. A code sweep with 2 ns
+edges stopped with 'timestep too small' at iin, and on the extracted DAC at
+vdd, after about 95 codes.
+
+Each bit's cascode now keeps its gate on the bias line (iin in stage 1,
+p2casb in stage 2), and two switches after it steer the current. In stage 1
+a PMOS passes it to p2g, or a second PMOS returns it to vdd. In stage 2 an
+NMOS passes it to out, or a second NMOS returns it to vss. While both
+switches of a pair conduct, a bit's current is shared between its two paths
+and no bias line moves. The unit keeps its current and drain voltage in both
+states as before. The dump cascodes and four switches a bit are gone, so the
+DAC has 268 MOS instead of 298. The margins of 4.4 were run again with the
+new switches (dac_margin bench, slow and fast, schematic) and moved by under
+4 mV, the worst being 109 mV at slow and 125 mV at fast.
 
 5. Benches
 ==========
@@ -283,12 +291,11 @@ operating-point plot by name.
 The dac bench first swept a code source in one DC analysis, with each bit
 decoded from it. Every code needed dynamic gmin stepping, about 2400 Newton
 iterations and 4.7 s, and ramping each bit over 20 steps still failed where
-its switches cross over (4.5). The codes are now visited in one transient in
-Gray order, so that each slot changes one bit. The bit sources have 2 ns
+its switches crossed over (4.5). The codes are now visited in one transient
+in Gray order, so that each slot changes one bit. The bit sources have 10 ns
 edges through 1 kΩ, each slot is 10 µs, and the output is read at the end of
-each slot, where the next edge puts a breakpoint. On the first 64 codes the
-output moved by under 1 µV over the last 2 µs of every slot (dac bench, typ,
-schematic), and the 1024 codes take about 0.7 s each.
+each slot, where the next edge puts a breakpoint. With the switches of 4.5
+the first 128 codes took 0.55 s each (dac bench, typ, schematic).
 
 6. Trim DAC layout
 ==================

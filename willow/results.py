@@ -16,13 +16,29 @@ class ResultsError(Exception):
     pass
 
 
-def table(run_dir):
+def netlists(report):
+    inputs = report.get("inputs", {})
+    drawn = sorted(Path(path).stem for path in inputs
+                   if path.startswith("build/gds/") and path.endswith(".gds"))
+    schematic = sorted(Path(path).stem for path in inputs
+                       if path.startswith("netlists/") and Path(path).stem not in drawn)
+    parts = []
+    if drawn:
+        parts.append("extracted netlist of " + ", ".join(drawn))
+    if schematic:
+        parts.append("schematic netlists of " + ", ".join(schematic))
+    if not parts:
+        raise ResultsError("the report lists no netlist among its inputs")
+    return " and ".join(parts)
+
+
+def section(run_dir):
     run_dir = Path(run_dir)
     report_path = run_dir / "report.json"
     table_path = run_dir / "spec" / "table.md"
     for path in (report_path, table_path):
         if not path.is_file():
-            raise ResultsError(f"{path}: missing, run 'signoff run signoff/willow.toml' first")
+            raise ResultsError(f"{path}: missing, run 'signoff run signoff/{run_dir.name}.toml' first")
     report = json.loads(report_path.read_text())
     rows = table_path.read_text().strip()
     if not rows.startswith("| Row |"):
@@ -30,16 +46,17 @@ def table(run_dir):
     verdict = report.get("verdict")
     if verdict is None:
         raise ResultsError(f"{report_path}: no verdict")
+    name = report.get("name", run_dir.name)
     return "\n".join([
-        BEGIN,
-        "",
-        f"From `signoff run signoff/willow.toml` (signoff {report.get('version', '?')}), corners typ, slow "
-        f"and fast, schematic netlists of every block; verdict SIGNOFF {verdict}.",
+        f"From `signoff run signoff/{name}.toml` (signoff {report.get('version', '?')}), corners typ, "
+        f"slow and fast, {netlists(report)}; verdict SIGNOFF {verdict}.",
         "",
         rows,
-        "",
-        END,
     ])
+
+
+def table(run_dirs):
+    return "\n".join([BEGIN, ""] + [section(run_dir) + "\n" for run_dir in run_dirs] + [END])
 
 
 def update(readme, block):
@@ -53,7 +70,8 @@ def update(readme, block):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="willow.results")
-    parser.add_argument("run_dir", nargs="?", default=str(ROOT / "build/signoff/willow"))
+    parser.add_argument("run_dir", nargs="*", default=[str(ROOT / "build/signoff/trim_dac"),
+                                                        str(ROOT / "build/signoff/willow")])
     parser.add_argument("--readme", default=str(ROOT / "README.md"))
     arguments = parser.parse_args(argv)
     try:

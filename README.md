@@ -33,14 +33,15 @@ programming by a grid of solutions).
 ```
 
 The blocks are hand-written SPICE subcircuits in `netlists/`, listed in the
-table below.
+table below. The trim DAC core is also drawn, by `layout/trim_dac.py`, and
+every bench of the reference simulates its extracted netlist.
 
 | Block | File | Ports |
 |---|---|---|
 | banba_core | netlists/banba_core.sp | vdd vss ctl va vb pg pc icore |
 | ota5t | netlists/ota5t.sp | vdd vss pg inp inn out |
 | startup | netlists/startup.sp | vdd vss pg va ctl |
-| trim_dac | netlists/trim_dac.sp | vdd vss iin out b1_0..b1_4 b2_0..b2_4 |
+| trim_dac | netlists/trim_dac.sp, layout/trim_dac.py | vdd vss iin out b1_0..b1_4 b2_0..b2_4 |
 | level_shift | netlists/level_shift.sp | vdd vddd vss pg in out outb |
 | willow_ref (top) | netlists/willow_ref.sp | vdd vddd vss vref d9..d0 |
 
@@ -190,7 +191,9 @@ of 1 to 2 minutes each.
 Every row of the specification is judged by `signoff run signoff/willow.toml`
 on the benches below, at the corners typ (tt, 3.3 V, 27 C), slow (ss, 2.7 V,
 -40 C, wcs passives and HBT) and fast (ff, 3.6 V, 125 C, bcs). Each bench
-instantiates the top, netlists/willow_ref.sp, with every block as transistors.
+instantiates the top, netlists/willow_ref.sp, with every block as
+transistors. The trim DAC is its extracted netlist, so `make layout` must run
+first, and the other blocks are their schematics.
 
 | Bench | Kind | Figures |
 |---|---|---|
@@ -204,6 +207,7 @@ instantiates the top, netlists/willow_ref.sp, with every block as transistors.
 | noise | deck, .noise from 10 Hz to 100 kHz | vn_uvrms, with the largest sources in post.log |
 | noise_tester | deck, .noise from 0.1 Hz to 5 Hz, no row | vn_uvrms, the noise of one tester reading |
 | bit_match | deck, 24 copies of each DAC stage's diode and outputs, with mismatch, no row | stage1_b4_sigma_pct and the like, the bit errors of the unit tests |
+| dac_margin | deck, A = 0.875 then A = 1.151 in one transient, no row | vds - vdsat in V of each DAC device group (design notes 4.4) |
 
 The startup, psrr, loop and noise benches give no figure unless the output
 lies within 540 to 660 mV, so that a core resting with its diodes off fails
@@ -213,8 +217,12 @@ B2 swapped and one unit weight halved (each caught by tests/test_trim.py).
 
 The drawn DAC core has its own configuration, `signoff/trim_dac.toml` (kind
 analog), which checks build/gds/trim_dac.gds for DRC, LVS and extraction and
-holds the code_grid row. Its planted fault, a missing via on the b1_3 output,
-is caught by LVS (willow-trim design notes, Sect. 6).
+holds the code_grid row. Its bench, dac (`willow.dac`), feeds iin with 2.0 µA,
+loads out with a 300 kΩ rppd resistor and 2 pF, and visits all 1024 codes in
+one transient in Gray order, 10 µs a code. It prints gap_pct, the largest
+distance from a target between 0.875 and 1.15 times the reset code's output
+to the nearest code, in percent of the target. Its planted fault, a missing
+via on the b1_3 output, is caught by LVS (willow-trim design notes, Sect. 6).
 
 ## 6. Tools
 

@@ -93,17 +93,15 @@ STAGE2_UNITS = {
 # Rows outside the arrays
 # ----------------------------------------------------------------------------
 
-NMOS_SWITCHES = ["xs1%d%s" % (bit, s) for bit in range(5) for s in "ntouv"] \
-              + ["xs2%dn" % bit for bit in range(5)]
-NMOS_BIAS     = ["xn1top", "xn1fcas", "xn1b4cas", "xn1b4dmp", "xn1b3cas",
-                 "xn1b3dmp", "xn1b2cas", "xn1b2dmp", "xn1b1cas", "xn1b1dmp",
-                 "xn1b0cas", "xn1b0dmp", "xn1xcas"]
-PMOS_BIAS     = ["xp2dcas", "xp2fcas", "xp2b4cas", "xp2b4dmp", "xp2b3cas",
-                 "xp2b3dmp", "xp2b2cas", "xp2b2dmp"]
+NMOS_SWITCHES = ["xs1%dn" % bit for bit in range(5)] \
+              + ["xs2%d%s" % (bit, s) for bit in range(5) for s in "ntd"]
+NMOS_BIAS     = ["xn1top", "xn1fcas", "xn1b4cas", "xn1b3cas", "xn1b2cas",
+                 "xn1b1cas", "xn1b0cas", "xn1xcas"]
+PMOS_BIAS     = ["xp2dcas", "xp2fcas", "xp2b4cas", "xp2b3cas", "xp2b2cas"]
 PMOS_REPLICA  = ["xp2xa", "xp2xb", "xp2xc", "xp2xcas", "xp2xr", "xp2b1cas",
-                 "xp2b1dmp", "xp2b0cas", "xp2b0dmp"]
-PMOS_SWITCHES = ["xs1%dp" % bit for bit in range(5)] \
-              + ["xs2%d%s" % (bit, s) for bit in range(5) for s in "ptouv"]
+                 "xp2b0cas"]
+PMOS_SWITCHES = ["xs1%d%s" % (bit, s) for bit in range(5) for s in "ptd"] \
+              + ["xs2%dp" % bit for bit in range(5)]
 
 # ----------------------------------------------------------------------------
 # Layers and rules

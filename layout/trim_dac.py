@@ -97,8 +97,8 @@ NMOS_SWITCHES = ["xs1%dn" % bit for bit in range(5)] \
               + ["xs2%d%s" % (bit, s) for bit in range(5) for s in "ntd"]
 NMOS_BIAS     = ["xn1top", "xn1fcas", "xn1b4cas", "xn1b3cas", "xn1b2cas",
                  "xn1b1cas", "xn1b0cas", "xn1xcas"]
-PMOS_BIAS     = ["xp2dcas", "xp2fcas", "xp2b4cas", "xp2b3cas", "xp2b2cas"]
-PMOS_REPLICA  = ["xp2xa", "xp2xb", "xp2xc", "xp2xcas", "xp2xr", "xp2b1cas",
+PMOS_BIAS     = ["xp2dcas", "xp2fcas", "xp2b4cas", "xp2b3cas", "xp2b2cas",
+                 "xp2xa", "xp2xb", "xp2xc", "xp2xcas", "xp2xr", "xp2b1cas",
                  "xp2b0cas"]
 PMOS_SWITCHES = ["xs1%d%s" % (bit, s) for bit in range(5) for s in "ptd"] \
               + ["xs2%dp" % bit for bit in range(5)]
@@ -473,8 +473,7 @@ def main():
     # the switches meet at the NWell edge, which keeps the bit lines short
     nmos = map_rows(STAGE1, STAGE1_UNITS, "nmosHV", "vss", 0, pitch, "stage1")
     nmos += [list_row(NMOS_BIAS, 0, "bias1"), list_row(NMOS_SWITCHES, 0, "switches1")]
-    pmos = [list_row(PMOS_SWITCHES, 0, "switches2"), list_row(PMOS_BIAS, 0, "bias2"),
-            list_row(PMOS_REPLICA, 0, "replica")]
+    pmos = [list_row(PMOS_SWITCHES, 0, "switches2"), list_row(PMOS_BIAS, 0, "bias2")]
     pmos += map_rows(STAGE2, STAGE2_UNITS, "pmosHV", "vdd", 0, pitch, "stage2")
 
     nets = find_globals(nmos + pmos)

@@ -320,20 +320,20 @@ every row and above the last. The rows are listed below, from the bottom.
        with half of each stack (b1_2, b1_1, b1_0 and the n1x bias stack)
    * - stage 1 bias
      - NMOS
-     - input cascode diode, fixed-output cascode, the bit cascodes and dump
-       devices, n1x cascode
+     - input cascode diode, fixed-output cascode, the five bit cascodes, n1x
+       cascode
    * - NMOS switches
      - NMOS 0.5/0.5 µm
-     - the inverter NMOS and four switches of each b1 bit, the inverter NMOS
-       of each b2 bit
+     - the inverter NMOS of each b1 bit, the inverter NMOS and both steering
+       switches of each b2 bit
    * - PMOS switches
      - PMOS 0.5/0.5 µm
-     - the inverter PMOS of each b1 bit, the inverter PMOS and four switches
-       of each b2 bit
-   * - stage 2 bias, 2 rows
+     - the inverter PMOS and both steering switches of each b1 bit, the
+       inverter PMOS of each b2 bit
+   * - stage 2 bias
      - PMOS
-     - diode and output cascodes, the bit cascodes and dump devices, the p2cas
-       replica stack and p2xr
+     - diode and output cascodes, the five bit cascodes, the p2cas replica
+       stack and p2xr
    * - stage 2 array, 22 rows of 10
      - PMOS 0.5/10 µm
      - 64 diode and 64 fixed units, four middle rows with the b2 stacks
@@ -367,24 +367,57 @@ drc,lvs,pex,faults -j 2`` (signoff 1.6c) on the layout now built.
    * - Item
      - Result
    * - Size
-     - 137.1 by 337.9 µm, 46306 µm² (trim_dac.area_um2), 298 devices and
+     - 140.1 by 319.6 µm, 44763 µm² (trim_dac.area_um2), 268 devices and
        93 dummies
    * - DRC
      - no violation of the kit's deck (density and antenna rules not run)
    * - LVS
-     - match, 157 devices and 103 nets after parallel devices are merged
+     - match, 127 devices and 93 nets after parallel devices are merged
    * - Extraction
-     - passes; n1g 446 fF, p2g 895 fF, iin 51 fF, p2cas 65 fF, out 62 fF
+     - passes, 3650 fF of wiring (trim_dac.wiring_fF)
    * - Planted fault
-     - b1_3_via_missing caught by LVS (104 nets in the layout, 103 in the
+     - b1_3_via_missing caught by LVS (94 nets in the layout, 93 in the
        schematic)
 
-The capacitances come from ``signoff extract signoff/trim_dac.toml
-trim_dac``. They replace the 5 fF wire loads once estimated for iin, n1g, p2g
-and p2cas, which were taken out of the schematic. Most of p2g's load is to
-vdd (763 fF), its own source rail, and most of n1g's is to vss (339 fF). The
-code_grid row of the configuration needs the DAC bench, which is not part of
-this layout.
+The extracted load of the main nets is given below, summed over every
+capacitor of the netlist that ``signoff extract signoff/trim_dac.toml
+trim_dac`` writes. These loads replace the 5 fF wire loads once estimated for
+iin, n1g, p2g and p2cas, which were taken out of the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Net
+     - Load
+     - Largest part
+   * - n1g
+     - 453 fF
+     - 345 fF to vss, its own source rail
+   * - p2g
+     - 940 fF
+     - 772 fF to vdd, its own source rail
+   * - iin
+     - 23 fF
+     - 13 fF to vss
+   * - p2cas
+     - 79 fF
+     - 31 fF to p2casb
+   * - p2casb
+     - 93 fF
+     - 31 fF to p2cas
+   * - out
+     - 38 fF
+     - 15 fF to k2_0
+   * - k1_0 to k1_4
+     - 37 to 43 fF
+     - about 19 fF to each neighbouring k1 trunk
+   * - k2_0 to k2_4
+     - 34 to 53 fF
+     - up to 27 fF to the neighbouring k2 trunk
+
+The code_grid row of the configuration needs the DAC bench, which is not part
+of this layout.
 
 6.3 NWell enclosure of the outer ties
 -------------------------------------
@@ -400,7 +433,7 @@ the rule is 0.62 µm. The NWell and the thick oxide of the PMOS rows now reach
 With the NMOS switches at the bottom of the block and the PMOS switches at
 the top, every bit line ran the full height on its trunk. The extraction gave
 81 fF on b1_0, of which 59 fF was to b1_1. Both switch rows now sit at the
-NWell edge, and b1_0 carries 11 fF.
+NWell edge, and b1_0 carries 14 fF.
 
 6.5 Jumpers at the first spine width
 ------------------------------------
@@ -414,5 +447,22 @@ positions.
 ------------------------
 
 tests/faults/b1_3_via_missing.patch drops the Via1 that joins the drain of
-the b1_3 unit to its track in the stage-1 array. signoff's faults check
-builds the patched copy with ``make layout``, and LVS must fail on it.
+the b1_3 unit to its track in the stage-1 array. The unit's drain and the
+source of its cascode are then each left on a net of one device. signoff's
+faults check builds the patched copy with ``make layout``, and LVS must fail
+on it.
+
+6.7 Steering switches
+---------------------
+
+Each bit now steers its current after its cascode, which stays biased. The
+dump cascodes left the layout, and each bit has four switch devices instead
+of six, so the block holds 30 devices fewer. The bit cascodes' drains (k1_0
+to k1_4 and k2_0 to k2_4) cross the NWell edge, because each stage-1 bit
+steers with PMOS switches and each stage-2 bit with NMOS switches. These ten
+trunks pass the edge where the bit lines already crowd the spine, which grew
+by five columns (3.0 µm). The twelve stage-2 bias devices then fit in one
+row. This saved 5.1 µm of height and raised the load of p2g from 914 fF to
+940 fF and of p2cas from 67 fF to 79 fF. The load of iin fell from 51 fF to
+23 fF, because iin no longer reaches the switch rows, and the load of out
+fell from 62 fF to 38 fF. The arrays and their maps did not change.

@@ -119,9 +119,10 @@ wire loads.
 A bit that only cut its output would leave its mirror unit at another drain
 voltage when off, so the weight measured with the bit on would differ from
 its share in other codes. Each bit now steers its current between the output
-cascode and a dump cascode to vdd, which keeps the mirror's current and drain
-voltage the same in both states. It costs up to 0.48 µA at codes with
-stage-1 bits off.
+and a rail, which keeps the mirror's current and drain voltage the same in
+both states. It costs up to 0.48 µA at codes with stage-1 bits off. The
+steering was first done with a second, dump cascode a bit and later moved
+after a single cascode (4.5).
 
 4.4 Stage-2 saturation margin
 -----------------------------
@@ -132,8 +133,9 @@ each group, and of the drain-side unit of each series stack, at the end of
 each word. The stage-2 bit stacks had too little margin, because their
 drain-side unit sees only part of the source-drain voltage that p2cas sets
 for the single units, and the stage-2 current grows with alpha while p2cas
-stays put. The bit cascodes and their dump cascodes now take p2casb from one
-more triode device (0.5/10 µm, gate at vss) under the bias replica. The shift
+stays put. The bit cascodes (and, before 4.5, their dump cascodes) now take
+p2casb from one more triode device (0.5/10 µm, gate at vss) under the bias
+replica. The shift
 is larger at slow than at fast, which suits the diode cascode, whose margin at
 fast is what the mirror's V_SG leaves over the units' own.
 
@@ -221,8 +223,10 @@ Each bit's cascode now keeps its gate on the bias line (iin in stage 1,
 p2casb in stage 2), and two switches after it steer the current. In stage 1
 a PMOS passes it to p2g, or a second PMOS returns it to vdd. In stage 2 an
 NMOS passes it to out, or a second NMOS returns it to vss. While both
-switches of a pair conduct, a bit's current is shared between its two paths
-and no bias line moves. The unit keeps its current and drain voltage in both
+switches of a pair conduct, a bit's current is shared between its two paths,
+and iin, p2cas and p2casb no longer move. A stage-1 pair still ties p2g
+towards vdd for a few nanoseconds on each edge, which design review R19
+estimates and lists. The unit keeps its current and drain voltage in both
 states as before. The dump cascodes and four switches a bit are gone, so the
 DAC has 268 MOS instead of 298. The margins of 4.4 were run again with the
 new switches (dac_margin bench, slow and fast, schematic) and moved by under

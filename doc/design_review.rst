@@ -191,7 +191,7 @@ the corner and the netlist kind (schematic, since no block is drawn yet).
        units 109 mV, and at fast the b2_2 stack 100 mV. The stage-2 current
        grows with alpha while the cascode bias p2cas stays put.
      - medium
-     - The bit cascodes and their dump cascodes take p2casb, 0.1 to 0.2 V
+     - The bit cascodes take p2casb, 0.02 to 0.11 V
        below p2cas, from a triode device (0.5/10 µm, gate at vss) under the
        bias replica. The diode and fixed cascodes stay on p2cas, because the
        diode cascode's own margin at fast is what the mirror's V_SG leaves.

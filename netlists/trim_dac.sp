@@ -267,38 +267,40 @@ xp2b0cas  k2_0    p2casb p2b0    vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.1
 * ---- bit switches -----------------------------------------------------------
 * Each bit's cascode stays biased, and two switches after it steer its
 * current to the output or to a rail. Its unit then keeps the same current
-* and drain voltage in both states, and an edge, while both switches
-* conduct, never touches a bias line.
+* and drain voltage in both states, and an edge leaves the cascode gates
+* alone. While both stage-1 switches of a bit conduct, the dump switch ties
+* p2g towards vdd, so it is a long device that passes only the bit's own
+* current with little drop.
 
 * b1_0
 xs10p     nb1_0   b1_0   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs10n     nb1_0   b1_0   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs10t     k1_0    nb1_0  p2g     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ to stage 2 when set
-xs10d     k1_0    b1_0   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ to vdd when clear
+xs10d     k1_0    b1_0   vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ to vdd when clear, long to limit the overlap into p2g
 
 * b1_1
 xs11p     nb1_1   b1_1   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs11n     nb1_1   b1_1   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs11t     k1_1    nb1_1  p2g     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs11d     k1_1    b1_1   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs11d     k1_1    b1_1   vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * b1_2
 xs12p     nb1_2   b1_2   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs12n     nb1_2   b1_2   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs12t     k1_2    nb1_2  p2g     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs12d     k1_2    b1_2   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs12d     k1_2    b1_2   vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * b1_3
 xs13p     nb1_3   b1_3   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs13n     nb1_3   b1_3   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs13t     k1_3    nb1_3  p2g     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs13d     k1_3    b1_3   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs13d     k1_3    b1_3   vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * b1_4
 xs14p     nb1_4   b1_4   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs14n     nb1_4   b1_4   vss     vss  sg13_hv_nmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs14t     k1_4    nb1_4  p2g     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs14d     k1_4    b1_4   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs14d     k1_4    b1_4   vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * b2_0
 xs20p     nb2_0   b2_0   vdd     vdd  sg13_hv_pmos  w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -338,7 +338,7 @@ every row and above the last. The rows are listed below, from the bottom.
      - the inverter NMOS of each b1 bit, the inverter NMOS and both steering
        switches of each b2 bit
    * - PMOS switches
-     - PMOS 0.5/0.5 µm
+     - PMOS 0.5/0.5 µm, dump switches 0.5/10 µm
      - the inverter PMOS and both steering switches of each b1 bit, the
        inverter PMOS of each b2 bit
    * - stage 2 bias
@@ -385,7 +385,7 @@ drc,lvs,pex,faults -j 2`` (signoff 1.6c) on the layout now built.
    * - LVS
      - match, 127 devices and 93 nets after parallel devices are merged
    * - Extraction
-     - passes, 3650 fF of wiring (trim_dac.wiring_fF)
+     - passes, 3799 fF of wiring (trim_dac.wiring_fF)
    * - Planted fault
      - b1_3_via_missing caught by LVS (94 nets in the layout, 93 in the
        schematic)
@@ -406,8 +406,8 @@ iin, n1g, p2g and p2cas, which were taken out of the schematic.
      - 453 fF
      - 345 fF to vss, its own source rail
    * - p2g
-     - 940 fF
-     - 772 fF to vdd, its own source rail
+     - 948 fF
+     - 773 fF to vdd, its own source rail
    * - iin
      - 23 fF
      - 13 fF to vss
@@ -421,8 +421,8 @@ iin, n1g, p2g and p2cas, which were taken out of the schematic.
      - 38 fF
      - 15 fF to k2_0
    * - k1_0 to k1_4
-     - 37 to 43 fF
-     - about 19 fF to each neighbouring k1 trunk
+     - 42 to 54 fF
+     - up to 25 fF to a neighbouring k1 trunk
    * - k2_0 to k2_4
      - 34 to 53 fF
      - up to 27 fF to the neighbouring k2 trunk
@@ -477,3 +477,23 @@ row. This saved 5.1 µm of height and raised the load of p2g from 914 fF to
 940 fF and of p2cas from 67 fF to 79 fF. The load of iin fell from 51 fF to
 23 fF, because iin no longer reaches the switch rows, and the load of out
 fell from 62 fF to 38 fF. The arrays and their maps did not change.
+
+6.8 Long dump switches
+----------------------
+
+The five stage-1 dump switches (xs10d to xs14d) are now 0.5/10 µm instead of
+0.5/0.5 µm (4.5). layout/trim_dac.py takes every size from
+netlists/trim_dac.sp, so the script did not change. Each dump switch has an
+active area 9.5 µm longer, and the PMOS switch row grew from 42.6 µm to
+90.1 µm. It still ends well inside the width of the stage-2 array, so the
+block keeps its size. The b1 and k1 tracks of that row now run further
+beside each other, and the p2g track reaches the b1_4 transfer switch further
+right. Compared with the same script on the previous netlist, the loads
+given in 6.2 rose from 940 fF on p2g, from 37 to 43 fF on k1_0 to k1_4, and
+from 3650 fF for the wiring in all. The bit lines b1_0 to b1_4 now carry 17
+to 44 fF, against 14 to 30 fF before.
+
+The row keeps its order (inverter, transfer and dump switch of each b1 bit,
+then the b2 inverters). With the five b2 inverters moved to the start of the
+row, the wiring fell to 3700 fF, but every k1 load rose by a further 3.5 fF.
+The k1 nodes swing on every stage-1 edge, so the order was kept.

@@ -51,12 +51,26 @@ model datasheet:
 test: venv
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, because the DAC's code sweep holds
+# only three cores for most of the reference's run. Each log is printed whole
+# once its run ends, and any failed run fails the target.
 signoff: layout
-	@for config in signoff/*.toml; do \
+	@mkdir -p build; runs=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config, log in build/signoff-$$name.log"; \
+	  signoff run $$config > build/signoff-$$name.log 2>&1 & \
+	  runs="$$runs $$!:$$name"; \
+	done; \
+	status=0; \
+	for run in $$runs; do \
+	  name=$${run#*:}; \
+	  wait $${run%%:*} || status=1; \
+	  echo "---- signoff run signoff/$$name.toml ----"; \
+	  cat build/signoff-$$name.log; \
+	done; \
+	exit $$status
 
 check: test signoff
 

@@ -11,11 +11,14 @@ willow-trim design review
 
 The plan was reviewed before any design work by reviewers who had no part in
 it, working concrete cases by reading and arithmetic. A second reading of the
-plan and the specification later added cases R9 to R12, and a review of the
-trim procedure and its testbench added R13 to R16. The table gives each
-finding with its failing case, its severity, the fix now in the design, the
-run or test that covers it, and its result so far. Results name the bench,
-the corner and the netlist kind (schematic, since no block is drawn yet).
+plan and the specification later added cases R9 to R12. A review of the
+circuit at the slow and fast corners from its operating points, and of the
+trim from its code and tests, added R13 to R18. R19 and R20 come from a
+review of the DAC's new bit switches and bit cascode bias by a reviewer with
+no part in them, by reading, arithmetic and two dac_margin runs. The table
+gives each finding with its failing case, its severity, the fix now in the
+design, the run or test that covers it, and its result so far. Results name
+the bench, the corner and the netlist kind.
 
 .. list-table::
    :header-rows: 1
@@ -207,6 +210,30 @@ the corner and the netlist kind (schematic, since no block is drawn yet).
      - The text of R10 now names the mean of the last 20 µs.
      - startup bench, willow/measure.py
      - fixed: the text matches the bench
+   * - R19
+     - Stage-1 steering pair ties p2g to vdd at each edge
+     - With the switches after the cascodes, both PMOS of a stage-1 pair
+       conduct for a few nanoseconds on a falling bit, which ties p2g, the
+       gate of every stage-2 unit, towards vdd. At fast, B1 from 15 to 16
+       with 13 ns edges dipped out by 100.1 mV.
+     - medium
+     - The dump switches xs10d to xs14d are 0.5/10 µm, so the overlap
+       current is small while each still passes its bit's current with a
+       drop of about 0.1 V.
+     - dac_edge bench, B1 from 15 to 16, DAC alone
+     - met: dip 100.1 mV before and 5.2 mV after at fast, 8.4 mV at typ and 8.5 mV at slow after (dac_edge bench, schematic)
+   * - R20
+     - Bit cascode bias moves with the supply
+     - xp2xr has its gate at vss, so its drop, and with it the extra
+       source-drain voltage of the bit stacks, shrinks as vdd rises: 109 mV
+       at slow (2.7 V) and 21 mV at fast (3.6 V). At ss, -40 C and 3.6 V
+       with A = 1.151 the b2_2 stack keeps 93 mV and the b2_1 stack 95 mV.
+     - low
+     - Proposed: derive p2casb from a second replica with four triode units
+       whose gates are at p2cas, so that the bits get a fixed share more
+       than the diode at every supply. Not built.
+     - dac_margin bench at slow with vdd at 3.6 V
+     - open: 93 mV at ss, 3.6 V, -40 C (dac_margin bench, schematic); no row of the specification depends on it; listed in signoff/pending
 
 2. Points without a failing case
 ================================

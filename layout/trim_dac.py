@@ -268,12 +268,13 @@ def find_globals(rows):
     return PORTS + sorted(set(nets) - set(PORTS))
 
 
-def pack(spans):
-    """Left-edge packing of (net, left, right) onto tracks."""
+def pack(spans, gap=0.4, first=()):
+    """Left-edge packing of (net, left, right) onto tracks, the nets in
+    first ahead of the rest."""
     tracks, ends = {}, []
-    for net, left, right in sorted(spans, key=lambda span: span[1]):
+    for net, left, right in sorted(spans, key=lambda span: (span[0] not in first, span[1])):
         for index, end in enumerate(ends):
-            if end + 0.4 < left:
+            if end + gap < left:
                 ends[index] = right
                 tracks[net] = index
                 break
@@ -485,18 +486,8 @@ def main():
     # trunks whose reaches are apart then share a column
     columns = {net: index for index, net in enumerate(nets)}
     reach = draw(nmos, pmos, columns, len(nets))[1]
-    ends = []
-    for net in sorted(nets, key=lambda net: (net not in ("vdd", "vss"), reach[net][0])):
-        low, high = reach[net]
-        for index, end in enumerate(ends):
-            if end + 1.0 < low:
-                ends[index] = high
-                columns[net] = index
-                break
-        else:
-            columns[net] = len(ends)
-            ends.append(high)
-    top = draw(nmos, pmos, columns, len(ends))[0]
+    columns = pack([(net, *reach[net]) for net in nets], gap=1.0, first=("vdd", "vss"))
+    top = draw(nmos, pmos, columns, max(columns.values()) + 1)[0]
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     library.add(top)

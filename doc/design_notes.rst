@@ -242,7 +242,11 @@ At slow (-40 C) the operating point of the whole reference failed: gmin
 stepping, source stepping and the transient fallback all stopped, with the
 npn13G2 self-heating node at NaN. With 1 TΩ and 10 fF from every node to
 ground (rshunt and cshunt), Newton and gmin stepping converge at the three
-corners. The resistors move vref by under 1 ppm. At typical process, 2.7 V
+corners. The resistors were first thought to move vref by under 1 ppm. With
+the drawn DAC they move it by +0.11 mV (185 ppm) at typ (600.12 mV with them
+and 600.01 mV without, ref bench, extracted DAC), because each draws a few pA
+from nodes of the DAC's nA stacks. Every row of the reference carries that
+offset. The DAC's own configuration runs without them. At typical process, 2.7 V
 and -40 C the operating point still fails, so the start-up bench takes its
 final value from the end of its own run (5.5).
 

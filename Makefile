@@ -7,8 +7,12 @@ CONFIG  := signoff/willow.toml
 CORNER  ?= typ
 TEMP    ?= 27
 SAMPLE  ?= 1
+SAMPLES ?=
+JOBS    ?= 2
+NICE    := nice -n 10
 
 .PHONY: all venv tables sizing sim trim check test signoff layout model datasheet clean
+.PHONY: startup-mismatch crossings drift-mismatch
 
 all: check
 
@@ -34,6 +38,13 @@ sim: venv
 
 trim: venv
 	$(PYTHON) -m willow.sim --trim --corner $(CORNER) --sample $(SAMPLE)
+
+# ---- long runs, outside CI -------------------------------------------------
+
+# Each runs signoff sim once a bench and corner, under nice so that other jobs
+# keep their share. SAMPLES overrides the count (20 for start-up, 10 for drift).
+startup-mismatch crossings drift-mismatch: venv
+	$(NICE) $(PYTHON) -m willow.longruns $@ --jobs $(JOBS) $(if $(SAMPLES),--samples $(SAMPLES))
 
 # ---- not built yet ---------------------------------------------------------
 

@@ -88,13 +88,14 @@ def read_figures(text):
 
 
 def read_folder(run, folder):
-    logs = [folder / name for name in ("run.log", "post.log") if (folder / name).is_file()]
+    logs = [folder / name for name in ("run.log", "post.log", "command.log")
+            if (folder / name).is_file()]
     if not logs:
-        raise RunError(f"{folder}: no run.log or post.log")
+        raise RunError(f"{folder}: no run.log, post.log or command.log")
     text = "\n".join(path.read_text(errors="replace") for path in logs)
 
-    deck = folder / "run.sp"
-    header = deck.read_text(errors="replace") if deck.is_file() else ""
+    decks = [folder / name for name in ("run.sp", "header.spice") if (folder / name).is_file()]
+    header = decks[0].read_text(errors="replace") if decks else ""
     temp = TEMP.search(header)
     vdd = VDD.search(header)
     sample = SAMPLE.search(folder.name)

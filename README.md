@@ -85,9 +85,16 @@ Every target runs from the project's root. The next table lists them.
 | `make sim CORNER=slow TEMP=-40` | runs the whole reference at one corner and temperature from power-up, and prints vref, the supply current and the key node voltages |
 | `make trim SAMPLE=7 CORNER=typ` | treats mismatch sample 7 as a die, trims it on the transistors, and prints the readings, the chosen code and the trimmed error |
 | `make check` | the test command: pytest, then `signoff run` on each configuration in signoff/ |
+| `make startup-mismatch` | the startup bench on 20 mismatch samples at slow and fast, -40 and 125 C, 2.7 V, outside CI |
+| `make crossings` | the ref, startup, loop and psrr benches at the crossing corners of `benches/crossings.toml`, outside CI |
+| `make drift-mismatch` | the drift bench on 10 mismatch samples at typical, outside CI |
 | `make layout`, `make model`, `make datasheet` | not built yet; each stops with an error |
 
 The corners are typ, slow and fast, as `signoff/willow.limits.toml` defines them.
+The three long runs print a table of every run, keep it in
+`build/longruns/TARGET.txt`, and fail when a run stops, prints no figure or
+misses. `SAMPLES=2` shortens a mismatch run, and every `signoff sim` runs under
+`nice -n 10` on `JOBS` cores (2 by default).
 
 ## 5. Benches
 

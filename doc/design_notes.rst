@@ -178,3 +178,271 @@ point at the same corner and temperature did not converge at typical, 2.7 V
 and -40 C. The first PSRR deck lost the operating-point vector when the
 AC analysis made a new plot, and so gave no figure at all; it now reads the
 operating-point plot by name.
+
+6. Corners and mismatch
+=======================
+
+The runs below are too long for CI and are kept as make targets (README,
+Sect. 4). Each target calls `signoff sim` once a bench and condition, on the
+whole top with the schematic netlists of every block and with signoff's fixed
+sample seeds. The figures come from the netlists of the commit that records
+them. A target prints a table of every run and fails when a run stops, prints
+no figure or misses a row.
+
+6.1 Start-up under mismatch
+---------------------------
+
+`make startup-mismatch` runs the startup bench on 20 mismatch samples at slow
+and at fast, each at -40 and 125 C, with vdd ramped to 2.7 V and vddd held at
+0 V. Each condition is one command, shown here for slow and -40 C::
+
+    signoff sim signoff/willow.toml startup --corner slow --at vdd=2.7 --at temp=-40 --samples 20
+
+Mismatch runs take the corner's supply and not the one that the startup row
+gives, so vdd is set on the command line. Each command runs the nominal die
+too. Every transient that ran to its end settled, in 20.6 to 22.4 µs at slow
+and 16.9 to 18.1 µs at fast. The next table sums up each condition (startup
+bench, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Settled within 100 µs
+     - settle_us
+     - Final vout
+     - No figure
+   * - slow, 2.7 V, -40 C
+     - 19 of 20
+     - 20.61 to 22.34 µs
+     - 588.6 to 639.3 mV
+     - sample 7
+   * - slow, 2.7 V, 125 C
+     - 20 of 20
+     - 20.92 to 22.38 µs
+     - 587.8 to 637.2 mV
+     - none
+   * - fast, 2.7 V, -40 C
+     - 17 of 20
+     - 16.89 to 18.14 µs
+     - 585.5 to 634.5 mV
+     - samples 7, 15 and 18, and the nominal die
+   * - fast, 2.7 V, 125 C
+     - 20 of 20
+     - 16.89 to 17.97 µs
+     - 580.9 to 630.1 mV
+     - none
+
+Five transients stopped with 'timestep too small' at the start-up's sense
+transistor (xstart.xqs, npn13G2), with its self-heating node at NaN, 2.95 to
+3.46 µs into the supply ramp and always at -40 C. They give no figure and
+count as misses. The nominal run at fast and -40 C is the startup row's own
+run in CI, where `signoff run` reports the row as not measured. The startup
+row was met at every corner in the results of the README (Sect. 7), which
+were taken before the stage-2 bit cascodes got their own bias. The circuit
+has not been changed for these runs.
+
+The next table gives every run of the target. A stopped run is one that
+ngspice aborted (startup bench, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - slow, -40 C, settle (µs)
+     - slow, -40 C, vout (mV)
+     - slow, 125 C, settle (µs)
+     - slow, 125 C, vout (mV)
+     - fast, -40 C, settle (µs)
+     - fast, -40 C, vout (mV)
+     - fast, 125 C, settle (µs)
+     - fast, 125 C, vout (mV)
+   * - nominal
+     - 21.03
+     - 601.7
+     - 21.21
+     - 603.6
+     - stopped
+     - stopped
+     - 17.07
+     - 596.8
+   * - 1
+     - 21.13
+     - 595.0
+     - 21.39
+     - 596.9
+     - 17.29
+     - 591.0
+     - 17.20
+     - 590.0
+   * - 2
+     - 21.89
+     - 612.4
+     - 22.30
+     - 618.5
+     - 18.03
+     - 608.4
+     - 17.87
+     - 611.5
+   * - 3
+     - 20.98
+     - 604.6
+     - 21.17
+     - 612.1
+     - 17.13
+     - 601.0
+     - 17.06
+     - 605.5
+   * - 4
+     - 20.73
+     - 614.7
+     - 20.92
+     - 617.0
+     - 17.04
+     - 610.8
+     - 16.89
+     - 610.1
+   * - 5
+     - 21.09
+     - 598.5
+     - 21.24
+     - 598.4
+     - 17.27
+     - 594.8
+     - 17.09
+     - 591.6
+   * - 6
+     - 21.45
+     - 597.7
+     - 21.82
+     - 600.5
+     - 17.59
+     - 594.0
+     - 17.44
+     - 593.8
+   * - 7
+     - stopped
+     - stopped
+     - 21.93
+     - 621.1
+     - stopped
+     - stopped
+     - 17.61
+     - 613.8
+   * - 8
+     - 20.83
+     - 606.1
+     - 21.00
+     - 603.0
+     - 16.98
+     - 601.9
+     - 16.96
+     - 596.0
+   * - 9
+     - 20.61
+     - 639.3
+     - 21.09
+     - 637.1
+     - 16.89
+     - 634.5
+     - 16.98
+     - 629.5
+   * - 10
+     - 21.28
+     - 618.2
+     - 21.53
+     - 615.0
+     - 17.37
+     - 613.4
+     - 17.29
+     - 607.4
+   * - 11
+     - 21.64
+     - 594.5
+     - 21.82
+     - 603.7
+     - 17.64
+     - 591.3
+     - 17.50
+     - 597.4
+   * - 12
+     - 22.34
+     - 602.8
+     - 22.38
+     - 608.6
+     - 18.14
+     - 599.2
+     - 17.97
+     - 602.0
+   * - 13
+     - 21.48
+     - 588.6
+     - 21.90
+     - 596.2
+     - 17.70
+     - 585.5
+     - 17.58
+     - 590.0
+   * - 14
+     - 20.81
+     - 621.3
+     - 21.33
+     - 620.2
+     - 17.14
+     - 616.7
+     - 17.15
+     - 612.7
+   * - 15
+     - 21.33
+     - 607.6
+     - 21.42
+     - 612.6
+     - stopped
+     - stopped
+     - 17.22
+     - 605.6
+   * - 16
+     - 21.34
+     - 589.4
+     - 21.67
+     - 587.8
+     - 17.49
+     - 585.5
+     - 17.44
+     - 580.9
+   * - 17
+     - 21.56
+     - 609.0
+     - 21.86
+     - 603.5
+     - 17.81
+     - 604.6
+     - 17.56
+     - 596.3
+   * - 18
+     - 21.71
+     - 605.1
+     - 21.56
+     - 602.5
+     - stopped
+     - stopped
+     - 17.44
+     - 595.1
+   * - 19
+     - 21.13
+     - 589.7
+     - 21.56
+     - 595.1
+     - 17.41
+     - 586.2
+     - 17.42
+     - 588.5
+   * - 20
+     - 21.16
+     - 629.3
+     - 21.27
+     - 637.2
+     - 17.30
+     - 625.2
+     - 17.14
+     - 630.1

@@ -196,7 +196,9 @@ no figure or misses a row.
 and at fast, each at -40 and 125 C, with vdd ramped to 2.7 V and vddd held at
 0 V. Each condition is one command, shown here for slow and -40 C::
 
-    signoff sim signoff/willow.toml startup --corner slow --at vdd=2.7 --at temp=-40 --samples 20
+    signoff sim signoff/willow.toml startup --corner slow -j 2 \
+        --out build/longruns/startup-mismatch/startup_slow_-40C \
+        --at vdd=2.7 --at temp=-40 --samples 20
 
 Mismatch runs take the corner's supply and not the one that the startup row
 gives, so vdd is set on the command line. Each command runs the nominal die
@@ -446,3 +448,124 @@ ngspice aborted (startup bench, schematic).
      - 625.2
      - 17.14
      - 630.1
+
+6.2 Crossings
+-------------
+
+`make crossings` runs the ref, startup, loop and psrr benches at the corners
+that the specification's ranges allow but the locked corners leave out. The
+corners are defined in a configuration outside signoff/ (benches/crossings.toml),
+which includes the sign-off configuration and adds them, because CI runs
+every configuration in signoff/. Each bench and corner is one command, shown
+here for the ref bench at fast_mos_wcs::
+
+    signoff sim benches/crossings.toml ref --corner fast_mos_wcs -j 2 \
+        --out build/longruns/crossings/ref_fast_mos_wcs
+
+The next table defines the crossing corners. slow_hot, fast_cold and
+fast_low were run before (design review, Sect. 3) and are run again after the
+change to the stage-2 bit cascodes. slow_cold_high is the slow and cold
+crossing at the high supply, and the last two set the passives against the
+transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Resistors, capacitors, HBT
+     - vdd
+     - Temperature
+     - vddd
+   * - slow_hot
+     - ss
+     - wcs
+     - 2.7 V
+     - 125 C
+     - 1.08 V
+   * - slow_cold_high
+     - ss
+     - wcs
+     - 3.6 V
+     - -40 C
+     - 1.32 V
+   * - fast_cold
+     - ff
+     - bcs
+     - 3.6 V
+     - -40 C
+     - 1.32 V
+   * - fast_low
+     - ff
+     - bcs
+     - 2.7 V
+     - 125 C
+     - 1.08 V
+   * - fast_mos_wcs
+     - ff
+     - wcs
+     - 2.7 V
+     - 125 C
+     - 1.08 V
+   * - slow_mos_bcs
+     - ss
+     - bcs
+     - 3.6 V
+     - -40 C
+     - 1.32 V
+
+The ref, loop and psrr benches run at the corner's supply and temperature.
+The startup bench runs at 2.7 V and at both temperature ends, as its row
+gives, so at the first four corners it repeats the start-up of the slow and
+fast corners. The next table gives the figures (ref, psrr, startup and loop
+benches, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vref at the reset code
+     - PSRR DC / 1 kHz
+     - Start-up, 2.7 V, -40 / 125 C
+     - Phase margin
+   * - slow_hot
+     - 603.64 mV
+     - 70.4 / 70.2 dB
+     - 21.03 / 21.21 µs
+     - 71.8 deg at 231 kHz
+   * - slow_cold_high
+     - 601.89 mV
+     - 64.6 / 64.6 dB
+     - 21.03 / 21.21 µs
+     - 68.4 deg at 367 kHz
+   * - fast_cold
+     - 598.03 mV
+     - 60.9 / 60.9 dB
+     - stopped / 17.07 µs
+     - 63.0 deg at 519 kHz
+   * - fast_low
+     - 596.75 mV
+     - 70.5 / 70.5 dB
+     - stopped / 17.07 µs
+     - 66.9 deg at 329 kHz
+   * - fast_mos_wcs
+     - 603.50 mV
+     - 70.2 / 70.1 dB
+     - 18.33 / 17.50 µs
+     - 70.9 deg at 243 kHz
+   * - slow_mos_bcs
+     - 598.00 mV
+     - 65.9 / 66.0 dB
+     - 19.62 / 20.10 µs
+     - 64.3 deg at 494 kHz
+
+Every row held at every crossing corner where its bench gave a figure. vref,
+PSRR and phase margin at slow_hot, fast_cold and fast_low agree with the
+design review (Sect. 3), which predates the change to the stage-2 bit
+cascodes. With the passives against the
+transistors, vref stays within 598.0 to 603.5 mV, PSRR above 65.9 dB and the
+phase margin above 64.3 deg. The start-up at ff, 2.7 V and -40 C stopped with
+'timestep too small' at the start-up's sense transistor 2.97 µs into the ramp
+(fast_cold and fast_low, which share that run), as in 6.1, so the startup row
+is not measured there. The same start-up with wcs passives (fast_mos_wcs)
+settled in 18.33 µs.

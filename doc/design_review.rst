@@ -45,7 +45,7 @@ the corner and the netlist kind (schematic, since no block is drawn yet).
        below R2a, so vb lies below va while the diodes are off.
      - startup bench at every corner and both temperature ends; 20
        mismatch samples at slow, once outside CI
-     - met: 16.6 to 20.6 µs at every corner and both temperature ends (startup bench, schematic); 20 of 20 mismatch samples at slow started with stand-ins for the DAC and shifters; on the whole top not run yet, listed
+     - met: 16.6 to 20.6 µs at every corner and both temperature ends (startup bench, schematic); 20 of 20 mismatch samples at slow started with stand-ins for the DAC and shifters; on the whole top, 76 of 80 samples at slow and fast and both temperature ends settled in 16.9 to 22.4 µs and four stopped with 'timestep too small' at -40 C, as did the nominal die at fast and -40 C (startup bench, schematic, design notes Sect. 6.1), listed
    * - R3
      - No inverted shifter output for B1[4]
      - A reset register or an absent vddd gives B1 = 0 and 525 mV.
@@ -149,9 +149,9 @@ safe-operating-area flags use, and the datasheet must say so.
 The ref, psrr, startup and loop benches were run once on the whole top at the
 crossings of process with temperature and supply that the corners leave out,
 with `signoff sim` and the schematic netlists. The table gives their figures.
-Every bench gave its figure and every row held. The crossing of passives
-against transistors (for instance wcs resistors with ff MOS) was not run,
-because the locked corners define no such corner, and it stays listed.
+Every bench gave its figure and every row held. The crossings were run again
+after the change to the stage-2 bit cascodes, together with the passives
+against the transistors, and are recorded in the design notes (Sect. 6.2).
 
 .. list-table::
    :header-rows: 1

@@ -569,3 +569,142 @@ phase margin above 64.3 deg. The start-up at ff, 2.7 V and -40 C stopped with
 (fast_cold and fast_low, which share that run), as in 6.1, so the startup row
 is not measured there. The same start-up with wcs passives (fast_mos_wcs)
 settled in 18.33 µs.
+
+6.3 Drift of trimmed dies under mismatch
+----------------------------------------
+
+`make drift-mismatch` runs the drift bench on 10 mismatch samples at typical.
+Each die is trimmed at 3.3 V and 27 C, and its output at the chosen code is
+then swept from -40 to 125 C in 15 C steps, with the box method on the mean
+of the sweep. The drift row judges the nominal die alone, which gives
+7.9 ppm/C. The target was run as `make drift-mismatch JOBS=3`, which calls::
+
+    signoff sim signoff/willow.toml drift --corner typ -j 3 \
+        --out build/longruns/drift-mismatch/drift_typ --samples 10
+
+Nine of the ten dies were trimmed and swept. Their drift ranged from 5.2 to
+57.0 ppm/C (mean 27.2, standard deviation 19.2 ppm/C), every one within the
+100 ppm/C of the drift row, and four of them (samples 2, 3, 9 and 10) above
+the 40 ppm/C of the stretch row at typical. The trim does not correct the
+temperature coefficient, so a die keeps the curvature and slope that its
+mismatch gives it. The next table gives every die (drift bench, typ,
+schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - B1
+     - B2
+     - d[9:0]
+     - Trimmed error (%)
+     - vout at 27 C (mV)
+     - Least vout (mV)
+     - Greatest vout (mV)
+     - Drift (ppm/C)
+   * - nominal
+     - 16
+     - 0
+     - 0000000000
+     - 0.0227
+     - 600.14
+     - 599.37
+     - 600.15
+     - 7.92
+   * - 1
+     - 15
+     - 24
+     - 1111111000
+     - 0.0191
+     - 600.11
+     - 599.26
+     - 600.27
+     - 10.21
+   * - 2
+     - 12
+     - 12
+     - 1110001100
+     - 0.0382
+     - 600.23
+     - 597.96
+     - 602.32
+     - 44.09
+   * - 3
+     - 13
+     - 14
+     - 1110101110
+     - 0.0345
+     - 600.21
+     - 597.11
+     - 602.75
+     - 56.99
+   * - 4
+     - 12
+     - 11
+     - 1110001011
+     - 0.0284
+     - 600.17
+     - 599.17
+     - 600.22
+     - 10.65
+   * - 5
+     - 16
+     - 6
+     - 0000000110
+     - 0.0059
+     - 600.04
+     - 597.95
+     - 600.17
+     - 22.44
+   * - 6
+     - 15
+     - 13
+     - 1111101101
+     - 0.0247
+     - 600.15
+     - 598.94
+     - 600.25
+     - 13.27
+   * - 7
+     - 9
+     - 31
+     - 1100111111
+     - 0.0461
+     - 600.28
+     - 599.77
+     - 600.29
+     - 5.25
+   * - 8
+     - none
+     - none
+     - none
+     - none
+     - none
+     - none
+     - none
+     - none
+   * - 9
+     - 9
+     - 1
+     - 1100100001
+     - 0.0091
+     - 600.05
+     - 597.54
+     - 600.77
+     - 32.64
+   * - 10
+     - 12
+     - 8
+     - 1110001000
+     - 0.0117
+     - 600.07
+     - 596.84
+     - 601.72
+     - 49.28
+
+Sample 8 gives no figure. Its power-up transient at 27 C stopped with
+'timestep too small' within the first 15 µs (at nodes d8, vref and d4) at
+every print step that the bench tries, both at the first power-up and after
+a stop at a word change, so the die was never trimmed. The trim bench uses
+the same power-up, so the trim row's sample 8 at typical may stop alike. That
+bench was not run here.

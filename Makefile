@@ -7,8 +7,12 @@ CONFIG  := signoff/willow.toml
 CORNER  ?= typ
 TEMP    ?= 27
 SAMPLE  ?= 1
+SAMPLES ?=
+JOBS    ?= 2
+NICE    := nice -n 10
 
 .PHONY: all venv tables sizing sim trim check test signoff layout model datasheet clean
+.PHONY: startup-mismatch crossings drift-mismatch
 
 all: check
 
@@ -39,6 +43,13 @@ trim: venv
 
 layout: venv
 	$(PYTHON) layout/trim_dac.py
+
+# ---- long runs, outside CI -------------------------------------------------
+
+# Each runs signoff sim once a bench and corner, under nice so that other jobs
+# keep their share. SAMPLES overrides the count (20 for start-up, 10 for drift).
+startup-mismatch crossings drift-mismatch: venv layout
+	$(NICE) $(PYTHON) -m willow.longruns $@ --jobs $(JOBS) $(if $(SAMPLES),--samples $(SAMPLES))
 
 # ---- not built yet ---------------------------------------------------------
 

@@ -501,3 +501,533 @@ The row keeps its order (inverter, transfer and dump switch of each b1 bit,
 then the b2 inverters). With the five b2 inverters moved to the start of the
 row, the wiring fell to 3700 fF, but every k1 load rose by a further 3.5 fF.
 The k1 nodes swing on every stage-1 edge, so the order was kept.
+
+7. Corners and mismatch
+=======================
+
+The runs below are too long for CI and are kept as make targets (README,
+Sect. 4). Each target calls `signoff sim` once a bench and condition, on the
+whole top with the schematic netlists of every block and with signoff's fixed
+sample seeds. The figures come from the netlists of the commit that records
+them. A target prints a table of every run and fails when a run stops, prints
+no figure or misses a row.
+
+7.1 Start-up under mismatch
+---------------------------
+
+`make startup-mismatch` runs the startup bench on 20 mismatch samples at slow
+and at fast, each at -40 and 125 C, with vdd ramped to 2.7 V and vddd held at
+0 V. Each condition is one command, shown here for slow and -40 C::
+
+    signoff sim signoff/willow.toml startup --corner slow -j 2 \
+        --out build/longruns/startup-mismatch/startup_slow_-40C \
+        --at vdd=2.7 --at temp=-40 --samples 20
+
+Mismatch runs take the corner's supply and not the one that the startup row
+gives, so vdd is set on the command line. Each command runs the nominal die
+too. Every transient that ran to its end settled, in 20.6 to 22.4 µs at slow
+and 16.9 to 18.1 µs at fast. The next table sums up each condition (startup
+bench, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Settled within 100 µs
+     - settle_us
+     - Final vout
+     - No figure
+   * - slow, 2.7 V, -40 C
+     - 19 of 20
+     - 20.61 to 22.34 µs
+     - 588.6 to 639.3 mV
+     - sample 7
+   * - slow, 2.7 V, 125 C
+     - 20 of 20
+     - 20.92 to 22.38 µs
+     - 587.8 to 637.2 mV
+     - none
+   * - fast, 2.7 V, -40 C
+     - 17 of 20
+     - 16.89 to 18.14 µs
+     - 585.5 to 634.5 mV
+     - samples 7, 15 and 18, and the nominal die
+   * - fast, 2.7 V, 125 C
+     - 20 of 20
+     - 16.89 to 17.97 µs
+     - 580.9 to 630.1 mV
+     - none
+
+Five transients stopped with 'timestep too small' at the start-up's sense
+transistor (xstart.xqs, npn13G2), with its self-heating node at NaN, 2.95 to
+3.46 µs into the supply ramp and always at -40 C. They give no figure and
+count as misses. The nominal run at fast and -40 C is the startup row's own
+run in CI, where `signoff run` reports the row as not measured. The startup
+row was met at every corner in the results of the README (Sect. 7), which
+were taken before the stage-2 bit cascodes got their own bias. The circuit
+has not been changed for these runs.
+
+The next table gives every run of the target. A stopped run is one that
+ngspice aborted (startup bench, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - slow, -40 C, settle (µs)
+     - slow, -40 C, vout (mV)
+     - slow, 125 C, settle (µs)
+     - slow, 125 C, vout (mV)
+     - fast, -40 C, settle (µs)
+     - fast, -40 C, vout (mV)
+     - fast, 125 C, settle (µs)
+     - fast, 125 C, vout (mV)
+   * - nominal
+     - 21.03
+     - 601.7
+     - 21.21
+     - 603.6
+     - stopped
+     - stopped
+     - 17.07
+     - 596.8
+   * - 1
+     - 21.13
+     - 595.0
+     - 21.39
+     - 596.9
+     - 17.29
+     - 591.0
+     - 17.20
+     - 590.0
+   * - 2
+     - 21.89
+     - 612.4
+     - 22.30
+     - 618.5
+     - 18.03
+     - 608.4
+     - 17.87
+     - 611.5
+   * - 3
+     - 20.98
+     - 604.6
+     - 21.17
+     - 612.1
+     - 17.13
+     - 601.0
+     - 17.06
+     - 605.5
+   * - 4
+     - 20.73
+     - 614.7
+     - 20.92
+     - 617.0
+     - 17.04
+     - 610.8
+     - 16.89
+     - 610.1
+   * - 5
+     - 21.09
+     - 598.5
+     - 21.24
+     - 598.4
+     - 17.27
+     - 594.8
+     - 17.09
+     - 591.6
+   * - 6
+     - 21.45
+     - 597.7
+     - 21.82
+     - 600.5
+     - 17.59
+     - 594.0
+     - 17.44
+     - 593.8
+   * - 7
+     - stopped
+     - stopped
+     - 21.93
+     - 621.1
+     - stopped
+     - stopped
+     - 17.61
+     - 613.8
+   * - 8
+     - 20.83
+     - 606.1
+     - 21.00
+     - 603.0
+     - 16.98
+     - 601.9
+     - 16.96
+     - 596.0
+   * - 9
+     - 20.61
+     - 639.3
+     - 21.09
+     - 637.1
+     - 16.89
+     - 634.5
+     - 16.98
+     - 629.5
+   * - 10
+     - 21.28
+     - 618.2
+     - 21.53
+     - 615.0
+     - 17.37
+     - 613.4
+     - 17.29
+     - 607.4
+   * - 11
+     - 21.64
+     - 594.5
+     - 21.82
+     - 603.7
+     - 17.64
+     - 591.3
+     - 17.50
+     - 597.4
+   * - 12
+     - 22.34
+     - 602.8
+     - 22.38
+     - 608.6
+     - 18.14
+     - 599.2
+     - 17.97
+     - 602.0
+   * - 13
+     - 21.48
+     - 588.6
+     - 21.90
+     - 596.2
+     - 17.70
+     - 585.5
+     - 17.58
+     - 590.0
+   * - 14
+     - 20.81
+     - 621.3
+     - 21.33
+     - 620.2
+     - 17.14
+     - 616.7
+     - 17.15
+     - 612.7
+   * - 15
+     - 21.33
+     - 607.6
+     - 21.42
+     - 612.6
+     - stopped
+     - stopped
+     - 17.22
+     - 605.6
+   * - 16
+     - 21.34
+     - 589.4
+     - 21.67
+     - 587.8
+     - 17.49
+     - 585.5
+     - 17.44
+     - 580.9
+   * - 17
+     - 21.56
+     - 609.0
+     - 21.86
+     - 603.5
+     - 17.81
+     - 604.6
+     - 17.56
+     - 596.3
+   * - 18
+     - 21.71
+     - 605.1
+     - 21.56
+     - 602.5
+     - stopped
+     - stopped
+     - 17.44
+     - 595.1
+   * - 19
+     - 21.13
+     - 589.7
+     - 21.56
+     - 595.1
+     - 17.41
+     - 586.2
+     - 17.42
+     - 588.5
+   * - 20
+     - 21.16
+     - 629.3
+     - 21.27
+     - 637.2
+     - 17.30
+     - 625.2
+     - 17.14
+     - 630.1
+
+7.2 Crossings
+-------------
+
+`make crossings` runs the ref, startup, loop and psrr benches at the corners
+that the specification's ranges allow but the locked corners leave out. The
+corners are defined in a configuration outside signoff/ (benches/crossings.toml),
+which includes the sign-off configuration and adds them, because CI runs
+every configuration in signoff/. Each bench and corner is one command, shown
+here for the ref bench at fast_mos_wcs::
+
+    signoff sim benches/crossings.toml ref --corner fast_mos_wcs -j 2 \
+        --out build/longruns/crossings/ref_fast_mos_wcs
+
+The next table defines the crossing corners. slow_hot, fast_cold and
+fast_low were run before (design review, Sect. 3) and are run again after the
+change to the stage-2 bit cascodes. slow_cold_high is the slow and cold
+crossing at the high supply, and the last two set the passives against the
+transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Resistors, capacitors, HBT
+     - vdd
+     - Temperature
+     - vddd
+   * - slow_hot
+     - ss
+     - wcs
+     - 2.7 V
+     - 125 C
+     - 1.08 V
+   * - slow_cold_high
+     - ss
+     - wcs
+     - 3.6 V
+     - -40 C
+     - 1.32 V
+   * - fast_cold
+     - ff
+     - bcs
+     - 3.6 V
+     - -40 C
+     - 1.32 V
+   * - fast_low
+     - ff
+     - bcs
+     - 2.7 V
+     - 125 C
+     - 1.08 V
+   * - fast_mos_wcs
+     - ff
+     - wcs
+     - 2.7 V
+     - 125 C
+     - 1.08 V
+   * - slow_mos_bcs
+     - ss
+     - bcs
+     - 3.6 V
+     - -40 C
+     - 1.32 V
+
+The ref, loop and psrr benches run at the corner's supply and temperature.
+The startup bench runs at 2.7 V and at both temperature ends, as its row
+gives, so at the first four corners it repeats the start-up of the slow and
+fast corners. The next table gives the figures (ref, psrr, startup and loop
+benches, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vref at the reset code
+     - PSRR DC / 1 kHz
+     - Start-up, 2.7 V, -40 / 125 C
+     - Phase margin
+   * - slow_hot
+     - 603.64 mV
+     - 70.4 / 70.2 dB
+     - 21.03 / 21.21 µs
+     - 71.8 deg at 231 kHz
+   * - slow_cold_high
+     - 601.89 mV
+     - 64.6 / 64.6 dB
+     - 21.03 / 21.21 µs
+     - 68.4 deg at 367 kHz
+   * - fast_cold
+     - 598.03 mV
+     - 60.9 / 60.9 dB
+     - stopped / 17.07 µs
+     - 63.0 deg at 519 kHz
+   * - fast_low
+     - 596.75 mV
+     - 70.5 / 70.5 dB
+     - stopped / 17.07 µs
+     - 66.9 deg at 329 kHz
+   * - fast_mos_wcs
+     - 603.50 mV
+     - 70.2 / 70.1 dB
+     - 18.33 / 17.50 µs
+     - 70.9 deg at 243 kHz
+   * - slow_mos_bcs
+     - 598.00 mV
+     - 65.9 / 66.0 dB
+     - 19.62 / 20.10 µs
+     - 64.3 deg at 494 kHz
+
+Every row held at every crossing corner where its bench gave a figure. vref,
+PSRR and phase margin at slow_hot, fast_cold and fast_low agree with the
+design review (Sect. 3), which predates the change to the stage-2 bit
+cascodes. With the passives against the
+transistors, vref stays within 598.0 to 603.5 mV, PSRR above 65.9 dB and the
+phase margin above 64.3 deg. The start-up at ff, 2.7 V and -40 C stopped with
+'timestep too small' at the start-up's sense transistor 2.97 µs into the ramp
+(fast_cold and fast_low, which share that run), as in 7.1, so the startup row
+is not measured there. The same start-up with wcs passives (fast_mos_wcs)
+settled in 18.33 µs.
+
+7.3 Drift of trimmed dies under mismatch
+----------------------------------------
+
+`make drift-mismatch` runs the drift bench on 10 mismatch samples at typical.
+Each die is trimmed at 3.3 V and 27 C, and its output at the chosen code is
+then swept from -40 to 125 C in 15 C steps, with the box method on the mean
+of the sweep. The drift row judges the nominal die alone, which gives
+7.9 ppm/C. The target was run as `make drift-mismatch JOBS=3`, which calls::
+
+    signoff sim signoff/willow.toml drift --corner typ -j 3 \
+        --out build/longruns/drift-mismatch/drift_typ --samples 10
+
+Nine of the ten dies were trimmed and swept. Their drift ranged from 5.2 to
+57.0 ppm/C (mean 27.2, standard deviation 19.2 ppm/C), every one within the
+100 ppm/C of the drift row, and four of them (samples 2, 3, 9 and 10) above
+the 40 ppm/C of the stretch row at typical. The trim does not correct the
+temperature coefficient, so a die keeps the curvature and slope that its
+mismatch gives it. The next table gives every die (drift bench, typ,
+schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - B1
+     - B2
+     - d[9:0]
+     - Trimmed error (%)
+     - vout at 27 C (mV)
+     - Least vout (mV)
+     - Greatest vout (mV)
+     - Drift (ppm/C)
+   * - nominal
+     - 16
+     - 0
+     - 0000000000
+     - 0.0227
+     - 600.14
+     - 599.37
+     - 600.15
+     - 7.92
+   * - 1
+     - 15
+     - 24
+     - 1111111000
+     - 0.0191
+     - 600.11
+     - 599.26
+     - 600.27
+     - 10.21
+   * - 2
+     - 12
+     - 12
+     - 1110001100
+     - 0.0382
+     - 600.23
+     - 597.96
+     - 602.32
+     - 44.09
+   * - 3
+     - 13
+     - 14
+     - 1110101110
+     - 0.0345
+     - 600.21
+     - 597.11
+     - 602.75
+     - 56.99
+   * - 4
+     - 12
+     - 11
+     - 1110001011
+     - 0.0284
+     - 600.17
+     - 599.17
+     - 600.22
+     - 10.65
+   * - 5
+     - 16
+     - 6
+     - 0000000110
+     - 0.0059
+     - 600.04
+     - 597.95
+     - 600.17
+     - 22.44
+   * - 6
+     - 15
+     - 13
+     - 1111101101
+     - 0.0247
+     - 600.15
+     - 598.94
+     - 600.25
+     - 13.27
+   * - 7
+     - 9
+     - 31
+     - 1100111111
+     - 0.0461
+     - 600.28
+     - 599.77
+     - 600.29
+     - 5.25
+   * - 8
+     - none
+     - none
+     - none
+     - none
+     - none
+     - none
+     - none
+     - none
+   * - 9
+     - 9
+     - 1
+     - 1100100001
+     - 0.0091
+     - 600.05
+     - 597.54
+     - 600.77
+     - 32.64
+   * - 10
+     - 12
+     - 8
+     - 1110001000
+     - 0.0117
+     - 600.07
+     - 596.84
+     - 601.72
+     - 49.28
+
+Sample 8 gives no figure. Its power-up transient at 27 C stopped with
+'timestep too small' within the first 15 µs (at nodes d8, vref and d4) at
+every print step that the bench tries, both at the first power-up and after
+a stop at a word change, so the die was never trimmed. The trim bench uses
+the same power-up, so the trim row's sample 8 at typical may stop alike. That
+bench was not run here.

@@ -176,6 +176,9 @@ Every target runs from the project's root. The next table lists them.
 | `make trim SAMPLE=7 CORNER=typ` | treats mismatch sample 7 as a die, trims it on the transistors, and prints the readings, the chosen code and the trimmed error (see below for its cost) |
 | `make check` | the test command: pytest, then `signoff run` on each configuration in signoff/ |
 | `make layout` | draws the trim DAC core into build/gds/trim_dac.gds from the kit's PCells (layout/trim_dac.py) |
+| `make startup-mismatch` | the startup bench on 20 mismatch samples at slow and fast, -40 and 125 C, 2.7 V, outside CI |
+| `make crossings` | the ref, startup, loop and psrr benches at the crossing corners of `benches/crossings.toml`, outside CI |
+| `make drift-mismatch` | the drift bench on 10 mismatch samples at typical, outside CI |
 | `make model`, `make datasheet` | not built yet; each stops with an error |
 
 The corners are typ, slow and fast, as `signoff/willow.limits.toml` defines them.
@@ -185,6 +188,11 @@ The corners are typ, slow and fast, as `signoff/willow.limits.toml` defines them
 many are drawn and `--seed` draws another set. `make trim SAMPLE=N` therefore
 simulates samples 1 to N (at least 2) and prints sample N, so it costs N trims
 of 1 to 2 minutes each.
+
+The three long runs print a table of every run, keep it in
+`build/longruns/TARGET.txt`, and fail when a run stops, prints no figure or
+misses. `SAMPLES=2` shortens a mismatch run, and every `signoff sim` runs under
+`nice -n 10` on `JOBS` cores (2 by default).
 
 ## 5. Benches
 

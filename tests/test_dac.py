@@ -61,17 +61,25 @@ def test_gray_order_visits_every_code_once():
     assert set(steps) == {1}
 
 
-def test_bit_sources_follow_gray_codes():
-    deck = dac.bench_deck("header.spice", "netlist.spice", 3.3, count=32)
-    ends = dac.slot_ends(32)
+@pytest.mark.parametrize("first", [0, 96, 1000])
+def test_bit_sources_follow_gray_codes(first):
+    slots = range(first, min(first + 24, dac.CODES))
+    deck = dac.bench_deck("header.spice", "netlist.spice", 3.3, slots)
+    ends = dac.slot_ends(len(slots))
     for bit, pin in enumerate(dac.PINS):
         line = next(text for text in deck.splitlines() if text.startswith(f"v{pin} "))
         pairs = re.search(r"pwl\((.*)\)", line).group(1).split()
         times = np.array([float(text[:-1]) for text in pairs[0::2]])
         levels = np.array([float(text) for text in pairs[1::2]])
-        for slot, end in enumerate(ends):
+        for slot, end in zip(slots, ends):
             level = np.interp(end, times, levels)
             assert level == pytest.approx(3.3 * (dac.gray(slot) >> bit & 1))
+
+
+def test_parts_cover_every_code_once():
+    covered = [dac.gray(slot) for first in range(0, dac.CODES, dac.PART)
+               for slot in range(first, min(first + dac.PART, dac.CODES))]
+    assert sorted(covered) == list(range(dac.CODES))
 
 
 def test_code_index_matches_pin_order():

@@ -12,18 +12,19 @@ import numpy as np
 from willow import trim
 from willow.measure import MeasureError, read_columns
 
-IIN_AMP    = 2.0e-6
-SPAN       = (0.875, 1.15)      # targets, as gains of the reset code's output
-CODES      = 2**(2 * trim.BITS)
-DRIVE_OHM  = 1e3
-FIRST_US   = 60.0               # power-up settling at code 0
-SLOT_US    = 10.0
-EDGE_US    = 0.01
-STEP_US    = 0.5
-MAX_STEP_US = 5.0
-SANE_MV    = (300.0, 900.0)
-PINS       = ([f"b2_{j}" for j in range(trim.BITS)]
-              + [f"b1_{i}" for i in range(trim.BITS)])
+IIN_AMP      = 2.0e-6
+SPAN         = (0.875, 1.15)      # targets, as gains of the reset code's output
+CODES        = 2**(2 * trim.BITS)
+DRIVE_OHM    = 1e3
+FIRST_US     = 60.0               # settling at a part's first code
+SLOT_US      = 10.0
+EDGE_US      = 0.01
+STEP_US      = 0.5
+MAX_STEPS_US = (5.0, 2.0, 1.0)    # largest steps, tried in turn
+PART         = 128
+SANE_MV      = (300.0, 900.0)
+PINS         = ([f"b2_{j}" for j in range(trim.BITS)]
+                + [f"b1_{i}" for i in range(trim.BITS)])
 
 
 class BenchError(RuntimeError):
@@ -69,8 +70,11 @@ def largest_gap_pct(values, low, high):
 # ----------------------------------------------------------------------------
 
 # Operating points fail or crawl through gmin stepping at most codes, as the
-# tester's readings did, so the codes are visited in one transient. Gray
-# order changes one bit a slot, and each output is read at its slot's end.
+# tester's readings did, so the codes are visited in transients. Gray order
+# changes one bit a slot, and each output is read at its slot's end. The
+# sweep runs in parts of PART slots, so that a transient that stops with
+# 'timestep too small' costs one part, which is run again with a shorter
+# largest step.
 def gray(index):
     return index ^ (index >> 1)
 
@@ -79,19 +83,22 @@ def slot_ends(count=CODES):
     return FIRST_US + SLOT_US * np.arange(count)
 
 
-def bit_source(pin, bit, vdd, count=CODES):
-    points = [(0.0, vdd * (gray(0) >> bit & 1))]
-    for slot in range(1, count):
-        before, after = gray(slot - 1) >> bit & 1, gray(slot) >> bit & 1
+def bit_source(pin, bit, vdd, slots=range(CODES)):
+    slots = list(slots)
+    points = [(0.0, vdd * (gray(slots[0]) >> bit & 1))]
+    for index in range(1, len(slots)):
+        before = gray(slots[index - 1]) >> bit & 1
+        after = gray(slots[index]) >> bit & 1
         if before != after:
-            start = FIRST_US + SLOT_US * (slot - 1)
+            start = FIRST_US + SLOT_US * (index - 1)
             points.append((start, vdd * before))
             points.append((start + EDGE_US, vdd * after))
     pairs = " ".join(f"{time:g}u {level:g}" for time, level in points)
     return f"v{pin}  s{pin}  0  pwl({pairs})"
 
 
-def bench_deck(header, netlist, vdd, count=CODES):
+def bench_deck(header, netlist, vdd, slots=range(CODES), max_step_us=MAX_STEPS_US[0]):
+    slots = list(slots)
     lines = [
         "* trim_dac code grid, 2.0 uA in, 300 kOhm rppd and 2 pF out",
         f".include {header}",
@@ -100,12 +107,12 @@ def bench_deck(header, netlist, vdd, count=CODES):
         f"vvdd  vdd  0  {vdd:g}",
         f"iin   vdd  iin  {IIN_AMP:g}",
         "",
-        "* bit drivers through 1 kOhm, Gray order",
+        f"* bit drivers through 1 kOhm, Gray slots {slots[0]} to {slots[-1]}",
     ]
     for bit, pin in enumerate(PINS):
-        lines.append(bit_source(pin, bit, vdd, count))
+        lines.append(bit_source(pin, bit, vdd, slots))
         lines.append(f"r{pin}   s{pin}  {pin}  {DRIVE_OHM:g}")
-    stop = FIRST_US + SLOT_US * (count - 1)
+    stop = FIRST_US + SLOT_US * (len(slots) - 1)
     lines += [
         "",
         "xdac  vdd 0 iin out " + " ".join(f"b1_{i}" for i in range(trim.BITS)) + " "
@@ -117,7 +124,7 @@ def bench_deck(header, netlist, vdd, count=CODES):
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(out)",
-        f"tran {STEP_US:g}u {stop:g}u 0 {MAX_STEP_US:g}u",
+        f"tran {STEP_US:g}u {stop:g}u 0 {max_step_us:g}u",
         "wrdata dac_wave.data v(out)",
         "echo dac_sweep_done",
         ".endc",
@@ -127,8 +134,8 @@ def bench_deck(header, netlist, vdd, count=CODES):
 
 
 def slot_values(time, value, count=CODES):
-    """The output at the end of each slot, in Gray order. Every slot ends on
-    a bit edge, which is a breakpoint of the transient."""
+    """The output at the end of each slot. Every slot ends on a bit edge,
+    which is a breakpoint of the transient."""
     ends = slot_ends(count) * 1e-6
     if time.size < 2 or time[-1] < ends[-1] * (1 - 1e-9):
         raise BenchError(f"the transient ends at {time[-1] * 1e6:.1f} us, "
@@ -140,23 +147,39 @@ def slot_values(time, value, count=CODES):
     return np.interp(ends, time, value)
 
 
-def run(folder, header, netlist, vdd, count=CODES):
+def simulate(folder, deck_text, count):
     deck = folder / "dac.sp"
-    deck.write_text(bench_deck(header, netlist, vdd, count))
+    deck.write_text(deck_text)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
-    if result.returncode != 0 or "dac_sweep_done" not in log:
-        raise BenchError(f"ngspice stopped on the code sweep, see {folder / 'ngspice.log'}")
     for line in log.splitlines():
         if line.startswith("Error") or "aborted" in line or "Timestep too small" in line:
-            raise BenchError(f"ngspice: {line.strip()}")
-
+            raise BenchError(f"ngspice: {line.strip()} (see {folder / 'ngspice.log'})")
+    if result.returncode != 0 or "dac_sweep_done" not in log:
+        raise BenchError(f"ngspice stopped on the code sweep, see {folder / 'ngspice.log'}")
     time, out = read_columns(folder / "dac_wave.data", 2)
-    means = slot_values(time, out, count)
-    outputs = np.empty(count)
-    outputs[[gray(slot) for slot in range(count)]] = means
+    return slot_values(time, out, count)
+
+
+def run(folder, header, netlist, vdd, count=CODES):
+    outputs = np.full(count, np.nan)
+    for first in range(0, count, PART):
+        slots = range(first, min(first + PART, count))
+        part = folder / f"part_{first:04d}"
+        part.mkdir(exist_ok=True)
+        for attempt, max_step_us in enumerate(MAX_STEPS_US):
+            try:
+                values = simulate(part, bench_deck(header, netlist, vdd, slots, max_step_us),
+                                  len(slots))
+                break
+            except BenchError as exc:
+                if attempt == len(MAX_STEPS_US) - 1:
+                    raise
+                print(f"slots {slots[0]} to {slots[-1]}: {exc}; run again with a "
+                      f"{MAX_STEPS_US[attempt + 1]} us largest step")
+        outputs[[gray(slot) for slot in slots]] = values
     return outputs * 1e3
 
 

@@ -305,6 +305,12 @@ edges through 1 kΩ, each slot is 10 µs, and the output is read at the end of
 each slot, where the next edge puts a breakpoint. With the switches of 4.5
 the first 128 codes took 0.55 s each (dac bench, typ, schematic).
 
+On the extracted DAC the single transient of 1024 codes stopped with
+'timestep too small' at iin (typ and slow) or at the supply (fast) after 995
+to 1007 codes and 22 minutes (dac bench, all corners, extracted). The sweep
+now runs in eight parts of 128 codes, each from its own operating point, and
+a part that stops is run again with a largest step of 2 µs and then 1 µs.
+
 6. Trim DAC layout
 ==================
 

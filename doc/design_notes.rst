@@ -513,10 +513,12 @@ The k1 nodes swing on every stage-1 edge, so the order was kept.
 
 The runs below are too long for CI and are kept as make targets (README,
 Sect. 4). Each target calls `signoff sim` once a bench and condition, on the
-whole top with the schematic netlists of every block and with signoff's fixed
-sample seeds. The figures come from the netlists of the commit that records
-them. A target prints a table of every run and fails when a run stops, prints
-no figure or misses a row.
+whole top with signoff's fixed sample seeds. A target prints a table of every
+run and fails when a run stops, prints no figure or misses a row. The first
+runs of all three targets used the netlists of commit affc32e, before the
+DAC was drawn and before its bit switches were moved after the cascodes
+(4.5), with every block as its schematic. The start-up runs were repeated on
+the final netlists, with the DAC extracted from its layout.
 
 7.1 Start-up under mismatch
 ---------------------------
@@ -531,9 +533,38 @@ and at fast, each at -40 and 125 C, with vdd ramped to 2.7 V and vddd held at
 
 Mismatch runs take the corner's supply and not the one that the startup row
 gives, so vdd is set on the command line. Each command runs the nominal die
-too. Every transient that ran to its end settled, in 20.6 to 22.4 µs at slow
-and 16.9 to 18.1 µs at fast. The next table sums up each condition (startup
-bench, schematic).
+too. On the final netlists (commit fddbb2d, `make startup-mismatch JOBS=8`,
+DAC extracted) all 84 runs settled and gave their figures, as the next table
+shows (startup bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Settled within 100 µs
+     - settle_us
+     - Final vout
+   * - slow, 2.7 V, -40 C
+     - 21 of 21
+     - 17.06 to 18.63 µs
+     - 587.6 to 630.3 mV
+   * - slow, 2.7 V, 125 C
+     - 21 of 21
+     - 19.27 to 20.82 µs
+     - 586.2 to 637.4 mV
+   * - fast, 2.7 V, -40 C
+     - 21 of 21
+     - 15.08 to 16.21 µs
+     - 583.8 to 626.1 mV
+   * - fast, 2.7 V, 125 C
+     - 21 of 21
+     - 16.91 to 18.11 µs
+     - 579.3 to 630.3 mV
+
+Each count includes the nominal die. The first run, on commit affc32e with
+the schematic DAC and its first switches, gave the next table. Every
+transient that ran to its end settled, in 20.6 to 22.4 µs at slow and 16.9 to
+18.1 µs at fast (startup bench, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -568,10 +599,10 @@ Five transients stopped with 'timestep too small' at the start-up's sense
 transistor (xstart.xqs, npn13G2), with its self-heating node at NaN, 2.95 to
 3.46 µs into the supply ramp and always at -40 C. They give no figure and
 count as misses. The nominal run at fast and -40 C is the startup row's own
-run in CI, where `signoff run` reports the row as not measured. The startup
-row was met at every corner in the results of the README (Sect. 7), which
-were taken before the stage-2 bit cascodes got their own bias. The circuit
-has not been changed for these runs.
+run in CI. None of these stops came back on the final netlists, where the
+same conditions and seeds all settled. The cause was not traced, and the
+npn13G2 self-heating node remains the weak point of every transient at
+-40 C (5.1, 5.3).
 
 The next table gives every run of the target. A stopped run is one that
 ngspice aborted (startup bench, schematic).

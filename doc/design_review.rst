@@ -49,7 +49,7 @@ the bench, the corner and the netlist kind.
        below R2a, so vb lies below va while the diodes are off.
      - startup bench at every corner and both temperature ends; 20
        mismatch samples at slow, once outside CI
-     - met: 16.6 to 20.6 µs at every corner and both temperature ends (startup bench, schematic); 20 of 20 mismatch samples at slow started with stand-ins for the DAC and shifters; on the whole top, 76 of 80 samples at slow and fast and both temperature ends settled in 16.9 to 22.4 µs and four stopped with 'timestep too small' at -40 C, as did the nominal die at fast and -40 C (startup bench, schematic, design notes Sect. 7.1), listed
+     - met: 15.4 to 20.0 µs at every corner and both temperature ends (startup bench, DAC extracted, the rest schematic); on the whole top, 20 mismatch samples and the nominal die at slow and fast, -40 and 125 C, all settled in 15.1 to 20.8 µs (design notes Sect. 7.1); an earlier run on the schematic DAC had five stops at -40 C, which did not come back
    * - R3
      - No inverted shifter output for B1[4]
      - A reset register or an absent vddd gives B1 = 0 and 525 mV.

@@ -40,9 +40,14 @@ def test_span_ends_between_codes():
     assert gap == pytest.approx(100 * 0.09 / 1.15, rel=1e-9)
 
 
-def test_uncovered_span_fails():
-    with pytest.raises(MeasureError, match="does not cover"):
-        dac.largest_gap_pct(np.linspace(1.0, 1.1, 5), 0.9, 1.1)
+def test_targets_below_the_lowest_code():
+    gap = dac.largest_gap_pct(np.linspace(1.0, 1.1, 11), 0.9, 1.1)
+    assert gap == pytest.approx(100 * 0.1 / 0.9, rel=1e-9)
+
+
+def test_targets_above_the_highest_code():
+    gap = dac.largest_gap_pct(np.linspace(1.0, 1.1, 11), 1.0, 1.3)
+    assert gap == pytest.approx(100 * 0.2 / 1.3, rel=1e-9)
 
 
 @pytest.mark.parametrize("values", [[1.0], [1.0, np.nan, 1.2], []])

@@ -47,23 +47,24 @@ def largest_gap_pct(values, low, high):
     if not 0 < low < high:
         raise MeasureError(f"the target span {low:g} to {high:g} is empty")
 
+    # The nearest value of every target between two neighbouring edges is the
+    # value just below or just above, so the worst target of each stretch is
+    # one of its ends or the midpoint of those two values.
     grid = np.sort(values)
-    if grid[0] > low or grid[-1] < high:
-        raise MeasureError(f"the codes span {grid[0]:.3f} to {grid[-1]:.3f}, "
-                           f"which does not cover the targets {low:.3f} to {high:.3f}")
-
-    # worst target of each gap, its midpoint held inside the span
     inside = grid[(grid > low) & (grid < high)]
     edges = np.concatenate(([low], inside, [high]))
     worst = 0.0
     for left, right in zip(edges[:-1], edges[1:]):
-        lower = grid[grid <= left].max()
-        upper = grid[grid >= right].min()
-        middle = 0.5 * (lower + upper)
+        below = grid[grid <= left]
+        above = grid[grid >= right]
+        lower = below.max() if below.size else -np.inf
+        upper = above.min() if above.size else np.inf
+        middle = 0.5 * (lower + upper) if np.isfinite(lower + upper) else left
         for target in (left, right, min(max(middle, left), right)):
-            distance = min(abs(target - lower), abs(upper - target))
+            distance = min(target - lower, upper - target)
             worst = max(worst, distance / target)
     return 100 * worst
+
 
 # ----------------------------------------------------------------------------
 # Deck

@@ -311,6 +311,14 @@ to 1007 codes and 22 minutes (dac bench, all corners, extracted). The sweep
 now runs in eight parts of 128 codes, each from its own operating point, and
 a part that stops is run again with a largest step of 2 µs and then 1 µs.
 
+In the first whole run of the DAC's configuration (CI, all corners, extracted
+DAC) the largest gap was 0.0509% at typ and 0.0508% at fast, but 0.0998% at
+slow, above the 0.06% of the code_grid row, with the codes spanning 0.87508
+to 1.15188 times the reset output. The cause is not traced yet, and the row
+is listed. At typ one part stopped with 'timestep too small' at iin, and the
+message of its retry quoted the simulator's error, which voided the run. The
+message now names the part's log instead.
+
 6. Trim DAC layout
 ==================
 

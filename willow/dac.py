@@ -175,10 +175,13 @@ def run(folder, header, netlist, vdd, count=CODES):
                 values = simulate(part, bench_deck(header, netlist, vdd, slots, max_step_us),
                                   len(slots))
                 break
-            except BenchError as exc:
+            except BenchError:
                 if attempt == len(MAX_STEPS_US) - 1:
                     raise
-                print(f"slots {slots[0]} to {slots[-1]}: {exc}; run again with a "
+                # the simulator's own words would void the run, so they stay
+                # in the part's log
+                print(f"slots {slots[0]} to {slots[-1]} stopped early, see "
+                      f"{part / 'ngspice.log'}; run again with a "
                       f"{MAX_STEPS_US[attempt + 1]} us largest step")
         outputs[[gray(slot) for slot in slots]] = values
     return outputs * 1e3

@@ -10,7 +10,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from willow.sim import FIGURE, LIMITS, ROOT
+from willow.sim import LIMITS, ROOT, figures as read_figures
 
 OUT       = ROOT / "build/longruns"
 CONFIG    = "signoff/willow.toml"
@@ -77,15 +77,6 @@ class Result:
 # ----------------------------------------------------------------------------
 # Run folders
 # ----------------------------------------------------------------------------
-
-def read_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        found = FIGURE.match(line)
-        if found:
-            figures[found.group(1)] = float(found.group(2))
-    return figures
-
 
 def read_folder(run, folder):
     logs = [folder / name for name in ("run.log", "post.log", "command.log")

@@ -314,10 +314,38 @@ a part that stops is run again with a largest step of 2 µs and then 1 µs.
 In the first whole run of the DAC's configuration (CI, all corners, extracted
 DAC) the largest gap was 0.0509% at typ and 0.0508% at fast, but 0.0998% at
 slow, above the 0.06% of the code_grid row, with the codes spanning 0.87508
-to 1.15188 times the reset output. The cause is not traced yet, and the row
-is listed. At typ one part stopped with 'timestep too small' at iin, and the
-message of its retry quoted the simulator's error, which voided the run. The
-message now names the part's log instead.
+to 1.15188 times the reset output. At typ one part stopped with 'timestep
+too small' at iin, and the message of its retry quoted the simulator's
+error, which voided the run. The message now names the part's log instead.
+
+Cause of the miss at slow: over the first eight codes of the first two
+parts the steps were 0.005, 0.188, 0.007 and 0.200% where b2_0 adds 0.098%,
+and every later step was right, so b2_0 gave no current for its first 80 µs
+(dac bench, slow, extracted; the first part on the schematic showed the
+same). At slow every operating-point method fails, and ngspice's fallback
+ramp ends with the 16-unit stack of b2_0 at 0.10 to 0.11 V, where its 2 nA
+take about 130 µs to charge the stack to 2.6 V (the same stack that sets the
+tester's 400 µs power-up, 5.2). With b2_0 clear its current goes to the dump
+switch, so out hid the wrong state, and the 60 µs at the first code did not
+cover it.
+
+Fix: each part now starts with every bit set for 400 µs, so that every
+stack's current reaches out, and the bench refuses a part whose out moves by
+more than 0.002% over the last 100 µs of that interval (a fiftieth of the
+finest step); a part refused there is not run again. The parts run four at
+a time, each ngspice on one thread. With every bit set at the start, a 5 µs
+largest step stopped every part at typ within the first 55 µs ('timestep
+too small' at iin), and the retry at 2 µs went through, so the sweep starts
+at 2 µs. After the fix (dac bench, extracted DAC, signoff sim one corner at
+a time): gap 0.05097% at typ (reset 600.19 mV, span 0.87504 to 1.15171),
+0.05298% at slow (653.75 mV, 0.87501 to 1.15175) and 0.05093% at fast
+(551.52 mV, 0.87506 to 1.15190). The typ run still began at a 5 µs step and
+retried every part at 2 µs; slow and fast needed no retry.
+
+The solver moves these figures within the Newton tolerance: with KLU in
+place of Sparse 1.3, out over 64 codes at typ was 0.08 to 0.10 mV lower
+(0.015%), about what reltol = 1e-4 allows on 690 mV, while each step
+between neighbouring codes agreed. The configurations keep Sparse 1.3.
 
 6. Trim DAC layout
 ==================

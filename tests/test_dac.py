@@ -81,6 +81,31 @@ def test_bit_sources_follow_gray_codes(first):
             assert level == pytest.approx(3.3 * (dac.gray(slot) >> bit & 1))
 
 
+@pytest.mark.parametrize("first", [0, 512])
+def test_every_bit_is_set_while_a_part_settles(first):
+    deck = dac.bench_deck("header.spice", "netlist.spice", 2.7, range(first, first + 8))
+    for pin in dac.PINS:
+        line = next(text for text in deck.splitlines() if text.startswith(f"v{pin} "))
+        pairs = re.search(r"pwl\((.*)\)", line).group(1).split()
+        times = np.array([float(text[:-1]) for text in pairs[0::2]])
+        levels = np.array([float(text) for text in pairs[1::2]])
+        settling = np.linspace(0, dac.SETTLE_US, 9)
+        assert np.all(np.interp(settling, times, levels) == 2.7)
+
+
+def test_a_settled_part_passes():
+    time = np.linspace(0, dac.FIRST_US, 200) * 1e-6
+    dac.check_settled(time, 0.6 - 0.1 * np.exp(-time / 20e-6))
+
+
+def test_a_part_still_charging_is_refused():
+    # the b2_0 stack charging at slow: its 0.6 mV comes in over 130 us
+    time = np.linspace(0, dac.FIRST_US, 200) * 1e-6
+    out = 0.6 - 0.6e-3 * np.exp(-time / 130e-6)
+    with pytest.raises(dac.NotSettled, match="still moved"):
+        dac.check_settled(time, out)
+
+
 def test_parts_cover_every_code_once():
     covered = [dac.gray(slot) for first in range(0, dac.CODES, dac.PART)
                for slot in range(first, min(first + dac.PART, dac.CODES))]
@@ -135,3 +160,37 @@ def test_report_refuses_a_dead_output():
     outputs[5] = 2.0
     with pytest.raises(dac.BenchError, match="outside"):
         dac.report(outputs)
+
+# ----------------------------------------------------------------------------
+# Parts run side by side
+# ----------------------------------------------------------------------------
+
+def test_parts_fill_every_code(tmp_path, monkeypatch):
+    def fake(folder, deck_text, count):
+        first = int(folder.name[5:])
+        return np.array([0.5 + 1e-4 * dac.gray(slot)
+                         for slot in range(first, first + count)])
+    monkeypatch.setattr(dac, "simulate", fake)
+    outputs = dac.run(tmp_path, "h", "n", 3.3, jobs=3)
+    np.testing.assert_allclose(outputs, 1e3 * (0.5 + 1e-4 * np.arange(dac.CODES)))
+
+
+def test_a_part_that_never_runs_fails_the_sweep(tmp_path, monkeypatch, capsys):
+    def fake(folder, deck_text, count):
+        if folder.name == "part_0256":
+            raise dac.BenchError("ngspice stopped")
+        return np.full(count, 0.6)
+    monkeypatch.setattr(dac, "simulate", fake)
+    with pytest.raises(dac.BenchError, match="ngspice stopped"):
+        dac.run(tmp_path, "h", "n", 3.3, jobs=2)
+    retries = capsys.readouterr().out
+    assert retries.count("slots 256 to 383 stopped early") == len(dac.MAX_STEPS_US) - 1
+
+
+def test_a_part_not_settled_is_not_run_again(tmp_path, monkeypatch, capsys):
+    def fake(folder, deck_text, count):
+        raise dac.NotSettled("out with every bit set still moved")
+    monkeypatch.setattr(dac, "simulate", fake)
+    with pytest.raises(dac.NotSettled):
+        dac.run(tmp_path, "h", "n", 3.3, jobs=1)
+    assert "stopped early" not in capsys.readouterr().out

@@ -4,6 +4,7 @@
 
 import os
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -16,18 +17,26 @@ IIN_AMP      = 2.0e-6
 SPAN         = (0.875, 1.15)      # targets, as gains of the reset code's output
 CODES        = 2**(2 * trim.BITS)
 DRIVE_OHM    = 1e3
-FIRST_US     = 60.0               # settling at a part's first code
+SETTLE_US    = 400.0              # every bit set, until the longest stack has charged
+SETTLE_CHECK_US = 100.0           # out may move by SETTLED_PCT over this time
+SETTLED_PCT  = 0.002              # a fiftieth of the finest bit's step
+FIRST_US     = SETTLE_US + 20.0   # end of a part's first slot
 SLOT_US      = 10.0
 EDGE_US      = 0.01
 STEP_US      = 0.5
-MAX_STEPS_US = (5.0, 2.0, 1.0)    # largest steps, tried in turn
+MAX_STEPS_US = (2.0, 1.0, 0.5)    # largest steps, tried in turn
 PART         = 128
+PART_JOBS    = 4                  # parts simulated at once
 SANE_MV      = (300.0, 900.0)
 PINS         = ([f"b2_{j}" for j in range(trim.BITS)]
                 + [f"b1_{i}" for i in range(trim.BITS)])
 
 
 class BenchError(RuntimeError):
+    pass
+
+
+class NotSettled(BenchError):
     pass
 
 # ----------------------------------------------------------------------------
@@ -76,6 +85,12 @@ def largest_gap_pct(values, low, high):
 # sweep runs in parts of PART slots, so that a transient that stops with
 # 'timestep too small' costs one part, which is run again with a shorter
 # largest step.
+#
+# At slow the operating point fails and ngspice falls back to a ramp that
+# ends with the 16-unit stack of b2_0 near 0.1 V, where it takes 130 us to
+# charge at 2 nA. A bit that is clear hides that from out, so each part
+# starts with every bit set for SETTLE_US, and the bench refuses a part
+# whose out still moves at the end of it.
 def gray(index):
     return index ^ (index >> 1)
 
@@ -86,7 +101,8 @@ def slot_ends(count=CODES):
 
 def bit_source(pin, bit, vdd, slots=range(CODES)):
     slots = list(slots)
-    points = [(0.0, vdd * (gray(slots[0]) >> bit & 1))]
+    points = [(0.0, vdd), (SETTLE_US, vdd),
+              (SETTLE_US + EDGE_US, vdd * (gray(slots[0]) >> bit & 1))]
     for index in range(1, len(slots)):
         before = gray(slots[index - 1]) >> bit & 1
         after = gray(slots[index]) >> bit & 1
@@ -148,6 +164,18 @@ def slot_values(time, value, count=CODES):
     return np.interp(ends, time, value)
 
 
+def check_settled(time, value):
+    """out with every bit set must have stopped moving before the first slot."""
+    end = SETTLE_US * 1e-6
+    if time.size < 2 or time[-1] < end:
+        raise BenchError(f"the transient ends before the {SETTLE_US:g} us settling")
+    before, after = np.interp([end - SETTLE_CHECK_US * 1e-6, end], time, value)
+    moved_pct = 100 * abs(after - before) / abs(after)
+    if moved_pct > SETTLED_PCT:
+        raise NotSettled(f"out with every bit set still moved {moved_pct:.4f} % over the last "
+                         f"{SETTLE_CHECK_US:g} us of the settling, more than {SETTLED_PCT} %")
+
+
 def simulate(folder, deck_text, count):
     deck = folder / "dac.sp"
     deck.write_text(deck_text)
@@ -161,29 +189,44 @@ def simulate(folder, deck_text, count):
     if result.returncode != 0 or "dac_sweep_done" not in log:
         raise BenchError(f"ngspice stopped on the code sweep, see {folder / 'ngspice.log'}")
     time, out = read_columns(folder / "dac_wave.data", 2)
+    check_settled(time, out)
     return slot_values(time, out, count)
 
 
-def run(folder, header, netlist, vdd, count=CODES):
+def run_part(folder, header, netlist, vdd, slots):
+    part = folder / f"part_{slots[0]:04d}"
+    part.mkdir(exist_ok=True)
+    for attempt, max_step_us in enumerate(MAX_STEPS_US):
+        try:
+            return simulate(part, bench_deck(header, netlist, vdd, slots, max_step_us),
+                            len(slots))
+        except NotSettled:
+            raise
+        except BenchError:
+            if attempt == len(MAX_STEPS_US) - 1:
+                raise
+            # the simulator's own words would void the run, so they stay in
+            # the part's log
+            print(f"slots {slots[0]} to {slots[-1]} stopped early, see "
+                  f"{part / 'ngspice.log'}; run again with a "
+                  f"{MAX_STEPS_US[attempt + 1]} us largest step", flush=True)
+
+
+# The parts are independent transients, each ngspice on one thread, so
+# PART_JOBS of them run at once.
+def run(folder, header, netlist, vdd, count=CODES, jobs=PART_JOBS):
     outputs = np.full(count, np.nan)
-    for first in range(0, count, PART):
-        slots = range(first, min(first + PART, count))
-        part = folder / f"part_{first:04d}"
-        part.mkdir(exist_ok=True)
-        for attempt, max_step_us in enumerate(MAX_STEPS_US):
-            try:
-                values = simulate(part, bench_deck(header, netlist, vdd, slots, max_step_us),
-                                  len(slots))
-                break
-            except BenchError:
-                if attempt == len(MAX_STEPS_US) - 1:
-                    raise
-                # the simulator's own words would void the run, so they stay
-                # in the part's log
-                print(f"slots {slots[0]} to {slots[-1]} stopped early, see "
-                      f"{part / 'ngspice.log'}; run again with a "
-                      f"{MAX_STEPS_US[attempt + 1]} us largest step")
-        outputs[[gray(slot) for slot in slots]] = values
+    parts = [range(first, min(first + PART, count)) for first in range(0, count, PART)]
+    pool = ThreadPoolExecutor(max_workers=jobs)
+    try:
+        futures = [pool.submit(run_part, folder, header, netlist, vdd, slots)
+                   for slots in parts]
+        for slots, future in zip(parts, futures):
+            outputs[[gray(slot) for slot in slots]] = future.result()
+    finally:
+        # a part that failed fails the sweep, so the parts not yet started
+        # are dropped
+        pool.shutdown(wait=True, cancel_futures=True)
     return outputs * 1e3
 
 

@@ -553,8 +553,8 @@ whole top with signoff's fixed sample seeds. A target prints a table of every
 run and fails when a run stops, prints no figure or misses a row. The first
 runs of all three targets used the netlists of commit affc32e, before the
 DAC was drawn and before its bit switches were moved after the cascodes
-(4.5), with every block as its schematic. The start-up runs were repeated on
-the final netlists, with the DAC extracted from its layout.
+(4.5), with every block as its schematic. The start-up and crossing runs
+were repeated on the final netlists, with the DAC extracted from its layout.
 
 7.1 Start-up under mismatch
 ---------------------------
@@ -913,8 +913,13 @@ transistors.
 The ref, loop and psrr benches run at the corner's supply and temperature.
 The startup bench runs at 2.7 V and at both temperature ends, as its row
 gives, so at the first four corners it repeats the start-up of the slow and
-fast corners. The next table gives the figures (ref, psrr, startup and loop
-benches, schematic).
+fast corners, and slow_cold_high and fast_cold give no start-up at 3.6 V.
+
+The crossings were last run on the final netlists (commit bac97e9, the drawn
+DAC extracted, the other blocks schematic) with ``make crossings JOBS=1``, 24
+commands in 36 minutes. Every bench gave its figures at every corner, and
+every row held. The next table gives them (ref, psrr, startup and loop
+benches, extracted DAC).
 
 .. list-table::
    :header-rows: 1
@@ -925,46 +930,47 @@ benches, schematic).
      - Start-up, 2.7 V, -40 / 125 C
      - Phase margin
    * - slow_hot
-     - 603.64 mV
-     - 70.4 / 70.2 dB
-     - 21.03 / 21.21 µs
+     - 603.62 mV
+     - 70.4 / 69.9 dB
+     - 17.67 / 19.95 µs
      - 71.8 deg at 231 kHz
    * - slow_cold_high
-     - 601.89 mV
-     - 64.6 / 64.6 dB
-     - 21.03 / 21.21 µs
+     - 601.87 mV
+     - 64.4 / 64.3 dB
+     - 17.67 / 19.95 µs
      - 68.4 deg at 367 kHz
    * - fast_cold
-     - 598.03 mV
-     - 60.9 / 60.9 dB
-     - stopped / 17.07 µs
+     - 598.02 mV
+     - 60.6 / 60.6 dB
+     - 15.42 / 17.41 µs
      - 63.0 deg at 519 kHz
    * - fast_low
-     - 596.75 mV
-     - 70.5 / 70.5 dB
-     - stopped / 17.07 µs
-     - 66.9 deg at 329 kHz
+     - 596.74 mV
+     - 70.7 / 70.3 dB
+     - 15.42 / 17.41 µs
+     - 66.9 deg at 330 kHz
    * - fast_mos_wcs
-     - 603.50 mV
-     - 70.2 / 70.1 dB
-     - 18.33 / 17.50 µs
+     - 603.48 mV
+     - 70.5 / 69.8 dB
+     - 16.29 / 18.31 µs
      - 70.9 deg at 243 kHz
    * - slow_mos_bcs
-     - 598.00 mV
-     - 65.9 / 66.0 dB
-     - 19.62 / 20.10 µs
+     - 597.99 mV
+     - 65.7 / 65.6 dB
+     - 16.59 / 18.93 µs
      - 64.3 deg at 494 kHz
 
-Every row held at every crossing corner where its bench gave a figure. vref,
-PSRR and phase margin at slow_hot, fast_cold and fast_low agree with the
-design review (Sect. 3), which predates the change to the stage-2 bit
-cascodes. With the passives against the
-transistors, vref stays within 598.0 to 603.5 mV, PSRR above 65.9 dB and the
-phase margin above 64.3 deg. The start-up at ff, 2.7 V and -40 C stopped with
-'timestep too small' at the start-up's sense transistor 2.97 µs into the ramp
-(fast_cold and fast_low, which share that run), as in 7.1, so the startup row
-is not measured there. The same start-up with wcs passives (fast_mos_wcs)
-settled in 18.33 µs.
+With the passives against the transistors, vref stays within 598.0 to
+603.5 mV, PSRR above 65.6 dB and the phase margin above 64.3 deg. The lowest
+figures of all are at fast_cold: PSRR 60.6 dB against the row's 40 dB, and
+phase margin 63.0 deg against 50 deg.
+
+An earlier run on the netlists of commit affc32e (schematic DAC, its first
+switches) gave vref, PSRR and phase margin within 0.02 mV, 0.4 dB and
+0.1 deg of these, and start-up times up to 3.4 µs apart; the start-up at ff, 2.7 V and -40 C stopped there with 'timestep too small' at
+the start-up's sense transistor 2.97 µs into the ramp, so the startup row
+was not measured at fast_cold and fast_low. On the final netlists that
+start-up settles in 15.42 µs.
 
 7.3 Drift of trimmed dies under mismatch
 ----------------------------------------

@@ -16,7 +16,7 @@ cload vref 0 2p
 
 .control
 save v(vref)
-tran 0.05u 200u uic
+tran 0.5u 200u uic
 meas tran vref_avg avg v(vref) from=190u to=200u
 let vout_mv = vref_avg * 1000
 echo "vout_mv = $&vout_mv"

@@ -20,7 +20,7 @@ cload vref 0 2p
 set wr_singlescale
 set wr_vecnames
 save v(vref)
-tran 0.1u 300u uic
+tran 0.2u 300u uic
 wrdata startup_wave.data v(vref)
 .endc
 .end

@@ -16,7 +16,7 @@ cload vref 0 2p
 
 .control
 save v(vref) i(vdd) i(vddd) v(xref.va) v(xref.vb) v(xref.ctl) v(xref.pg) v(xref.pc) v(xref.icore)
-tran 0.05u 200u uic
+tran 0.5u 200u uic
 meas tran idd_avg avg i(vdd) from=180u to=200u
 meas tran iddd_avg avg i(vddd) from=180u to=200u
 meas tran vref_avg avg v(vref) from=180u to=200u

@@ -260,7 +260,8 @@ transient (optran) converged, but its result differed from Newton's by up to
 0.1 mV, because the 16-device stack of b2_0 carries 2 nA and charges its
 nodes in about 200 µs after power-up. The readings are now taken as the
 tester takes them: one transient from power-up, held 400 µs at the first word
-and 80 µs at each later one, paused at the end of each slot. Each word is
+and 40 µs at each later one (80 µs until the run-time changes of 5.7),
+paused at the end of each slot. Each word is
 applied through 1 kΩ with 1 µs edges, because 20 ns edges kicked pg through
 the shifters and stopped the transient at the start-up's sense transistor. A
 reading that still moves by more than 0.02 mV over its last 10 µs is refused.
@@ -272,7 +273,8 @@ operating point to 1 µV (B1 = 2, B2 = 31 at typical, sample 1).
 
 In the drift bench, the power-up transient at 65 C stopped at its first time
 point with the npn13G2 self-heating node at NaN. The start is now tried again
-with a print step of 0.2 µs and then 0.1 µs before the run fails.
+with a print step of 0.2 µs and then 0.1 µs before the run fails. The first
+try now uses 1 µs (5.7), which is also the largest step.
 
 5.4 Loop break that a transient can cross
 -----------------------------------------
@@ -346,6 +348,30 @@ The solver moves these figures within the Newton tolerance: with KLU in
 place of Sparse 1.3, out over 64 codes at typ was 0.08 to 0.10 mV lower
 (0.015%), about what reltol = 1e-4 allows on 690 mV, while each step
 between neighbouring codes agreed. The configurations keep Sparse 1.3.
+
+5.7 Run time in CI
+------------------
+
+The whole of CI took 49 minutes on commit b2d0c6b (345 CPU-minutes on 8
+cores), against the 30 minutes that the issue on the drawn DAC asks for.
+Each bench's print step also capped ngspice's largest step, and most time
+points fell where nothing moved. Timed with `signoff sim` at typ, one bench at
+a time, the ref and supply benches went from 88 and 104 s to 32 and 38 s with
+a 0.5 µs step in place of 0.05 µs, with the same figures to the last printed
+digit (600.12 mV, 13.8 µA). The startup bench went from 160 to 60 s with a
+0.2 µs step in place of 0.1 µs, and its settling times moved by 0.1 µs at
+most at typ, slow and fast (16.51 / 18.71 µs at typ). The tester holds each
+later word 40 µs in place of 80 µs and starts its power-up at a 1 µs step;
+two dies at typ chose the same codes with the same errors (0.0209 and
+0.0397%), and two dies at slow and at fast needed no retry. A 5 µs largest
+step in the tester stopped its power-up at every print step, so it was
+left at the print step. The DAC's code sweep no longer retries every part at
+typ (5.6), and its parts run four at a time, so that the slowest corner no
+longer sets the length of the run alone.
+
+KLU in place of Sparse 1.3 gave the same trim results 10 to 25% faster, but
+ngspice refuses .noise with KLU, and the PSRR at slow moved from 72.9 to
+75.2 dB with it, so the configurations keep Sparse 1.3.
 
 6. Trim DAC layout
 ==================

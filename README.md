@@ -227,7 +227,10 @@ The drawn DAC core has its own configuration, `signoff/trim_dac.toml` (kind
 analog), which checks build/gds/trim_dac.gds for DRC, LVS and extraction and
 holds the code_grid row. Its bench, dac (`willow.dac`), feeds iin with 2.0 µA,
 loads out with a 300 kΩ rppd resistor and 2 pF, and visits all 1024 codes in
-Gray order, 10 µs a code, in eight transients of 128 codes. It prints gap_pct, the largest
+Gray order, 10 µs a code, in eight transients of 128 codes, four at a time.
+Each transient first holds every bit set for 400 µs, so that every bit's
+stack has charged, and a transient whose output still moves at the end of
+that time fails the bench (design notes 5.6). It prints gap_pct, the largest
 distance from a target between 0.875 and 1.15 times the reset code's output
 to the nearest code, in percent of the target. Its planted fault, a missing
 via on the b1_3 output, is caught by LVS (willow-trim design notes, Sect. 6).

@@ -251,7 +251,9 @@ crossings of process with temperature and supply that the corners leave out,
 with `signoff sim` and the schematic netlists. The table gives their figures.
 Every bench gave its figure and every row held. The crossings were run again
 after the change to the stage-2 bit cascodes, together with the passives
-against the transistors, and are recorded in the design notes (Sect. 7.2).
+against the transistors, and last on the final netlists with the DAC
+extracted, where every bench again gave its figure and every row held; those
+runs are recorded in the design notes (Sect. 7.2).
 
 .. list-table::
    :header-rows: 1

@@ -86,11 +86,12 @@ def largest_gap_pct(values, low, high):
 # 'timestep too small' costs one part, which is run again with a shorter
 # largest step.
 #
-# At slow the operating point fails and ngspice falls back to a ramp that
-# ends with the 16-unit stack of b2_0 near 0.1 V, where it takes 130 us to
-# charge at 2 nA. A bit that is clear hides that from out, so each part
-# starts with every bit set for SETTLE_US, and the bench refuses a part
-# whose out still moves at the end of it.
+# The operating point fails at every corner, and ngspice's fallback ramp
+# took 41 s a part and, at slow, ended with the 16-unit stack of b2_0 near
+# 0.1 V, where it takes 130 us to charge at 2 nA. A bit that is clear hides
+# that from out. Each part therefore starts from 0 V on every node (uic)
+# with every bit set for SETTLE_US, and the bench refuses a part whose out
+# still moves at the end of it.
 def gray(index):
     return index ^ (index >> 1)
 
@@ -141,7 +142,7 @@ def bench_deck(header, netlist, vdd, slots=range(CODES), max_step_us=MAX_STEPS_U
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(out)",
-        f"tran {STEP_US:g}u {stop:g}u 0 {max_step_us:g}u",
+        f"tran {STEP_US:g}u {stop:g}u 0 {max_step_us:g}u uic",
         "wrdata dac_wave.data v(out)",
         "echo dac_sweep_done",
         ".endc",

@@ -339,15 +339,31 @@ a time, each ngspice on one thread. With every bit set at the start, a 5 µs
 largest step stopped every part at typ within the first 55 µs ('timestep
 too small' at iin), and the retry at 2 µs went through, so the sweep starts
 at 2 µs. After the fix (dac bench, extracted DAC, signoff sim one corner at
-a time): gap 0.05097% at typ (reset 600.19 mV, span 0.87504 to 1.15171),
-0.05298% at slow (653.75 mV, 0.87501 to 1.15175) and 0.05093% at fast
-(551.52 mV, 0.87506 to 1.15190). The typ run still began at a 5 µs step and
-retried every part at 2 µs; slow and fast needed no retry.
+a time, 5 µs first): gap 0.05097% at typ (reset 600.19 mV, span 0.87504 to
+1.15171), 0.05298% at slow (653.75 mV, 0.87501 to 1.15175) and 0.05093% at
+fast (551.52 mV, 0.87506 to 1.15190); the typ run retried every part at
+2 µs. In the whole CI run of commit a6509b3 (2 µs first) the gaps were
+0.05097% at typ, 0.05068% at slow and 0.04968% at fast.
 
-The solver moves these figures within the Newton tolerance: with KLU in
-place of Sparse 1.3, out over 64 codes at typ was 0.08 to 0.10 mV lower
-(0.015%), about what reltol = 1e-4 allows on 690 mV, while each step
-between neighbouring codes agreed. The configurations keep Sparse 1.3.
+The fallback ramp itself took 41 s of each part's 67 s (16 codes at typ), so
+each part now starts from 0 V on every node (uic), as the tester's readings
+do, and the 400 µs with every bit set covers the stacks' charging from
+there. Then (dac bench, extracted DAC, one corner at a time, no part
+retried): gap 0.05003% at typ (reset 600.09 mV, span 0.87501 to 1.1518),
+0.05005% at slow (653.67 mV, 0.875 to 1.1518) and 0.04968% at fast
+(551.52 mV, 0.87507 to 1.1519), with 19 CPU-minutes at typ.
+
+The start moves these figures within the Newton tolerance. Over 16 codes at
+typ, out from the fallback ramp was 0.084 to 0.099 mV (0.013%) above out
+from 0 V, and both were flat to 1 µV over the 100 µs before the first code.
+At the end of the 400 µs the node voltages of the mirrors' sources and the
+cascode bias differed by 0.14 to 0.27 mV, p2g by 18 µV, which is what
+reltol = 1e-4 leaves on nodes at 2 to 3 V. With KLU in place of Sparse 1.3
+and the ramp's start, out over 64 codes at typ was 0.08 to 0.10 mV lower as
+well. The steps between neighbouring codes agreed within 12 µV in both
+comparisons, 2% of the smallest step (0.61 mV), so the code grid hardly
+depends on the start, while each output carries about 0.015% of simulator
+tolerance.
 
 5.7 Run time in CI
 ------------------
@@ -365,9 +381,12 @@ later word 40 µs in place of 80 µs and starts its power-up at a 1 µs step;
 two dies at typ chose the same codes with the same errors (0.0209 and
 0.0397%), and two dies at slow and at fast needed no retry. A 5 µs largest
 step in the tester stopped its power-up at every print step, so it was
-left at the print step. The DAC's code sweep no longer retries every part at
-typ (5.6), and its parts run four at a time, so that the slowest corner no
-longer sets the length of the run alone.
+left at the print step, and 20 µs a later word failed the tester's own
+settling check at b2_0 (0.023 mV over 10 µs at typ), so it stays at 40 µs.
+The DAC's code sweep no longer retries every part at typ and no longer
+waits for a failing operating point (5.6), and its parts run four at a
+time, so that the slowest corner no longer sets the length of the run
+alone.
 
 KLU in place of Sparse 1.3 gave the same trim results 10 to 25% faster, but
 ngspice refuses .noise with KLU, and the PSRR at slow moved from 72.9 to

@@ -4,7 +4,9 @@
 
 import argparse
 import json
+import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,7 +34,50 @@ def netlists(report):
     return " and ".join(parts)
 
 
-def section(run_dir):
+def commit(run_dir):
+    """The commit of the work tree that holds the run, and whether it had
+    changes that were not committed."""
+    def git(*args):
+        result = subprocess.run(["git", "-C", str(run_dir), *args],
+                                capture_output=True, text=True)
+        if result.returncode != 0:
+            raise ResultsError(f"{run_dir}: can't tell the run's commit: {result.stderr.strip()}")
+        return result.stdout.strip()
+    head = git("rev-parse", "--short", "HEAD")
+    changed = git("status", "--porcelain", "--untracked-files=no")
+    return head + (" with changes not committed" if changed else "")
+
+
+def bench_of_rows(limits):
+    """Each row's bench, from the figure of its [[spec]] in the limits file,
+    keyed by the row's words as the table prints them."""
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ResultsError(f"{limits}: {error}")
+    return {spec.get("about", spec["name"]): spec["figure"].split(".")[0]
+            for spec in data.get("spec", [])}
+
+
+def with_benches(rows, benches):
+    lines = rows.splitlines()
+    out = []
+    for index, line in enumerate(lines):
+        cells = line.split("|")
+        if index == 0:
+            cells.insert(2, " Bench ")
+        elif index == 1:
+            cells.insert(2, "---")
+        else:
+            row = cells[1].strip()
+            if row not in benches:
+                raise ResultsError(f"the row '{row}' has no [[spec]] in the limits file")
+            cells.insert(2, f" {benches[row]} ")
+        out.append("|".join(cells))
+    return "\n".join(out)
+
+
+def section(run_dir, root=ROOT):
     run_dir = Path(run_dir)
     report_path = run_dir / "report.json"
     table_path = run_dir / "spec" / "table.md"
@@ -47,9 +92,11 @@ def section(run_dir):
     if verdict is None:
         raise ResultsError(f"{report_path}: no verdict")
     name = report.get("name", run_dir.name)
+    rows = with_benches(rows, bench_of_rows(Path(root) / "signoff" / f"{name}.limits.toml"))
     return "\n".join([
-        f"From `signoff run signoff/{name}.toml` (signoff {report.get('version', '?')}), corners typ, "
-        f"slow and fast, {netlists(report)}; verdict SIGNOFF {verdict}.",
+        f"From `signoff run signoff/{name}.toml` (signoff {report.get('version', '?')}) on "
+        f"commit {commit(run_dir)}, corners typ, slow and fast, {netlists(report)}; "
+        f"verdict SIGNOFF {verdict}.",
         "",
         rows,
     ])

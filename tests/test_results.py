@@ -1,0 +1,78 @@
+# ----------------------------------------------------------------------------
+# test_results.py   README results table from a sign-off run
+# ----------------------------------------------------------------------------
+
+import json
+import subprocess
+
+import pytest
+
+from willow import results
+
+LIMITS = '''
+[[spec]]
+name   = "reference_typical"
+figure = "ref.vout_mv"
+min    = 594
+about  = "Output at the reset code, typical corner"
+
+[[spec]]
+name   = "trimmed_error"
+figure = "trim.error_pct"
+max    = 0.25
+about  = "Trimmed error against 600 mV, magnitude"
+'''
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output at the reset code, typical corner | at least 594 | 600.12 | mV | typ | 600.12 | 600.12 | met |
+| Trimmed error against 600 mV, magnitude | at most 0.25 | 0.1 | % | typ | 0.0 | 0.1 | met |
+"""
+
+
+def project(tmp_path, table=TABLE):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "willow.limits.toml").write_text(LIMITS)
+    run = tmp_path / "build" / "signoff" / "willow"
+    (run / "spec").mkdir(parents=True)
+    (run / "spec" / "table.md").write_text(table)
+    (run / "report.json").write_text(json.dumps({
+        "name": "willow", "version": "1.6c", "verdict": "OPEN",
+        "inputs": {"netlists/banba_core.sp": "0", "build/gds/trim_dac.gds": "0"}}))
+    (tmp_path / ".gitignore").write_text("build/\n")
+    for command in (["init", "-q"], ["add", "-A"],
+                    ["-c", "user.name=t", "-c", "user.email=t@t", "commit", "-qm", "t"]):
+        subprocess.run(["git", "-C", str(tmp_path), *command], check=True)
+    return run
+
+
+def test_section_names_bench_commit_and_netlists(tmp_path):
+    run = project(tmp_path)
+    head = subprocess.run(["git", "-C", str(tmp_path), "rev-parse", "--short", "HEAD"],
+                          capture_output=True, text=True, check=True).stdout.strip()
+    text = results.section(run, root=tmp_path)
+    assert f"on commit {head}," in text
+    assert "extracted netlist of trim_dac and schematic netlists of banba_core" in text
+    lines = text.splitlines()
+    assert lines[2].startswith("| Row | Bench | Limit |")
+    assert "| Output at the reset code, typical corner | ref | at least 594 |" in text
+    assert "| Trimmed error against 600 mV, magnitude | trim | at most 0.25 |" in text
+
+
+def test_changes_not_committed_are_said(tmp_path):
+    run = project(tmp_path)
+    (tmp_path / "signoff" / "willow.limits.toml").write_text(LIMITS + "\n# changed\n")
+    assert "with changes not committed" in results.section(run, root=tmp_path)
+
+
+def test_a_row_without_its_spec_fails(tmp_path):
+    run = project(tmp_path, TABLE + "| Supply current | at most 25 | 13.8 | uA | typ | 13.8 | 13.8 | met |\n")
+    with pytest.raises(results.ResultsError, match="Supply current"):
+        results.section(run, root=tmp_path)
+
+
+def test_a_run_outside_git_fails(tmp_path):
+    run = project(tmp_path)
+    subprocess.run(["rm", "-rf", str(tmp_path / ".git")], check=True)
+    with pytest.raises(results.ResultsError, match="commit"):
+        results.section(run, root=tmp_path)

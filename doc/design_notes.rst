@@ -598,8 +598,8 @@ whole top with signoff's fixed sample seeds. A target prints a table of every
 run and fails when a run stops, prints no figure or misses a row. The first
 runs of all three targets used the netlists of commit affc32e, before the
 DAC was drawn and before its bit switches were moved after the cascodes
-(4.5), with every block as its schematic. The start-up and crossing runs
-were repeated on the final netlists, with the DAC extracted from its layout.
+(4.5), with every block as its schematic. All three were repeated on the
+final netlists, with the DAC extracted from its layout.
 
 7.1 Start-up under mismatch
 ---------------------------
@@ -1024,18 +1024,20 @@ start-up settles in 15.42 µs.
 Each die is trimmed at 3.3 V and 27 C, and its output at the chosen code is
 then swept from -40 to 125 C in 15 C steps, with the box method on the mean
 of the sweep. The drift row judges the nominal die alone, which gives
-7.9 ppm/C. The target was run as `make drift-mismatch JOBS=3`, which calls::
+7.97 ppm/C. On the final netlists (commit ec2b3ae, the DAC extracted, the
+other blocks schematic) the target was run as `make drift-mismatch JOBS=4`,
+which calls::
 
-    signoff sim signoff/willow.toml drift --corner typ -j 3 \
+    signoff sim signoff/willow.toml drift --corner typ -j 4 \
         --out build/longruns/drift-mismatch/drift_typ --samples 10
 
-Nine of the ten dies were trimmed and swept. Their drift ranged from 5.2 to
-57.0 ppm/C (mean 27.2, standard deviation 19.2 ppm/C), every one within the
-100 ppm/C of the drift row, and four of them (samples 2, 3, 9 and 10) above
-the 40 ppm/C of the stretch row at typical. The trim does not correct the
+All ten dies were trimmed and swept. Their drift ranged from 4.3 to
+51.9 ppm/C (mean 17.2, standard deviation 13.8 ppm/C), every one
+within the 100 ppm/C of the drift row, and one (sample 10) above the
+40 ppm/C of the stretch row at typical. The trim does not correct the
 temperature coefficient, so a die keeps the curvature and slope that its
 mismatch gives it. The next table gives every die (drift bench, typ,
-schematic).
+extracted DAC).
 
 .. list-table::
    :header-rows: 1
@@ -1053,105 +1055,111 @@ schematic).
      - 16
      - 0
      - 0000000000
-     - 0.0227
+     - 0.0209
+     - 600.125
+     - 599.35
      - 600.14
-     - 599.37
-     - 600.15
-     - 7.92
+     - 7.967
    * - 1
-     - 15
-     - 24
-     - 1111111000
-     - 0.0191
-     - 600.11
-     - 599.26
-     - 600.27
-     - 10.21
+     - 14
+     - 30
+     - 1111011110
+     - 0.0397
+     - 600.238
+     - 599.12
+     - 600.59
+     - 14.811
    * - 2
      - 12
-     - 12
-     - 1110001100
-     - 0.0382
-     - 600.23
-     - 597.96
-     - 602.32
-     - 44.09
+     - 0
+     - 1110000000
+     - 0.0209
+     - 599.874
+     - 598.85
+     - 600.40
+     - 15.748
    * - 3
-     - 13
-     - 14
-     - 1110101110
-     - 0.0345
-     - 600.21
-     - 597.11
-     - 602.75
-     - 56.99
+     - 9
+     - 26
+     - 1100111010
+     - 0.0075
+     - 600.045
+     - 598.53
+     - 600.39
+     - 18.778
    * - 4
-     - 12
      - 11
-     - 1110001011
-     - 0.0284
-     - 600.17
-     - 599.17
-     - 600.22
-     - 10.65
+     - 15
+     - 1101101111
+     - 0.0681
+     - 600.409
+     - 599.60
+     - 600.41
+     - 8.191
    * - 5
-     - 16
-     - 6
-     - 0000000110
-     - 0.0059
-     - 600.04
-     - 597.95
-     - 600.17
-     - 22.44
+     - 18
+     - 3
+     - 0001000011
+     - 0.0441
+     - 599.736
+     - 598.62
+     - 599.77
+     - 11.580
    * - 6
      - 15
-     - 13
-     - 1111101101
-     - 0.0247
-     - 600.15
+     - 0
+     - 1111100000
+     - 0.0007
+     - 599.995
      - 598.94
-     - 600.25
-     - 13.27
+     - 600.01
+     - 10.807
    * - 7
-     - 9
-     - 31
-     - 1100111111
-     - 0.0461
-     - 600.28
-     - 599.77
-     - 600.29
-     - 5.25
-   * - 8
-     - none
-     - none
-     - none
-     - none
-     - none
-     - none
-     - none
-     - none
-   * - 9
-     - 9
-     - 1
-     - 1100100001
-     - 0.0091
-     - 600.05
-     - 597.54
-     - 600.77
-     - 32.64
-   * - 10
      - 12
+     - 5
+     - 1110000101
+     - 0.0083
+     - 600.050
+     - 599.63
+     - 600.05
+     - 4.267
+   * - 8
+     - 14
+     - 21
+     - 1111010101
+     - 0.1046
+     - 600.628
+     - 598.39
+     - 601.10
+     - 27.389
+   * - 9
+     - 11
      - 8
-     - 1110001000
-     - 0.0117
-     - 600.07
-     - 596.84
-     - 601.72
-     - 49.28
+     - 1101101000
+     - 0.0641
+     - 600.385
+     - 599.57
+     - 600.42
+     - 8.633
+   * - 10
+     - 10
+     - 23
+     - 1101010111
+     - 0.0246
+     - 599.852
+     - 596.41
+     - 601.54
+     - 51.908
 
-Sample 8 gives no figure. Its power-up transient at 27 C stopped with
-'timestep too small' within the first 15 µs (at nodes d8, vref and d4) at
-every print step that the bench tries, both at the first power-up and after
-a stop at a word change, so the die was never trimmed. The trim bench uses
-the same power-up, so the trim row's sample 8 at typical may stop alike. That
-bench was not run here.
+A first run beside a whole CI run (commit bac97e9, the same netlists,
+`JOBS=3`) lost samples 6, 7
+and 8 to signoff's 30-minute limit on a run, which the drift bench now sets
+to 60 minutes; the trims of those three dies had finished and agree with
+the table.
+
+The first run of the target, on the netlists of commit affc32e (schematic
+DAC, its first switches), gave 5.2 to 57.0 ppm/C over nine dies (mean 27.2,
+standard deviation 19.2 ppm/C). Its sample 8 gave no figure, because its
+power-up transient at 27 C stopped with 'timestep too small' within the
+first 15 µs at every print step the bench tried. On the final netlists that
+die trims to +0.105% and drifts 27.4 ppm/C.

@@ -390,7 +390,47 @@ alone.
 
 KLU in place of Sparse 1.3 gave the same trim results 10 to 25% faster, but
 ngspice refuses .noise with KLU, and the PSRR at slow moved from 72.9 to
-75.2 dB with it, so the configurations keep Sparse 1.3.
+75.2 dB with it, so the configurations keep Sparse 1.3. A trtol of 20 in
+the DAC's sweep took 22% fewer time points but moved the steps between
+neighbouring codes by up to 23 µV, twice what the start of a part moves
+them, so the sweep keeps ngspice's default.
+
+The whole of CI on a clean clone (.ci/run with an empty HOME, 8 cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Wall time
+     - CPU time
+     - Changes since the run before
+   * - b2d0c6b
+     - 49 min
+     - 345 min
+     - (first whole run with the drawn DAC)
+   * - a6509b3
+     - 41 min 11 s
+     - 279 min
+     - print steps and tester slots above, code sweep settled and in
+       parallel parts (a long run of 3 more ngspice sessions shared the
+       machine)
+   * - 35667f8
+     - 35 min 21 s
+     - 250 min
+     - code sweep from 0 V; the machine otherwise idle
+
+In the run of 35667f8 the DAC's configuration ended after 16 minutes, and
+the 60 trims of the reference ended at 28 minutes after its start. signoff
+runs the benches in the order of the rows, so the three drift runs started
+only then and ran alone for their last 4 minutes, 8 minutes each, and the
+reference's run ended at 34.7 minutes. Listing the drift bench first in
+willow.toml did not move it. Each drift run's sweep is now shared by four
+more ngspice sessions of the same deck and seed, three temperatures each,
+while the first reads the output at 27 C: the drift at typ took 3.5 minutes
+in place of about 8, with the same figures (7.967 ppm/C, least 599.35 mV,
+greatest 600.14 mV; drift bench, typ, extracted DAC). With mismatch the
+sessions draw the same die: sample 1 gave 14.811 ppm/C, 599.1226 and
+600.5892 mV, as in one session (7.3).
 
 6. Trim DAC layout
 ==================

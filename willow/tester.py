@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +27,7 @@ READING_NOISE_MV = 0.16         # rms of one 100 ms reading, 0.1 Hz to 5 Hz
 VERIFY_INDEX     = len(trim.STEPS)
 SANE_MV          = (400.0, 800.0)
 SWEEP_TEMP       = (-40, 125, 15)
+SWEEP_JOBS       = 4            # sessions that share the drift's sweep
 POWER_UP_US      = 400          # the 2 nA stack of b2_0 charges in about 200 us
 SLOT_US          = 40           # each later word, held in the same transient
 STEPS_US         = (1.0, 0.5, 0.2, 0.1)   # print steps of the power-up, tried in turn
@@ -151,6 +153,7 @@ class Spice:
     _prompt = re.compile(r"^ngspice \d+ -> ")
 
     def __init__(self, deck, folder, vddd):
+        self.deck = deck
         self.folder = Path(folder)
         self.vddd = vddd
         self.marks = 0
@@ -266,15 +269,13 @@ class Spice:
                     raise
                 print(f"power-up transient with a {step_us} us step stopped, run again")
 
-    def sweep_temp_mv(self):
-        start, stop, step = SWEEP_TEMP
-        temps = np.arange(start, stop + 1, step, dtype=float)
+    def sweep_temp_mv(self, temps):
         values = []
         for temp in temps:
             self.send([f"option temp={temp:g}"])
             self.end_us = None
             values.append(self.vref_mv(f"{temp:g} C"))
-        return temps, np.array(values)
+        return values
 
     def close(self):
         try:
@@ -402,6 +403,20 @@ def run_trim(spice, folder, seed_text):
         print(f"verdict: miss, trimmed error {error:+.4f} % outside ±{trim.LIMIT_PCT} %")
 
 
+def sweep_share(deck, folder, vddd, vdd, word, temps):
+    """The unloaded output at the chosen word over some of the sweep's
+    temperatures, in a session of its own."""
+    folder.mkdir(exist_ok=True)
+    spice = Spice(deck, folder, vddd)
+    try:
+        spice.word = word
+        spice.tester = False
+        spice.set_conditions(vdd, temps[0])
+        return spice.sweep_temp_mv(temps)
+    finally:
+        spice.close()
+
+
 # A drift run has nominal devices and no seed. Its trim then reads without
 # noise, which moves the chosen code by a step at most and the drift not at all.
 def run_drift(spice, folder, vdd, seed_text):
@@ -412,9 +427,22 @@ def run_drift(spice, folder, vdd, seed_text):
     print_trim(result)
     print(f"trim_error_pct = {abs(trim.error_pct(result['vout'])):.4f}")
 
-    spice.set_conditions(vdd, TRIM_TEMP)
-    vout = spice.vref_mv(f"{TRIM_TEMP} C, {vdd:g} V")
-    temps, values = spice.sweep_temp_mv()
+    # The sweep's power-ups take most of a drift run, so SWEEP_JOBS more
+    # ngspice sessions of the same deck and seed share its temperatures,
+    # while this one reads the output at the trim's temperature.
+    start, stop, step = SWEEP_TEMP
+    temps = np.arange(start, stop + 1, step, dtype=float)
+    shares = [temps[k::SWEEP_JOBS] for k in range(SWEEP_JOBS)]
+    with ThreadPoolExecutor(max_workers=SWEEP_JOBS) as pool:
+        futures = [pool.submit(sweep_share, Path(spice.deck).resolve(),
+                               Path(folder).resolve() / f"sweep_{k}",
+                               spice.vddd, vdd, spice.word, share)
+                   for k, share in enumerate(shares)]
+        spice.set_conditions(vdd, TRIM_TEMP)
+        vout = spice.vref_mv(f"{TRIM_TEMP} C, {vdd:g} V")
+        values = np.empty(temps.size)
+        for k, future in enumerate(futures):
+            values[k::SWEEP_JOBS] = future.result()
     tc = box_tc_ppm(temps, values)
     print(f"drift over {temps.min():g} to {temps.max():g} C at {vdd:g} V, "
           "box method on the mean of the sweep")

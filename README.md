@@ -207,7 +207,7 @@ first, and the other blocks are their schematics.
 |---|---|---|
 | ref | deck, transient from all nodes at 0 V | vout_mv at the reset code |
 | trim | command, `willow.tester trim`, 20 mismatch samples at 3.3 V and 27 C | error_pct, measurements (tester readings counted), untrimmed_pct (predicted by the fit) |
-| drift | command, `willow.tester drift`: trim, then -40 to 125 C at the corner's supply | tc_ppm (box method on the mean) |
+| drift | command, `willow.tester drift`: trim, then -40 to 125 C at the corner's supply, the twelve temperatures shared by four more ngspice sessions | tc_ppm (box method on the mean) |
 | psrr | deck, .ac with a 2 pF load | dc_db, khz_db |
 | startup | deck, 10 µs ramp to 2.7 V, vddd at 0 V, -40 and 125 C | settle_us |
 | loop | deck, loop broken at ctl by a unity buffer | pm_deg, with loop gain and crossover |

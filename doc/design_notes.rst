@@ -380,10 +380,8 @@ most at typ, slow and fast (16.51 / 18.71 µs at typ). The tester holds each
 later word 40 µs in place of 80 µs and starts its power-up at a 1 µs step;
 two dies at typ chose the same codes with the same errors (0.0209 and
 0.0397%), and two dies at slow and at fast needed no retry. A 5 µs largest
-step in the tester stopped its power-up at every print step, but twice the
-print step (2 µs) gave the same codes and errors for two dies at each of
-typ, slow and fast with no retry, about 15% faster, and 20 µs a later
-word failed the tester's own
+step in the tester stopped its power-up at every print step, so it was
+left at the print step, and 20 µs a later word failed the tester's own
 settling check at b2_0 (0.023 mV over 10 µs at typ), so it stays at 40 µs.
 The DAC's code sweep no longer retries every part at typ and no longer
 waits for a failing operating point (5.6), and its parts run four at a
@@ -420,11 +418,6 @@ The whole of CI on a clean clone (.ci/run with an empty HOME, 8 cores):
      - 35 min 21 s
      - 250 min
      - code sweep from 0 V; the machine otherwise idle
-   * - bf5af81
-     - 31 min 17 s
-     - 235 min
-     - drift sweep shared by four more sessions; the reference's run took
-       30.3 minutes, its drift runs ending with the other benches
 
 In the run of 35667f8 the DAC's configuration ended after 16 minutes, and
 the 60 trims of the reference ended at 28 minutes after its start. signoff

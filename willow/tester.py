@@ -30,8 +30,7 @@ SWEEP_TEMP       = (-40, 125, 15)
 SWEEP_JOBS       = 4            # sessions that share the drift's sweep
 POWER_UP_US      = 400          # the 2 nA stack of b2_0 charges in about 200 us
 SLOT_US          = 40           # each later word, held in the same transient
-STEPS_US         = (1.0, 0.5, 0.2, 0.1)   # print steps of the power-up, tried in turn;
-                                     # the largest step is twice the print step
+STEPS_US         = (1.0, 0.5, 0.2, 0.1)   # print steps of the power-up, tried in turn
 CHECK_US         = 10           # a reading may move by SETTLED_MV over this time
 SETTLED_MV       = 0.02
 TOP              = "netlists/willow_ref.sp"
@@ -263,7 +262,7 @@ class Spice:
         for attempt, step_us in enumerate(steps):
             try:
                 self.send(["delete all", "save v(vref)", f"stop when time = {self.end_us}u",
-                           f"tran {step_us}u {20 * POWER_UP_US}u 0 {2 * step_us:g}u uic"])
+                           f"tran {step_us}u {20 * POWER_UP_US}u uic"])
                 return
             except SimulationError:
                 if attempt == len(steps) - 1:

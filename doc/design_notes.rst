@@ -418,6 +418,19 @@ The whole of CI on a clean clone (.ci/run with an empty HOME, 8 cores):
      - 35 min 21 s
      - 250 min
      - code sweep from 0 V; the machine otherwise idle
+   * - bf5af81
+     - 31 min 17 s
+     - 235 min
+     - drift sweep shared by four more sessions; the reference's run took
+       30.3 minutes, its drift runs ending with the other benches
+   * - f46d0bc
+     - 34 min 25 s
+     - 259 min
+     - tester transients with a largest step of twice the print step
+       (2 µs); two dies at each corner had given the same codes and errors
+       in about 15% less time beside other runs, but in CI the 60 trims ran
+       slower and one die at slow retried its power-up, so the change was
+       taken back
 
 In the run of 35667f8 the DAC's configuration ended after 16 minutes, and
 the 60 trims of the reference ended at 28 minutes after its start. signoff

@@ -66,16 +66,21 @@ def test_gray_order_visits_every_code_once():
     assert set(steps) == {1}
 
 
+def pwl_points(deck, pin):
+    """Times in us and levels of a bit source's pwl in the deck."""
+    line = next(text for text in deck.splitlines() if text.startswith(f"v{pin} "))
+    pairs = re.search(r"pwl\((.*)\)", line).group(1).split()
+    return (np.array([float(text[:-1]) for text in pairs[0::2]]),
+            np.array([float(text) for text in pairs[1::2]]))
+
+
 @pytest.mark.parametrize("first", [0, 96, 1000])
 def test_bit_sources_follow_gray_codes(first):
     slots = range(first, min(first + 24, dac.CODES))
     deck = dac.bench_deck("header.spice", "netlist.spice", 3.3, slots)
     ends = dac.slot_ends(len(slots))
     for bit, pin in enumerate(dac.PINS):
-        line = next(text for text in deck.splitlines() if text.startswith(f"v{pin} "))
-        pairs = re.search(r"pwl\((.*)\)", line).group(1).split()
-        times = np.array([float(text[:-1]) for text in pairs[0::2]])
-        levels = np.array([float(text) for text in pairs[1::2]])
+        times, levels = pwl_points(deck, pin)
         for slot, end in zip(slots, ends):
             level = np.interp(end, times, levels)
             assert level == pytest.approx(3.3 * (dac.gray(slot) >> bit & 1))
@@ -85,10 +90,7 @@ def test_bit_sources_follow_gray_codes(first):
 def test_every_bit_is_set_while_a_part_settles(first):
     deck = dac.bench_deck("header.spice", "netlist.spice", 2.7, range(first, first + 8))
     for pin in dac.PINS:
-        line = next(text for text in deck.splitlines() if text.startswith(f"v{pin} "))
-        pairs = re.search(r"pwl\((.*)\)", line).group(1).split()
-        times = np.array([float(text[:-1]) for text in pairs[0::2]])
-        levels = np.array([float(text) for text in pairs[1::2]])
+        times, levels = pwl_points(deck, pin)
         settling = np.linspace(0, dac.SETTLE_US, 9)
         assert np.all(np.interp(settling, times, levels) == 2.7)
 

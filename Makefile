@@ -12,6 +12,7 @@ JOBS    ?= 2
 NICE    := nice -n 10
 
 .PHONY: all venv tables sizing sim trim check test signoff layout model datasheet clean
+.PHONY: flow flow-plot
 .PHONY: startup-mismatch crossings drift-mismatch
 
 all: check
@@ -43,6 +44,16 @@ trim: venv
 
 layout: venv
 	$(PYTHON) layout/trim_dac.py
+
+# ---- logic -----------------------------------------------------------------
+
+# stock OpenROAD flow, work in build/flow
+flow:
+	python3 flow/trim_reg.py
+
+flow-plot: flow
+	@test -n "$(PYTHON_EXE)" || { echo "make $@: PYTHON_EXE, KLayout's Python, is not set" >&2; exit 1; }
+	$(PYTHON_EXE) layout/plot_trim_reg.py
 
 # ---- long runs, outside CI -------------------------------------------------
 

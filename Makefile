@@ -11,7 +11,7 @@ SAMPLES ?=
 JOBS    ?= 2
 NICE    := nice -n 10
 
-.PHONY: all venv tables sizing sim trim check test signoff layout model datasheet clean
+.PHONY: all venv tables sizing sim trim logic check test signoff layout model datasheet clean
 .PHONY: flow flow-plot
 .PHONY: startup-mismatch crossings drift-mismatch
 
@@ -39,6 +39,11 @@ sim: venv
 
 trim: venv
 	$(PYTHON) -m willow.sim --trim --corner $(CORNER) --sample $(SAMPLE)
+
+# ---- logic -----------------------------------------------------------------
+
+logic:
+	benches/logic.sh
 
 # ---- layout ----------------------------------------------------------------
 

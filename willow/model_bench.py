@@ -1,0 +1,237 @@
+# ----------------------------------------------------------------------------
+# model_bench.py   model fitted at a corner, checked on transistors
+# ----------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from willow import tester, trim
+from willow.model import Model, dac_weights, noise_fit, temp_curve
+
+CODES       = 64
+CODE_SEED   = 64
+SWEEP_TEMPS = (-40, 0, 40, 85, 125)
+NOISE_BAND  = (0.1, 1e6)    # Hz, 10 points a decade
+NOISE_LOAD  = 2e-12         # F, the application's load on vref
+NOISE_TOTAL = ((0.1, 10), (10, 1e5))
+
+
+def random_codes(count=CODES, seed=CODE_SEED):
+    rng = np.random.default_rng(seed)
+    flat = rng.choice((trim.FULL + 1) ** 2, size=count, replace=False)
+    return [(int(code) >> trim.BITS, int(code) & trim.FULL) for code in flat]
+
+
+# Each flipping bit costs the transient 25 to 60 time points in its level
+# shifter, so the codes are visited along a short path of bit changes.
+def visiting_order(codes, start):
+    def flips(first, second):
+        return bin(trim.register_word(*first) ^ trim.register_word(*second)).count("1")
+
+    left = list(codes)
+    order = []
+    here = start
+    while left:
+        here = min(left, key=lambda code: (flips(here, code), code))
+        left.remove(here)
+        order.append(here)
+    return order
+
+
+def netlist_kind(netlist):
+    text = Path(netlist).read_text()
+    if "* trim_dac, extracted" in text:
+        return "extracted DAC, other blocks schematic"
+    if ".subckt trim_dac" in text:
+        return "schematic"
+    raise tester.SimulationError(f"{netlist} holds no trim_dac")
+
+# ----------------------------------------------------------------------------
+# Transistor runs
+# ----------------------------------------------------------------------------
+
+# Each session powers up at its first word and reads the others in 40 us
+# slots, as the trim bench does. A transient that stops is run again from
+# power-up with the next print step.
+def session(deck, folder, vddd, vdd, temp, words, temps=None):
+    folder.mkdir(exist_ok=True)
+    spice = tester.Spice(deck, folder, vddd)
+    try:
+        for attempt in range(len(tester.STEPS_US)):
+            spice.first_step = attempt
+            try:
+                return session_readings(spice, vdd, temp, words, temps)
+            except tester.SimulationError:
+                if attempt == len(tester.STEPS_US) - 1:
+                    raise
+                print(f"{folder.name}: the transient stopped, run again from power-up")
+    finally:
+        spice.close()
+
+
+def session_readings(spice, vdd, temp, words, temps):
+    spice.word = words[0]
+    spice.tester = False
+    spice.set_conditions(vdd, temp)
+    if temps is not None:
+        return spice.sweep_temp_mv(temps)
+    values = []
+    for b1, b2 in words:
+        spice.set_word(b1, b2)
+        values.append(spice.vref_mv(f"B1 {b1}, B2 {b2}"))
+    return values
+
+
+def noise_deck(header, netlist, top, vdd, vddd):
+    lines = [
+        "* willow_ref output noise for the model",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {top}",
+        f".include {Path('benches/nodeset.inc').resolve()}",
+        "",
+        f"vvdd   vdd   0  dc {vdd:g} ac 1",
+        f"vvddd  vddd  0  {vddd:g}",
+        f"cload  vref  0  {NOISE_LOAD:g}",
+        "xref vdd vddd 0 vref " + " ".join(tester.PINS) + " willow_ref",
+    ]
+    lines += [f"v{pin}  {pin}  0  0" for pin in tester.PINS]
+    start, stop = NOISE_BAND
+    lines += [
+        "",
+        ".control",
+        "op",
+        "print v(vref)",
+        f"noise v(vref) vvdd dec 10 {start:g} {stop:g}",
+        "setplot noise1",
+        "wrdata noise.txt onoise_spectrum",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def noise_run(header, netlist, top, vdd, vddd, folder):
+    folder.mkdir(exist_ok=True)
+    deck = folder / "noise.sp"
+    deck.write_text(noise_deck(header, netlist, top, vdd, vddd))
+    with open(folder / "noise.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT).returncode
+    text = (folder / "noise.log").read_text()
+    vref = tester.printed_value([line.strip() for line in text.splitlines()],
+                                "v(vref)", "the noise run's operating point")
+    if status != 0 or not (folder / "noise.txt").is_file():
+        raise tester.SimulationError(f"the noise run failed, see {folder / 'noise.log'}")
+    tester.check_sane("the noise run's operating point", vref * 1e3)
+    data = np.loadtxt(folder / "noise.txt", ndmin=2)
+    if data.shape[1] < 2 or data.shape[0] < 10:
+        raise tester.SimulationError(f"{folder / 'noise.txt'} holds no spectrum")
+    return data[:, 0], data[:, 1] ** 2
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def run_model(corner):
+    deck, folder, vdd, vddd = tester.environment()
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    kind = netlist_kind(netlist)
+    deck = Path(deck).resolve()
+    folder = Path(folder).resolve()
+
+    # The fit's words and the codes are split evenly between two sessions,
+    # and the temperatures between two more, so that a corner takes about
+    # as long as a trim and a half.
+    fit_words = [(trim.RESET_B1, 0)] + [(b1, b2) for _, b1, b2 in trim.STEPS]
+    codes = visiting_order(random_codes(), fit_words[-1])
+    split = (len(fit_words) + len(codes)) // 2 - len(fit_words)
+    shares = [codes[:split], codes[split:]]
+    sweep = [t for t in SWEEP_TEMPS if not np.isclose(t, temp)]
+    sweep_shares = [sweep[k::2] for k in range(2)]
+
+    with ThreadPoolExecutor(max_workers=5) as pool:
+        first = pool.submit(session, deck, folder / "fit", vddd, vdd, temp,
+                            fit_words + shares[0])
+        second = pool.submit(session, deck, folder / "codes", vddd, vdd, temp, shares[1])
+        temps = [pool.submit(session, deck, folder / f"sweep_{k}", vddd, vdd, temp,
+                             [(trim.RESET_B1, 0)], share)
+                 for k, share in enumerate(sweep_shares)]
+        noise = pool.submit(noise_run, header, netlist, Path(tester.TOP).resolve(),
+                            vdd, vddd, folder / "noise")
+        first = first.result()
+        code_mv = dict(zip(codes, first[len(fit_words):] + second.result()))
+        sweep_mv = [value for future in temps for value in future.result()]
+        sweep_order = [t for share in sweep_shares for t in share]
+        freq, v2hz = noise.result()
+
+    # fits
+    reset_mv = first[0]
+    readings = first[1:len(fit_words)]
+    v0, a0, a, c = dac_weights(readings)
+    temps_all = np.array([temp] + sweep_order)
+    reset_all = np.array([reset_mv] + sweep_mv)
+    coeffs = temp_curve(temps_all, reset_all, reference=temp)
+    white, flicker, gamma, pole = noise_fit(freq, v2hz)
+    model = Model(corner=os.environ.get("SIGNOFF_CORNER", "?"),
+                  run=f"model bench, {corner}, {kind}",
+                  ref_temp=temp, vdd=vdd, v0_mv=v0, a0=a0, a=a, c=c,
+                  temp_coeffs=coeffs, white_v2hz=white, flicker_v2=flicker,
+                  flicker_exp=gamma, pole_hz=pole)
+    model.save(folder / "model.json")
+
+    # report
+    print(f"model fitted at {corner}: {vdd:g} V, {temp:g} C, {kind}")
+    print(f"  V0       {v0:10.4f} mV  (reset code, from the weights)")
+    print(f"  a0       {a0:10.6f}")
+    for i, value in enumerate(a):
+        print(f"  a_{i}      {value:10.6f}")
+    for j, value in enumerate(c):
+        print(f"  c_{j}      {value:10.6f}")
+    print("  g(T) = 1 + " + " + ".join(f"{k:.4e} dT^{n}" for n, k in enumerate(coeffs, 1)))
+    curve = model.vref_mv(*zip(*[(trim.RESET_B1, 0)] * len(temps_all)), temps_all)
+    for t, sim, fit in sorted(zip(temps_all, reset_all, curve)):
+        print(f"  reset code at {t:6.1f} C  {sim:9.4f} mV  model {fit:9.4f} mV")
+    print(f"  noise W {white:.3e} V^2/Hz, K {flicker:.3e}, gamma {gamma:.3f}, fp {pole:.3e} Hz")
+    simulated = {}
+    for low, high in NOISE_TOTAL:
+        band = (freq >= low) & (freq <= high)
+        simulated[(low, high)] = float(np.sqrt(np.trapezoid(v2hz[band], freq[band])) * 1e6)
+        print(f"  noise {low:g} Hz to {high:g} Hz: .noise {simulated[(low, high)]:.2f} uVrms, "
+              f"model {model.noise_uvrms(low, high):.2f} uVrms")
+
+    errors = {code: model.vref_mv(*code) - value for code, value in code_mv.items()}
+    worst = max(errors, key=lambda code: abs(errors[code]))
+    print(f"{len(codes)} codes on transistors (seed {CODE_SEED}), model minus transistors")
+    print(f"  worst B1 {worst[0]}, B2 {worst[1]}: transistors {code_mv[worst]:.4f} mV, "
+          f"model {model.vref_mv(*worst):.4f} mV")
+    rms = float(np.sqrt(np.mean(np.square(list(errors.values())))))
+    print(f"rms_err_mv = {rms:.4f}")
+    print(f"max_err_mv = {abs(errors[worst]):.4f}")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        print("usage: python -m willow.model_bench", file=sys.stderr)
+        return 2
+    try:
+        run_model(os.environ.get("SIGNOFF_CORNER", "unnamed corner"))
+    except (tester.SimulationError, ValueError) as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+    except tester.InsaneReading as exc:
+        print(f"no figure: {exc}, so the core has not settled")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

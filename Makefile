@@ -12,7 +12,7 @@ JOBS    ?= 2
 NICE    := nice -n 10
 
 .PHONY: all venv tables sizing sim trim logic check test signoff layout model datasheet clean
-.PHONY: flow flow-plot
+.PHONY: flow flow-plot soa
 .PHONY: startup-mismatch crossings drift-mismatch
 
 all: check
@@ -40,17 +40,15 @@ sim: venv
 trim: venv
 	$(PYTHON) -m willow.sim --trim --corner $(CORNER) --sample $(SAMPLE)
 
-# ---- logic -----------------------------------------------------------------
-
-logic:
-	benches/logic.sh
-
 # ---- layout ----------------------------------------------------------------
 
 layout: venv
 	$(PYTHON) layout/trim_dac.py
 
-# ---- logic -----------------------------------------------------------------
+# ---- trim register ---------------------------------------------------------
+
+logic:
+	benches/logic.sh
 
 # stock OpenROAD flow, work in build/flow
 flow:
@@ -67,11 +65,18 @@ flow-plot: flow
 startup-mismatch crossings drift-mismatch: venv layout
 	$(NICE) $(PYTHON) -m willow.longruns $@ --jobs $(JOBS) $(if $(SAMPLES),--samples $(SAMPLES))
 
-# ---- not built yet ---------------------------------------------------------
+# ---- model and datasheet ---------------------------------------------------
 
-model datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2
-	@exit 1
+# Both read the last signoff run in build/signoff, which make check leaves.
+model: venv
+	$(PYTHON) -m willow.records
+
+# the kit's safe-operating-area flags at the fast corner
+soa: venv layout
+	signoff sim $(CONFIG) soa --corner fast --out build/soa
+
+datasheet: model soa
+	$(PYTHON) -m willow.datasheet
 
 # ---- checks ----------------------------------------------------------------
 

@@ -21,11 +21,15 @@ op
 let vout_mv = v(vref) * 1000
 echo "vout_mv = $&vout_mv"
 
-ac dec 10 1 10k
+ac dec 10 1 1meg
 meas ac gain_dc find vdb(vref) at=1
 meas ac gain_khz find vdb(vref) at=1k
 let dc_db = -gain_dc
 let khz_db = -gain_khz
+
+* curve for the datasheet
+let psrr_db = -vdb(vref)
+wrdata psrr_curve.txt psrr_db
 
 * a core resting with its diodes off gives no figure
 if (op1.vout_mv < 540) | (op1.vout_mv > 660)

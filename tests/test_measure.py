@@ -196,3 +196,40 @@ def test_noise_band_is_named(tmp_path):
     (tmp_path / "noise_sources.txt").write_text(TOTALS)
     assert measure.noise_report(tmp_path, "0.1 Hz to 5 Hz")[0] == \
         "largest output noise sources, 0.1 Hz to 5 Hz:"
+
+# ---- safe operating area ---------------------------------------------------
+
+SOA_LOG = """\
+OSDI(debug) n.xref.xa.nsg13_hv_nmos: PSP103VA: Vds=2.1 has exceeded Vds_max=3
+Note: Starting dynamic gmin stepping
+OSDI(debug) n.xref.xb.nsg13_hv_pmos: PSP103VA: Vgs=3.4 has exceeded Vgs_max=3
+Note: Dynamic gmin stepping completed
+OSDI(debug) n.xref.xc.nsg13_hv_nmos: PSP103VA: Vds=3.31 has exceeded Vds_max=3
+OSDI(debug) n.xref.xc.nsg13_hv_nmos: PSP103VA: Vdb=3.6 has exceeded Vdb_max=1.6
+OSDI(debug) n.xref.xc.nsg13_hv_nmos: PSP103VA: Vds=3.3 has exceeded Vds_max=3
+@@soa operating point done
+OSDI(debug) n.xref.xd.nsg13_hv_nmos: PSP103VA: Vds=3.5 has exceeded Vds_max=3
+"""
+
+
+def test_soa_flags_from_the_final_iterations():
+    flags = measure.soa_flags(SOA_LOG)
+    assert flags == {("n.xref.xc.nsg13_hv_nmos", "Vds"): (3.3, 3.0),
+                     ("n.xref.xc.nsg13_hv_nmos", "Vdb"): (3.6, 1.6)}
+
+
+def test_soa_flags_without_gmin_stepping():
+    log = ("OSDI(debug) n.xe: PSP103VA: Vgs=3.2 has exceeded Vgs_max=3\n"
+           "@@soa operating point done\n")
+    assert measure.soa_flags(log) == {("n.xe", "Vgs"): (3.2, 3.0)}
+
+
+def test_soa_flags_need_the_operating_point():
+    with pytest.raises(measure.MeasureError):
+        measure.soa_flags(SOA_LOG.replace("@@soa operating point done", ""))
+
+
+def test_soa_flags_refuse_a_garbled_value():
+    with pytest.raises(measure.MeasureError):
+        measure.soa_flags("OSDI(debug) n.xe: PSP103VA: Vgs=3.x2 has exceeded Vgs_max=3\n"
+                  "@@soa operating point done\n")

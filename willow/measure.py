@@ -198,6 +198,53 @@ def bit_match_report(run_dir):
     return lines
 
 
+# ---- safe operating area -----------------------------------------------------
+
+SOA_MARK = "@@soa operating point done"
+_SOA_FLAG = re.compile(
+    r"OSDI\(debug\) (\S+): \S+: (\w+)=(\S+) has exceeded (\w+)=(\S+)")
+
+
+def soa_flags(text):
+    """The kit's flags at the converged operating point: the last value of
+    each device and quantity after the final gmin step, or after the start."""
+    if SOA_MARK not in text:
+        raise MeasureError("the operating point did not finish")
+    text = text[:text.index(SOA_MARK)]
+    start = text.rfind("Dynamic gmin stepping completed")
+    start = text.rfind("Note: Starting", 0, start) if start < 0 else start
+    flags = {}
+    for line in text[max(start, 0):].splitlines():
+        found = _SOA_FLAG.search(line)
+        if not found:
+            continue
+        device, quantity, value, limit_name, limit = found.groups()
+        try:
+            flags[(device, quantity)] = (float(value), float(limit))
+        except ValueError:
+            raise MeasureError(f"not a number in '{line.strip()}'") from None
+    return flags
+
+
+def soa_report(run_dir):
+    path = Path(run_dir) / "run.log"
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    flags = soa_flags(path.read_text())
+    devices = sorted({device for device, _ in flags})
+    lines = ["device                               quantity     value   flag"]
+    for (device, quantity), (value, limit) in sorted(flags.items()):
+        lines.append(f"{device:36s} {quantity:8s} {value:8.3f} {limit:6.2f}")
+    (Path(run_dir) / "soa_flags.txt").write_text("\n".join(lines) + "\n")
+    quantities = sorted({quantity for _, quantity in flags})
+    report = lines + [f"devices_over = {len(devices)}"]
+    for quantity in quantities:
+        values = [value for (_, name), (value, _) in flags.items() if name == quantity]
+        report.append(f"{quantity.lower()}_count = {len(values)}")
+        report.append(f"{quantity.lower()}_max_v = {max(values):.3f}")
+    return report
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     reports = {
@@ -205,6 +252,7 @@ def main(argv=None):
         "noise":        noise_report,
         "noise_tester": lambda run_dir: noise_report(run_dir, "0.1 Hz to 5 Hz"),
         "bit_match":    bit_match_report,
+        "soa":          soa_report,
     }
     if len(argv) != 1 or argv[0] not in reports:
         sys.exit(f"usage: python -m willow.measure {{{','.join(reports)}}}")

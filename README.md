@@ -29,7 +29,7 @@ programming by a grid of solutions).
   trim_dac: stage 1 (NMOS, alpha) --> stage 2 (PMOS, beta) --> vref --+-- Rout 300 k -- vss
                  ^ b1[4:0], b2[4:0] at 3.3 V                          +-- Cload 2 pF (bench)
                  |
-  level_shift x10 <-- d[9:0] at 1.2 V <-- trim register (not built yet)
+  level_shift x10 <-- d[9:0] at 1.2 V <-- trim_reg (sdi, sclk, sle, otp_load, otp_code)
 ```
 
 The blocks are hand-written SPICE subcircuits in `netlists/`, listed in the
@@ -44,6 +44,7 @@ every bench of the reference simulates its extracted netlist.
 | trim_dac | netlists/trim_dac.sp, layout/trim_dac.py | vdd vss iin out b1_0..b1_4 b2_0..b2_4 |
 | level_shift | netlists/level_shift.sp | vdd vddd vss pg in out outb |
 | willow_ref (top) | netlists/willow_ref.sp | vdd vddd vss vref d9..d0 |
+| trim_reg | rtl/trim_reg.sv | sclk rst_n sdi sle otp_load otp_code[9:0] sdo d[9:0] |
 
 ## 2. Trim code
 
@@ -179,7 +180,12 @@ Every target runs from the project's root. The next table lists them.
 | `make startup-mismatch` | the startup bench on 20 mismatch samples at slow and fast, -40 and 125 C, 2.7 V, outside CI |
 | `make crossings` | the ref, startup, loop and psrr benches at the crossing corners of `benches/crossings.toml`, outside CI |
 | `make drift-mismatch` | the drift bench on 10 mismatch samples at typical, outside CI |
-| `make model`, `make datasheet` | not built yet; each stops with an error |
+| `make model` | writes the model's records into build/model from the model that the last signoff run fitted at each corner: vref over all 1024 codes at typ, vref against temperature and the noise density from 0.1 Hz to 1 MHz at each corner |
+| `make soa` | runs the kit's safe-operating-area flags on the whole reference at the fast corner (soa bench) into build/soa |
+| `make datasheet` | runs `make model` and `make soa`, then writes doc/datasheet.rst and its plots from the last signoff run |
+| `make logic` | runs the trim register's Icarus testbenches and prints failures and unknown_outputs |
+| `make flow` | runs the trim register through the stock OpenROAD flow (ihp-sg13g2) in build/flow and prints the slack at the slow and fast corners and the routing violations |
+| `make flow-plot` | draws the routed register into doc/trim_reg_layout.png with KLayout's Python (`$PYTHON_EXE`) |
 
 The corners are typ, slow and fast, as `signoff/willow.limits.toml` defines them.
 `make check` builds the layout before it runs signoff.
@@ -216,12 +222,34 @@ first, and the other blocks are their schematics.
 | noise_tester | deck, .noise from 0.1 Hz to 5 Hz, no row | vn_uvrms, the noise of one tester reading |
 | bit_match | deck, 24 copies of each DAC stage's diode and outputs, with mismatch, no row | stage1_b4_sigma_pct and the like, the bit errors of the unit tests |
 | dac_margin | deck, A = 0.875 then A = 1.151 in one transient, no row | vds - vdsat in V of each DAC device group (design notes 4.4) |
+| model | command, `willow.model_bench`: fits the model at the corner, then reads 64 codes on the transistors | max_err_mv, rms_err_mv, with the fitted weights, the temperature curve and the noise fit |
+| soa | deck, operating point with the kit's SOA flags set, no row | devices_over and the largest voltage of each flagged quantity |
+| logic | command, `benches/logic.sh`, Icarus, no corner | failures, unknown_outputs |
+| flow | command, `flow/trim_reg.py`, stock OpenROAD flow, no corner | slack_slow_ns, slack_fast_ns, route_violations |
 
 The startup, psrr, loop and noise benches give no figure unless the output
 lies within 540 to 660 mV, so that a core resting with its diodes off fails
-their rows. Three planted faults are kept as [[fault]] entries: the OTA's
-inputs swapped in the top (caught by reference_typical), and the trim's B1 and
+their rows. Five planted faults are kept as [[fault]] entries: the OTA's
+inputs swapped in the top (caught by reference_typical), B2's largest bit on
+the DAC's b1_4 pin in the top (caught by model_agreement), sle winning over
+otp_load in the trim register (caught by logic_bench), and the trim's B1 and
 B2 swapped and one unit weight halved (each caught by tests/test_trim.py).
+
+The model (willow/model.py) writes the output as alpha(B1) · beta(B2) · V0(T),
+with the DAC's weights from the trim's eleven readings, V0(T) as a cubic
+through the reset-code output at five temperatures, and the output noise as
+white and flicker terms with one pole, fitted to .noise. The model bench fits
+it at each corner from its own simulations and writes it to model.json in its
+run folder, where `make model` reads it.
+
+The trim register is checked in Icarus by the logic bench. Its self-checking
+testbench compares d and sdo with a behavioural model after every edge, over
+4000 seeded random cycles of shift, load and asynchronous reset, and over
+directed cases (boot from an idle sclk, otp_load against sle, readback, full
+frames and the reset code). The reset testbench counts every bit of d and sdo
+that is unknown after reset. The flow bench runs the kit's stock OpenROAD
+flow on the register at 50 MHz on sclk with a 5% derate at the slow and fast
+library corners, with 30% of the period outside the block on every port.
 
 The drawn DAC core has its own configuration, `signoff/trim_dac.toml` (kind
 analog), which checks build/gds/trim_dac.gds for DRC, LVS and extraction and
@@ -239,8 +267,10 @@ via on the b1_3 output, is caught by LVS (willow-trim design notes, Sect. 6).
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, GNU make,
 Python 3.11 with the packages in `requirements.txt` (installed into `.venv` by
-`make venv` or `.ci/run`), and `signoff`, the sign-off command of this design
-flow. `signoff run` prints a verdict as its last line, and only SIGNOFF PASS is
+`make venv` or `.ci/run`), Icarus Verilog, Yosys with read_slang, OpenROAD
+with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout's Python
+(`$PYTHON_EXE`) for the layout plots, and `signoff`, the sign-off command of
+this design flow. `signoff run` prints a verdict as its last line, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failure stands on the pending list,
 `signoff/pending`, which CI prints.
 

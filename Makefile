@@ -12,7 +12,7 @@ JOBS    ?= 2
 NICE    := nice -n 10
 
 .PHONY: all venv tables sizing sim trim check test signoff layout model datasheet clean
-.PHONY: startup-mismatch crossings drift-mismatch
+.PHONY: startup-mismatch crossings drift-mismatch chain vddd-late
 
 all: check
 
@@ -50,6 +50,17 @@ layout: venv
 # keep their share. SAMPLES overrides the count (20 for start-up, 10 for drift).
 startup-mismatch crossings drift-mismatch: venv layout
 	$(NICE) $(PYTHON) -m willow.longruns $@ --jobs $(JOBS) $(if $(SAMPLES),--samples $(SAMPLES))
+
+# ---- trim register through the reference -----------------------------------
+
+# The chain compares with a trim at 3.3 V and 27 C, so it runs there at any
+# process corner. vddd-late has no row and runs only here.
+chain: venv layout
+	$(NICE) signoff sim $(CONFIG) chain --corner $(CORNER) --at vdd=3.3 --at temp=27 \
+	  --out build/chain/$(CORNER)
+
+vddd-late: venv layout
+	$(NICE) signoff sim $(CONFIG) vddd_late --corner $(CORNER) --out build/vddd-late/$(CORNER)
 
 # ---- not built yet ---------------------------------------------------------
 

@@ -1216,3 +1216,153 @@ standard deviation 19.2 ppm/C). Its sample 8 gave no figure, because its
 power-up transient at 27 C stopped with 'timestep too small' within the
 first 15 µs at every print step the bench tried. On the final netlists that
 die trims to +0.105% and drifts 27.4 ppm/C.
+
+8. Trim register through the reference
+======================================
+
+8.1 Chain bench
+---------------
+
+The chain bench (``willow.chain chain``) drives the top's d pins from the
+trim register itself. rtl/trim_reg.sv is compiled by iverilog into the run's
+folder and runs in ngspice's d_cosim under Icarus, with one input vector
+(sclk, rst_n, sdi, sle, otp_load, otp_code[9:0]) and one output vector (sdo,
+d[9:0]). Each logic input comes from a source with 100 ns edges through
+1 kΩ into an adc_bridge whose threshold is half of vddd. Each output leaves
+through a dac_bridge (0 V and vddd, 20 ns edges), 1 kΩ and 1 nF at the d pin,
+which gives the d pins the same 1 µs edges as the trim bench.
+
+The bench first trims the die with the tester's own sequence (5.2), without
+reading noise, and takes the fit's prediction for the chain word. The nominal
+die trims to the reset code, where every d pin would stay low, so the chain
+word is fixed at 1010101010 (B1 = 5, B2 = 10). A shift by one place, a
+reversed word and swapped B1 and B2 all give other words. The tester's input
+load stays on, as for the readings of the fit. The next table gives the
+chain's transient, which starts from 0 V on every node (sclk at 1 MHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - Event
+   * - 0 to 245 µs
+     - power-up with rst_n low and vddd present
+   * - 250 to 260 µs
+     - ten bits on sdi, most significant first, each taken on a rising sclk edge
+   * - 260.5 µs
+     - sclk edge with sle high, which loads d from the shift register
+   * - 300.5 µs
+     - sdi reading, after a 40 µs slot
+   * - 301 to 306 µs
+     - rst_n low, which clears d
+   * - 307.5 and 308.5 µs
+     - sclk edges with otp_load high, which load d from otp_code
+   * - 347.5 µs
+     - otp reading, after a 40 µs slot
+
+A reading that moves by more than 0.02 mV over its last 10 µs is refused, as
+in the trim bench. The bench also reads the word on the d pins at both
+readings and at the end of the reset, and fails unless it is the chain word,
+then zero, then the chain word again. Every stack carries its current from
+power-up whether its bit is set or not, and vref at the reset code was flat
+to 1 µV from 200 µs, so the sdi bits start at 250 µs rather than after the
+tester's 400 µs.
+
+The figures come from ``make chain CORNER=typ``, which runs::
+
+    signoff sim signoff/willow.toml chain --corner typ --at vdd=3.3 --at temp=27 \
+        --out build/chain/typ
+
+The next table gives them (chain bench, typ, 3.3 V, 27 C, extracted DAC, the
+other blocks schematic, netlists of commit 0a32806). Both rows hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - vref
+     - Prediction
+     - Error
+   * - sdi, sle
+     - 554.0789 mV
+     - 554.0978 mV
+     - 0.0189 mV
+   * - otp_code, otp_load
+     - 554.0789 mV
+     - 554.0978 mV
+     - 0.0189 mV
+
+The bench took 178 CPU-seconds with ``make layout`` and the extraction, of
+which the trim took 124 s and the chain's transient 50 s. The first run, with
+the trim's own code, loaded the reset code and so drove no pin at all. A later
+run gave an error of 0.0189 mV, which signoff took for a figure without its
+unit prefix and did not measure, so the bench lists both figures in
+``as_printed``.
+
+Note that b2_0 moves vref by 0.54 mV at the chain word, under the 1 mV of the
+rows. A fault between the d pins and the DAC that touches b2_0 alone would
+therefore pass the rows. The register's side of such a fault is caught by
+the bench's own check of the word on the d pins.
+
+Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole circuit.
+The chain deck sets ``xtrtol=7`` so that the analog part keeps the trim
+bench's time-step control. With trtol at 1 the same transient took 115 s in
+place of 68 s, and the readings moved by 0.02 µV at most. Logic edges of
+100 ns in place of 20 ns then cut its time points from 2484 to 1896 and its
+time to 58 s, with the same readings. The RTL has no
+timescale, so Icarus would count in seconds, and the shim would then never
+advance the simulation past time 0, leaving d unchanged. The bench compiles
+with a 1 ns unit.
+
+8.2 Start-up with vddd late
+---------------------------
+
+The vddd_late bench (``willow.chain vddd_late``) has no row and runs outside
+CI. vdd ramps to the corner's supply in 10 µs as in the startup bench, and
+vddd ramps to the corner's vddd 200 µs later, also in 10 µs. rst_n comes from
+a model of the chip's power-good detector, an adc_bridge that sees vddd above
+90% of its final value followed by a 10 µs delay, so the register is held in
+reset from power-up until about 219 µs. sclk then idles until the boot
+sequence, which raises otp_load at 230 µs and gives two sclk edges, at 230.5
+and 231.5 µs, with otp_code at 1111011110 (B1 = 14, B2 = 30). vref is loaded
+by 2 pF.
+
+The disturbance is the largest distance of vref from its value at 200 µs,
+over the time from the start of the vddd ramp to the first boot edge. The
+bench refuses the run unless vref at 200 µs moves by less than 0.02 mV over
+the 10 µs before, so vdd has settled there. It also fails if a d pin rises
+above a quarter of vddd before the boot edge, or if the d pins do not hold the
+boot word 40 µs after it. Each corner was run with::
+
+    signoff sim signoff/willow.toml vddd_late --corner slow --out build/vddd-late/slow
+
+which is what ``make vddd-late CORNER=slow`` runs after ``make layout``. The
+next table gives the figures (vddd_late bench, extracted DAC, the other
+blocks schematic, netlists of commit 0a32806).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vref at 200 µs
+     - Largest disturbance
+     - vref after the boot load
+   * - typ
+     - 600.1253 mV
+     - 0.00001 mV
+     - 608.4287 mV
+   * - slow
+     - 601.6363 mV
+     - 0.00001 mV
+     - 609.9461 mV
+   * - fast
+     - 597.3235 mV
+     - 0.00060 mV
+     - 605.6698 mV
+
+While vddd is absent, each shifter's xen holds its node high, which is the
+same state that a low d pin gives once vddd is present. The ramp therefore
+switches nothing, and the disturbance stays within the simulator's
+tolerance. At typ the boot value agrees with the fit of 8.1 at B1 = 14,
+B2 = 30 (608.30 mV with the tester's load, which lowers vref by about
+0.12 mV). Each run took 37 to 50 CPU-seconds.

@@ -369,7 +369,7 @@ tolerance.
 ------------------
 
 The whole of CI took 49 minutes on commit b2d0c6b (345 CPU-minutes on 8
-cores), against the 30 minutes that the issue on the drawn DAC asks for.
+cores), against the 30 minutes that CI aims at.
 Each bench's print step also capped ngspice's largest step, and most time
 points fell where nothing moved. Timed with `signoff sim` at typ, one bench at
 a time, the ref and supply benches went from 88 and 104 s to 32 and 38 s with
@@ -431,6 +431,12 @@ The whole of CI on a clean clone (.ci/run with an empty HOME, 8 cores):
        in about 15% less time beside other runs, but in CI the 60 trims ran
        slower and one die at slow retried its power-up, so the change was
        taken back
+   * - 7c4c45e
+     - 42 min 17 s
+     - 291 min
+     - every row and part of the specification built: the model bench at
+       three corners, the chain, logic and flow benches, and five planted
+       faults in the reference's configuration
 
 In the run of 35667f8 the DAC's configuration ended after 16 minutes, and
 the 60 trims of the reference ended at 28 minutes after its start. signoff
@@ -444,6 +450,19 @@ in place of about 8, with the same figures (7.967 ppm/C, least 599.35 mV,
 greatest 600.14 mV; drift bench, typ, extracted DAC). With mismatch the
 sessions draw the same die: sample 1 gave 14.811 ppm/C, 599.1226 and
 600.5892 mV, as in one session (7.3).
+
+With the whole specification built (commit 7c4c45e) the run needs 291
+CPU-minutes, so even a perfect packing on 8 cores takes 36 minutes. In that
+run the 60 trims ended 25.6 minutes into the reference's run, the drift runs
+at 29.3, and the model and chain benches, which come last in the order of
+the rows, at 33.4. The planted faults then ran alone for 8.1 minutes, most
+of it the model fault, whose check runs the model bench at all three
+corners, two at a time. The trims take about half of the CPU time, the three
+code sweeps of the extracted DAC a fifth, and the model bench with its fault
+another fifth. None of these can shrink without dropping dies, codes or
+corners that the rows require, and the per-run changes that were tried and
+not kept are listed above and in 9.4, so the run time stays open in the
+pending list.
 
 6. Trim DAC layout
 ==================
@@ -1390,7 +1409,10 @@ slow and 2.9 µV at fast (model bench, one corner at a time with ``signoff
 sim``, extracted DAC, netlists of commit dc7e0bd), 300 times below the 1 mV of the model_agreement row, so the product
 form holds on the transistors to within the simulator's tolerance on a
 reading. The cubic meets the simulated reset-code output within 36 µV at typ
-from -40 to 125 C.
+from -40 to 125 C. Taken to the code that the model chooses at 27 C, it gives
+a box drift of 7.94 ppm/C at typ, 19.93 at slow and 11.14 at fast, against
+7.97, 20.05 and 10.64 ppm/C from the drift bench, which trims and sweeps the
+transistors (make model and the drift bench, CI run of commit 7c4c45e).
 
 9.2 Noise fit
 -------------

@@ -23,16 +23,28 @@ max    = 0.25
 about  = "Trimmed error against 600 mV, magnitude"
 '''
 
+CONFIG = '''
+include = "signoff/willow.limits.toml"
+
+[[spec]]
+name   = "chain_sdi_error"
+figure = "chain.sdi_error_mv"
+max    = 0.3
+about  = "Output with the word shifted in on sdi"
+'''
+
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Output at the reset code, typical corner | at least 594 | 600.12 | mV | typ | 600.12 | 600.12 | met |
 | Trimmed error against 600 mV, magnitude | at most 0.25 | 0.1 | % | typ | 0.0 | 0.1 | met |
+| Output with the word shifted in on sdi | at most 0.3 | 0.02 | mV | typ | 0.02 | 0.02 | met |
 """
 
 
 def project(tmp_path, table=TABLE):
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "willow.limits.toml").write_text(LIMITS)
+    (tmp_path / "signoff" / "willow.toml").write_text(CONFIG)
     run = tmp_path / "build" / "signoff" / "willow"
     (run / "spec").mkdir(parents=True)
     (run / "spec" / "table.md").write_text(table)
@@ -57,6 +69,7 @@ def test_section_names_bench_commit_and_netlists(tmp_path):
     assert lines[2].startswith("| Row | Bench | Limit |")
     assert "| Output at the reset code, typical corner | ref | at least 594 |" in text
     assert "| Trimmed error against 600 mV, magnitude | trim | at most 0.25 |" in text
+    assert "| Output with the word shifted in on sdi | chain | at most 0.3 |" in text
 
 
 def test_changes_not_committed_are_said(tmp_path):

@@ -15,9 +15,10 @@ import numpy as np  # noqa: E402
 from willow import results, trim  # noqa: E402
 from willow.measure import MeasureError, read_columns  # noqa: E402
 
-RUNS     = {"willow": Path("build/signoff/willow"), "trim_dac": Path("build/signoff/trim_dac")}
-RECORDS  = Path("build/model")
-SOA      = Path("build/soa/spec/soa/fast/soa_flags.txt")
+BUILD    = Path("build")
+RUNS     = {"willow": Path("signoff/willow"), "trim_dac": Path("signoff/trim_dac")}
+RECORDS  = Path("model")
+SOA      = Path("soa/spec/soa/fast/soa_flags.txt")
 DOC      = Path("doc")
 CORNERS  = ("typ", "slow", "fast")
 COLOURS  = {"typ": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
@@ -37,6 +38,7 @@ SOURCES = {
     "logic": "RTL in Icarus",
     "flow": "routed layout, OpenROAD",
     "dac": "extracted DAC alone",
+    "chain": "register in d_cosim, transistors, extracted DAC",
 }
 
 
@@ -228,10 +230,8 @@ def characteristics(tables, limits):
     return rows, missed
 
 
-def limits_index(path):
-    import tomllib
-    data = tomllib.loads(Path(path).read_text())
-    index = {"rows": data.get("spec", [])}
+def limits_index(config):
+    index = {"rows": results.config_rows(config)}
     for row in index["rows"]:
         index[row.get("about", row["name"])] = row["name"]
     return index
@@ -442,7 +442,10 @@ trim's error budget carries 0.16 mV rms a reading.
 vdd may ramp before vddd. The level shifters hold every bit clear while vddd
 is absent, so the DAC starts at B1 = 16, B2 = 0 whatever the register does.
 The chip must hold rst_n low until vddd is within its range, because the
-register's flops come up unknown and only the reset clears them.
+register's flops come up unknown and only the reset clears them. With vddd
+ramping 200 µs after vdd and rst_n released 10 µs after vddd reaches 90%,
+vref moved by at most 0.6 µV before the boot load (vddd_late bench, typ, slow
+and fast, extracted DAC, run outside CI by make vddd-late).
 
 6.4 Boot from OTP
 -----------------
@@ -483,24 +486,27 @@ The next list gives every row that the run did not meet, with its figure.
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m willow.datasheet")
-    parser.add_argument("--records", type=Path, default=RECORDS)
+    parser.add_argument("--build", type=Path, default=BUILD,
+                        help="folder of the signoff runs, the records and the SOA run")
     args = parser.parse_args(argv)
+    runs = {name: args.build / run for name, run in RUNS.items()}
+    records = args.build / RECORDS
     try:
-        tables = {name: read_table(run / "spec" / "table.md") for name, run in RUNS.items()}
-        limits = {name: limits_index(f"signoff/{name}.limits.toml") for name in RUNS}
+        tables = {name: read_table(run / "spec" / "table.md") for name, run in runs.items()}
+        limits = {name: limits_index(f"signoff/{name}.toml") for name in runs}
         rows, missed = characteristics(tables, limits)
-        soa, soa_devices = soa_summary(SOA)
+        soa, soa_devices = soa_summary(args.build / SOA)
         plots = {
-            "temperature": plot_temperature(args.records),
-            "psrr": plot_psrr(RUNS["willow"]),
-            "startup": plot_startup(RUNS["willow"]),
-            "noise": plot_noise(args.records),
-            "codes": plot_codes(args.records),
+            "temperature": plot_temperature(records),
+            "psrr": plot_psrr(runs["willow"]),
+            "startup": plot_startup(runs["willow"]),
+            "noise": plot_noise(records),
+            "codes": plot_codes(records),
         }
-        commits = {results.commit(run) for run in RUNS.values()}
+        commits = {results.commit(run) for run in runs.values()}
         label = (f"the signoff run of commit {', '.join(sorted(commits))} "
                  "(make check), one run a configuration")
-        text = render(label, rows, missed, soa, soa_devices, args.records, plots)
+        text = render(label, rows, missed, soa, soa_devices, records, plots)
     except (DatasheetError, results.ResultsError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1

@@ -48,15 +48,24 @@ def commit(run_dir):
     return head + (" with changes not committed" if changed else "")
 
 
-def bench_of_rows(limits):
-    """Each row's bench, from the figure of its [[spec]] in the limits file,
-    keyed by the row's words as the table prints them."""
+def config_rows(config):
+    """[[spec]] rows of a configuration and of the limits file it includes."""
     try:
-        data = tomllib.loads(Path(limits).read_text())
+        data = tomllib.loads(Path(config).read_text())
+        rows = list(data.get("spec", []))
+        if "include" in data:
+            limits = Path(config).parent.parent / data["include"]
+            rows += tomllib.loads(limits.read_text()).get("spec", [])
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ResultsError(f"{limits}: {error}")
+        raise ResultsError(f"{config}: {error}")
+    return rows
+
+
+def bench_of_rows(config):
+    """Each row's bench, from the figure of its [[spec]], keyed by the row's
+    words as the table prints them."""
     return {spec.get("about", spec["name"]): spec["figure"].split(".")[0]
-            for spec in data.get("spec", [])}
+            for spec in config_rows(config)}
 
 
 def with_benches(rows, benches):
@@ -92,7 +101,7 @@ def section(run_dir, root=ROOT):
     if verdict is None:
         raise ResultsError(f"{report_path}: no verdict")
     name = report.get("name", run_dir.name)
-    rows = with_benches(rows, bench_of_rows(Path(root) / "signoff" / f"{name}.limits.toml"))
+    rows = with_benches(rows, bench_of_rows(Path(root) / "signoff" / f"{name}.toml"))
     return "\n".join([
         f"From `signoff run signoff/{name}.toml` (signoff {report.get('version', '?')}) on "
         f"commit {commit(run_dir)}, corners typ, slow and fast, {netlists(report)}; "

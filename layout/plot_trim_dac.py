@@ -6,31 +6,13 @@
 
 import os
 
-import klayout.db as db
-import klayout.lay as lay
+from layout_png import write_png
 
 ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS    = os.path.join(ROOT, "build", "gds", "trim_dac.gds")
-COLORS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 PNG    = os.path.join(ROOT, "doc", "trim_dac_layout.png")
 
 # layers shown, as (layer, datatype)
 SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (31, 0)}
 
-view = lay.LayoutView()
-view.load_layout(GDS, True)
-view.load_layer_props(COLORS)
-view.max_hier()
-
-layers = view.begin_layers()
-while not layers.at_end():
-    node = layers.current()
-    node.visible = (node.source_layer, node.source_datatype) in SHOWN
-    layers.next()
-
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-view.zoom_fit()
-view.save_image_with_options(PNG, 700, 1400, 0, 0, 0, db.DBox(), False)
-print("wrote", PNG)
+write_png(GDS, PNG, SHOWN, 700, 1400)

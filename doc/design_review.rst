@@ -90,14 +90,14 @@ the bench, the corner and the netlist kind.
        flop.
      - startup bench with vddd ramping after vdd, outside CI; Icarus reset
        test
-     - not built yet (register), listed in signoff/pending
+     - met: with vddd 200 µs late and rst_n released 10 µs after vddd is good, vref moved by at most 0.6 µV before the boot load (vddd_late bench, typ, slow and fast, extracted DAC, design notes 8.2); the reset test finds no unknown output (logic bench, CI run of commit 7c4c45e)
    * - R8
      - Reset did not reach the shift register
      - sdo is unknown after reset, so the reset test fails.
      - high
      - rst_n clears every flop, the shift register included.
      - logic_reset row
-     - not built yet (register), listed in signoff/pending
+     - met: unknown_outputs = 0 after reset with sclk idle low, idle high and running (logic bench, CI run of commit 7c4c45e)
    * - R9
      - Tester loading of the unbuffered 300 kΩ output
      - A 100 MΩ tester reads 0.30% low; the trim absorbs it and the die is
@@ -126,7 +126,7 @@ the bench, the corner and the netlist kind.
      - sle and otp_load are sampled on the rising edge of sclk, otp_load wins
        over sle, and the chip must clock sclk during otp_load after reset.
      - logic bench boot sequence from an idle sclk
-     - not built yet (register), listed in signoff/pending
+     - met: the directed boot case passes in the logic bench (failures = 0, CI run of commit 7c4c45e), and the datasheet states the boot rule
    * - R12
      - No defined mapping of B1 and B2 to the register word
      - A die that needs A = 1.000 (B1 = 16, B2 = 0) written as 10000 00000
@@ -137,7 +137,7 @@ the bench, the corner and the netlist kind.
        pins, through the shifters, to the DAC.
      - trim unit tests (word mapping); trim bench (code through the
        shifters); register path from sdi and otp_code
-     - partly: the mapping is tested both ways, and the trim bench drives every chosen word through the shifters; the register path from sdi and otp_code is not built yet, listed
+     - met: the mapping is tested both ways, the trim bench drives every chosen word through the shifters, and the chain bench loads 1010101010 into the register from sdi and from otp_code in d_cosim, with vref 0.0189 mV from the trim's prediction both ways (chain bench, typ, extracted DAC, CI run of commit 7c4c45e)
    * - R13
      - Reading noise missing from the trim
      - The output's flicker noise, about 145 µVrms from 0.1 to 10 Hz at typ

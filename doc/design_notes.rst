@@ -1448,8 +1448,10 @@ within 0.2 µs of its input crossing, at steps down to 0.1 ns, whatever the
 edge of the drive (100 ns and 1 µs edges gave the same count). A shifter's
 pull-up bias buffered from pg gave the same count, so the flips don't come
 from the core. The model bench therefore visits its 64 codes along a short
-path of bit changes (2.0 flips a word in place of 5.3) and shares its 76
-words among four sessions. An operating point of the top at the reset code
+path of bit changes (2.0 flips a word in place of 5.3), reads the fit's
+twelve words in one session and the codes in seven more, which took the
+bench at typ from 6.6 minutes in two sessions to 1.9 minutes (model bench,
+typ, extracted DAC, one corner alone). An operating point of the top at the reset code
 needs dynamic gmin stepping and takes about 20 s at every corner, two thirds
 of a power-up, so the power-ups stay. A trtol of 50 in the tester's deck gave
 the same output to 1 nV with 40% less time on one die, but a trtol of 20 on

@@ -437,6 +437,12 @@ The whole of CI on a clean clone (.ci/run with an empty HOME, 8 cores):
      - every row and part of the specification built: the model bench at
        three corners, the chain, logic and flow benches, and five planted
        faults in the reference's configuration
+   * - 6050b16
+     - 46 min 47 s
+     - 345 min
+     - the model bench in eight sessions in place of four; the faults took
+       6.4 minutes in place of 8.1, but the reference's run 39.5 in place of
+       33.4, so the change was taken back
 
 In the run of 35667f8 the DAC's configuration ended after 16 minutes, and
 the 60 trims of the reference ended at 28 minutes after its start. signoff
@@ -1448,10 +1454,15 @@ within 0.2 µs of its input crossing, at steps down to 0.1 ns, whatever the
 edge of the drive (100 ns and 1 µs edges gave the same count). A shifter's
 pull-up bias buffered from pg gave the same count, so the flips don't come
 from the core. The model bench therefore visits its 64 codes along a short
-path of bit changes (2.0 flips a word in place of 5.3), reads the fit's
-twelve words in one session and the codes in seven more, which took the
-bench at typ from 6.6 minutes in two sessions to 1.9 minutes (model bench,
-typ, extracted DAC, one corner alone). An operating point of the top at the reset code
+path of bit changes (2.0 flips a word in place of 5.3) and shares its 76
+words among four sessions. At typ the bench took 6.6 minutes with the codes
+in random order in two sessions, 4.4 minutes in visiting order, and 2.4
+minutes in four sessions (model bench, typ, extracted DAC, each run beside
+other work on the machine). Eight sessions (the fit's words in one and the
+codes in seven) took 1.9 minutes alone, but in the whole CI run (5.7) the
+extra power-ups and the oversubscribed cores cost more than the shorter
+fault check saved, so the bench keeps four.
+An operating point of the top at the reset code
 needs dynamic gmin stepping and takes about 20 s at every corner, two thirds
 of a power-up, so the power-ups stay. A trtol of 50 in the tester's deck gave
 the same output to 1 nV with 40% less time on one die, but a trtol of 20 on

@@ -15,7 +15,7 @@ from willow.model import Model, dac_weights, noise_fit, temp_curve
 
 CODES       = 64
 CODE_SEED   = 64
-CODE_JOBS   = 7             # sessions that share the codes
+WORD_JOBS   = 4             # sessions that share the fit's words and the codes
 SWEEP_TEMPS = (-40, 0, 40, 85, 125)
 NOISE_BAND  = (0.1, 1e6)    # Hz, 10 points a decade
 NOISE_LOAD  = 2e-12         # F, the application's load on vref
@@ -148,17 +148,20 @@ def run_model(corner):
     deck = Path(deck).resolve()
     folder = Path(folder).resolve()
 
-    # The fit's words take one session and the codes CODE_JOBS more, and the
-    # temperatures two, so that a corner takes little longer than a trim.
+    # The fit's words and the codes are shared evenly by WORD_JOBS sessions,
+    # and the temperatures by two more, so that a corner takes about as long
+    # as a trim.
     fit_words = [(trim.RESET_B1, 0)] + [(b1, b2) for _, b1, b2 in trim.STEPS]
     codes = visiting_order(random_codes(), fit_words[-1])
-    cuts = np.linspace(0, len(codes), CODE_JOBS + 1).round().astype(int)
-    shares = [fit_words] + [codes[start:stop] for start, stop in zip(cuts[:-1], cuts[1:])]
+    per_session = -(-(len(fit_words) + len(codes)) // WORD_JOBS)
+    cuts = [0] + [per_session * k - len(fit_words) for k in range(1, WORD_JOBS)] + [len(codes)]
+    shares = [codes[start:stop] for start, stop in zip(cuts[:-1], cuts[1:])]
     sweep = [t for t in SWEEP_TEMPS if not np.isclose(t, temp)]
     sweep_shares = [sweep[k::2] for k in range(2)]
 
-    with ThreadPoolExecutor(max_workers=len(shares) + len(sweep_shares) + 1) as pool:
-        words = [pool.submit(session, deck, folder / f"words_{k}", vddd, vdd, temp, share)
+    with ThreadPoolExecutor(max_workers=WORD_JOBS + len(sweep_shares) + 1) as pool:
+        words = [pool.submit(session, deck, folder / f"words_{k}", vddd, vdd, temp,
+                             (fit_words if k == 0 else []) + share)
                  for k, share in enumerate(shares)]
         temps = [pool.submit(session, deck, folder / f"sweep_{k}", vddd, vdd, temp,
                              [(trim.RESET_B1, 0)], share)
@@ -166,8 +169,9 @@ def run_model(corner):
         noise = pool.submit(noise_run, header, netlist, Path(tester.TOP).resolve(),
                             vdd, vddd, folder / "noise")
         values = [future.result() for future in words]
-        first = values[0]
-        code_mv = dict(zip(codes, [value for share in values[1:] for value in share]))
+        first = values[0][:len(fit_words)]
+        code_mv = dict(zip(codes, values[0][len(fit_words):] +
+                           [value for share in values[1:] for value in share]))
         sweep_mv = [value for future in temps for value in future.result()]
         sweep_order = [t for share in sweep_shares for t in share]
         freq, v2hz = noise.result()

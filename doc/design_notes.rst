@@ -443,6 +443,13 @@ The whole of CI on a clean clone (.ci/run with an empty HOME, 8 cores):
      - the model bench in eight sessions in place of four; the faults took
        6.4 minutes in place of 8.1, but the reference's run 39.5 in place of
        33.4, so the change was taken back
+   * - 1339943
+     - 51 min 11 s
+     - 342 min
+     - the benches of 7c4c45e again, after the change above was taken back;
+       the same code took 17% more CPU time than in that run, and the
+       planted faults 12.4 minutes, so the machine's own speed moves the
+       run time by that much from one run to the next
 
 In the run of 35667f8 the DAC's configuration ended after 16 minutes, and
 the 60 trims of the reference ended at 28 minutes after its start. signoff
@@ -458,7 +465,8 @@ sessions draw the same die: sample 1 gave 14.811 ppm/C, 599.1226 and
 600.5892 mV, as in one session (7.3).
 
 With the whole specification built (commit 7c4c45e) the run needs 291
-CPU-minutes, so even a perfect packing on 8 cores takes 36 minutes. In that
+CPU-minutes, and 342 in the run of 1339943 with the same benches, so even a
+perfect packing on 8 cores takes 36 minutes. In that
 run the 60 trims ended 25.6 minutes into the reference's run, the drift runs
 at 29.3, and the model and chain benches, which come last in the order of
 the rows, at 33.4. The planted faults then ran alone for 8.1 minutes, most

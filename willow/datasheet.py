@@ -292,7 +292,7 @@ def render(run_label, rows, missed, soa, soa_devices, records, plots):
     flags_rows = [[block, quantity, str(count), f"{value:.2f} V", f"{limit:.1f} V"]
                   for (block, quantity), (count, value, limit) in sorted(soa.items())]
     missed_text = "\n".join(
-        f"- {name}: {worst} {unit} ({status})" for name, worst, unit, status in missed) \
+        f"- {name}: {worst} {unit}, {status}" for name, worst, unit, status in missed) \
         or "- none"
     noise_header, _ = read_record(records / "noise_typ.csv")
     totals = next(line for line in noise_header if line.startswith("totals: "))[8:]
@@ -426,7 +426,10 @@ The drawn trim DAC core:
 vref has no buffer and a source resistance of about 300 kΩ. The rows of Sect.
 3 hold with a 2 pF load, and the load must draw no DC current, because 1 nA
 moves vref by 0.3 mV. The tester's input resistance of 3 GΩ and input current
-of 0.2 nA move it by about 0.12 mV, which the trim takes in its readings.
+of 0.2 nA pull it down by about 0.12 mV during the readings, so a trimmed die
+reads that much higher once the tester is removed. The trim bench takes its
+error with the tester removed, so the trimmed error of Sect. 3 holds this
+offset.
 
 6.2 Reading noise
 -----------------

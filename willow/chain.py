@@ -2,6 +2,7 @@
 # chain.py   trim register to vref through d_cosim
 # ----------------------------------------------------------------------------
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -77,8 +78,14 @@ def value_at(wave, name, time_us):
 
 
 def settled_vref_mv(wave, time_us, step):
-    return tester.check_settled(step, value_at(wave, "vref", time_us) * 1e3,
-                                value_at(wave, "vref", time_us - tester.CHECK_US) * 1e3)
+    value = value_at(wave, "vref", time_us) * 1e3
+    earlier = value_at(wave, "vref", time_us - tester.CHECK_US) * 1e3
+    tester.check_sane(step, value)
+    moved = abs(value - earlier)
+    if moved > tester.SETTLED_MV:
+        raise tester.InsaneReading(
+            f"vref at {step} still moved {moved:.3f} mV over {tester.CHECK_US} us")
+    return value
 
 
 def pin_word(wave, time_us, vddd):
@@ -435,9 +442,20 @@ def main(argv=None):
         return 2
 
     try:
-        header, netlist, folder, vdd, vddd, temp = tester.signoff_conditions(
-            "SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_TEMP")
-        folder = folder.resolve()
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                     "SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_TEMP")
+                   if not os.environ.get(name)]
+        if missing:
+            raise ChainError("not run by signoff, missing " + ", ".join(missing))
+        try:
+            vdd = float(os.environ["SIGNOFF_VDD"])
+            vddd = float(os.environ["SIGNOFF_VDDD"])
+            temp = float(os.environ["SIGNOFF_TEMP"])
+        except ValueError:
+            raise ChainError("SIGNOFF_VDD, SIGNOFF_VDDD or SIGNOFF_TEMP is not a number") from None
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         if argv[0] == "chain":
             run_chain(header, netlist, folder, vdd, temp, vddd)
         else:

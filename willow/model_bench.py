@@ -141,7 +141,9 @@ def noise_run(header, netlist, top, vdd, vddd, folder):
 
 def run_model(corner):
     deck, folder, vdd, vddd = tester.environment()
-    header, netlist, _, temp = tester.signoff_conditions("SIGNOFF_TEMP")
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    temp = float(os.environ["SIGNOFF_TEMP"])
     kind = netlist_kind(netlist)
     deck = Path(deck).resolve()
     folder = Path(folder).resolve()
@@ -181,7 +183,7 @@ def run_model(corner):
     reset_all = np.array([reset_mv] + sweep_mv)
     coeffs = temp_curve(temps_all, reset_all, reference=temp)
     white, flicker, gamma, pole = noise_fit(freq, v2hz)
-    model = Model(corner=corner,
+    model = Model(corner=os.environ.get("SIGNOFF_CORNER", "?"),
                   run=f"model bench, {corner}, {kind}",
                   ref_temp=temp, vdd=vdd, v0_mv=v0, a0=a0, a=a, c=c,
                   temp_coeffs=coeffs, white_v2hz=white, flicker_v2=flicker,

@@ -73,15 +73,6 @@ def check_sane(step, value_mv):
     return value_mv
 
 
-def check_settled(step, value_mv, earlier_mv):
-    """value_mv if it is sane and moved by at most SETTLED_MV over CHECK_US."""
-    check_sane(step, value_mv)
-    moved = abs(value_mv - earlier_mv)
-    if moved > SETTLED_MV:
-        raise InsaneReading(f"vref at {step} still moved {moved:.3f} mV over {CHECK_US} us")
-    return value_mv
-
-
 def pin_levels(b1, b2, vddd):
     word = trim.register_word(b1, b2)
     return {pin: (vddd if word >> (9 - k) & 1 else 0.0) for k, pin in enumerate(PINS)}
@@ -251,14 +242,17 @@ class Spice:
             "let vref_mv = v(vref)[last] * 1e3",
             "let end_us = time[last] * 1e6",
             f"meas tran earlier_v find v(vref) at={self.end_us - CHECK_US}u",
-            "let earlier_mv = earlier_v * 1e3",
-            "print vref_mv earlier_mv end_us",
+            "let settle_mv = abs(vref_mv - earlier_v * 1e3)",
+            "print vref_mv settle_mv end_us",
         ])
         end_us = printed_value(output, "end_us", step)
         if abs(end_us - self.end_us) > 0.01:
             raise SimulationError(f"the transient stopped at {end_us:.2f} us, not {self.end_us} us")
-        return check_settled(step, printed_value(output, "vref_mv", step),
-                             printed_value(output, "earlier_mv", step))
+        value = check_sane(step, printed_value(output, "vref_mv", step))
+        moved = printed_value(output, "settle_mv", step)
+        if moved > SETTLED_MV:
+            raise InsaneReading(f"vref at {step} still moved {moved:.3f} mV over {CHECK_US} us")
+        return value
 
     # The power-up transient now and then stops at its first point with the
     # npn13G2 self-heating node at NaN. A smaller print step moves the first
@@ -369,28 +363,24 @@ def print_trim(result):
 # Benches
 # ----------------------------------------------------------------------------
 
-def signoff_conditions(*numbers):
-    """Header, netlist and run folder from signoff, and the named numbers
-    (SIGNOFF_VDD and the like) as floats."""
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") + numbers
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+             "SIGNOFF_VDDD")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SimulationError("not run by signoff, missing " + ", ".join(missing))
     try:
-        values = [float(os.environ[name]) for name in numbers]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vddd = float(os.environ["SIGNOFF_VDDD"])
     except ValueError:
-        raise SimulationError(" or ".join(numbers) + " is not a number") from None
-    return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-            Path(os.environ["SIGNOFF_DIR"]), *values)
-
-
-def environment():
-    header, netlist, folder, vdd, vddd = signoff_conditions("SIGNOFF_VDD", "SIGNOFF_VDDD")
+        raise SimulationError("SIGNOFF_VDD or SIGNOFF_VDDD is not a number") from None
+    folder = Path(os.environ["SIGNOFF_DIR"])
     top = Path(TOP).resolve()
     if not top.is_file():
         raise SimulationError(f"top netlist {top} not found")
     deck = folder / "tester.sp"
-    deck.write_text(bench_deck(header, netlist, top))
+    deck.write_text(bench_deck(os.environ["SIGNOFF_HEADER"],
+                               os.environ["SIGNOFF_NETLIST"], top))
     return deck, folder, vdd, vddd
 
 

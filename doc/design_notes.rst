@@ -450,6 +450,11 @@ The whole of CI on a clean clone (.ci/run with an empty HOME, 8 cores):
        the same code took 17% more CPU time than in that run, and the
        planted faults 12.4 minutes, so the machine's own speed moves the
        run time by that much from one run to the next
+   * - f998481
+     - 51 min 32 s
+     - 343 min
+     - the benches of 1339943, with only documents changed; every figure
+       the same
 
 In the run of 35667f8 the DAC's configuration ended after 16 minutes, and
 the 60 trims of the reference ended at 28 minutes after its start. signoff

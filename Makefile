@@ -12,7 +12,7 @@ JOBS    ?= 2
 NICE    := nice -n 10
 
 .PHONY: all venv tables sizing sim trim logic check test signoff layout model datasheet clean
-.PHONY: flow flow-plot soa chain vddd-late
+.PHONY: flow flow-plot soa chain vddd-late nodesets
 .PHONY: startup-mismatch crossings drift-mismatch
 
 all: check
@@ -57,6 +57,22 @@ flow:
 flow-plot: flow
 	@test -n "$(PYTHON_EXE)" || { echo "make $@: PYTHON_EXE, KLayout's Python, is not set" >&2; exit 1; }
 	$(PYTHON_EXE) layout/plot_trim_reg.py
+
+# ---- starting points -------------------------------------------------------
+
+# The nominal die's operating point at the reset word, for every process,
+# supply and temperature that a bench starts from. Run again after any change
+# to the netlists or the layout.
+NODESET_RUNS := typ:3.3:27 slow:3.3:27 slow:2.7:-40 fast:3.3:27 fast:3.6:125
+
+nodesets: venv layout
+	@mkdir -p benches/nodesets
+	@for run in $(NODESET_RUNS); do \
+	  set -- $$(echo $$run | tr ':' ' '); \
+	  out=build/nodesets/$$1_$$2_$$3; \
+	  signoff sim $(CONFIG) nodeset --corner $$1 --at vdd=$$2 --at temp=$$3 --out $$out || exit 1; \
+	  cp $$out/spec/nodeset/*/*.inc benches/nodesets/ || exit 1; \
+	done
 
 # ---- long runs, outside CI -------------------------------------------------
 

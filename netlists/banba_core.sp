@@ -31,48 +31,51 @@ xmg   pc    ctl ns vss sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.
 xrs   ns    vss vss    rppd w=1u l=38u b=9                                              $ 100 k
 
 * ---- branch A ---------------------------------------------------------------
-xq1a  va va vss vss npn13G2
-xq1b  va va vss vss npn13G2
-xq1c  va va vss vss npn13G2
-xq1d  va va vss vss npn13G2
+* Self-heating is off in every npn13G2 (selft=0). A diode dissipates under
+* 0.2 uW, a rise of about 2 mK, and the thermal node stalled Newton at some
+* trim words.
+xq1a  va va vss vss npn13G2 selft=0
+xq1b  va va vss vss npn13G2 selft=0
+xq1c  va va vss vss npn13G2 selft=0
+xq1d  va va vss vss npn13G2 selft=0
 xr2a  va vss vss rppd w=1u l=103.26u b=19                                               $ 537 k
 
 * ---- branch B ---------------------------------------------------------------
 * xr2b is 1.9% below xr2a, so vb stays below va while the diodes are off.
 xr2b  vb vss vss rppd w=1u l=101.26u b=19                                               $ 527 k
 xr0   vb x2  vss rppd w=1u l=65.24u b=3                                                 $ 68.1 k, R2/R0 = 7.88
-xq2_1  x2 x2 vss vss npn13G2
-xq2_2  x2 x2 vss vss npn13G2
-xq2_3  x2 x2 vss vss npn13G2
-xq2_4  x2 x2 vss vss npn13G2
-xq2_5  x2 x2 vss vss npn13G2
-xq2_6  x2 x2 vss vss npn13G2
-xq2_7  x2 x2 vss vss npn13G2
-xq2_8  x2 x2 vss vss npn13G2
-xq2_9  x2 x2 vss vss npn13G2
-xq2_10 x2 x2 vss vss npn13G2
-xq2_11 x2 x2 vss vss npn13G2
-xq2_12 x2 x2 vss vss npn13G2
-xq2_13 x2 x2 vss vss npn13G2
-xq2_14 x2 x2 vss vss npn13G2
-xq2_15 x2 x2 vss vss npn13G2
-xq2_16 x2 x2 vss vss npn13G2
-xq2_17 x2 x2 vss vss npn13G2
-xq2_18 x2 x2 vss vss npn13G2
-xq2_19 x2 x2 vss vss npn13G2
-xq2_20 x2 x2 vss vss npn13G2
-xq2_21 x2 x2 vss vss npn13G2
-xq2_22 x2 x2 vss vss npn13G2
-xq2_23 x2 x2 vss vss npn13G2
-xq2_24 x2 x2 vss vss npn13G2
-xq2_25 x2 x2 vss vss npn13G2
-xq2_26 x2 x2 vss vss npn13G2
-xq2_27 x2 x2 vss vss npn13G2
-xq2_28 x2 x2 vss vss npn13G2
-xq2_29 x2 x2 vss vss npn13G2
-xq2_30 x2 x2 vss vss npn13G2
-xq2_31 x2 x2 vss vss npn13G2
-xq2_32 x2 x2 vss vss npn13G2
+xq2_1  x2 x2 vss vss npn13G2 selft=0
+xq2_2  x2 x2 vss vss npn13G2 selft=0
+xq2_3  x2 x2 vss vss npn13G2 selft=0
+xq2_4  x2 x2 vss vss npn13G2 selft=0
+xq2_5  x2 x2 vss vss npn13G2 selft=0
+xq2_6  x2 x2 vss vss npn13G2 selft=0
+xq2_7  x2 x2 vss vss npn13G2 selft=0
+xq2_8  x2 x2 vss vss npn13G2 selft=0
+xq2_9  x2 x2 vss vss npn13G2 selft=0
+xq2_10 x2 x2 vss vss npn13G2 selft=0
+xq2_11 x2 x2 vss vss npn13G2 selft=0
+xq2_12 x2 x2 vss vss npn13G2 selft=0
+xq2_13 x2 x2 vss vss npn13G2 selft=0
+xq2_14 x2 x2 vss vss npn13G2 selft=0
+xq2_15 x2 x2 vss vss npn13G2 selft=0
+xq2_16 x2 x2 vss vss npn13G2 selft=0
+xq2_17 x2 x2 vss vss npn13G2 selft=0
+xq2_18 x2 x2 vss vss npn13G2 selft=0
+xq2_19 x2 x2 vss vss npn13G2 selft=0
+xq2_20 x2 x2 vss vss npn13G2 selft=0
+xq2_21 x2 x2 vss vss npn13G2 selft=0
+xq2_22 x2 x2 vss vss npn13G2 selft=0
+xq2_23 x2 x2 vss vss npn13G2 selft=0
+xq2_24 x2 x2 vss vss npn13G2 selft=0
+xq2_25 x2 x2 vss vss npn13G2 selft=0
+xq2_26 x2 x2 vss vss npn13G2 selft=0
+xq2_27 x2 x2 vss vss npn13G2 selft=0
+xq2_28 x2 x2 vss vss npn13G2 selft=0
+xq2_29 x2 x2 vss vss npn13G2 selft=0
+xq2_30 x2 x2 vss vss npn13G2 selft=0
+xq2_31 x2 x2 vss vss npn13G2 selft=0
+xq2_32 x2 x2 vss vss npn13G2 selft=0
 
 * ---- wire loads -------------------------------------------------------------
 xwva  va    vss cparasitic c=5f

@@ -32,8 +32,9 @@ xmk   ng   nb1 vss vss sg13_hv_nmos w=0.5u l=4u  as=0.17p ad=0.17p ps=1.68u pd=1
 * ---- Q1 sense ---------------------------------------------------------------
 * xqs copies one of the four Q1 units. Its current stays near zero while the
 * core rests with its diodes off, whatever the OTA offset. xmcs holds its
-* collector near va, well under the 1.6 V Vce limit.
-xqs   qc   va  vss vss npn13G2
+* collector near va, well under the 1.6 V Vce limit. Self-heating is off, as
+* in the core's diodes.
+xqs   qc   va  vss vss npn13G2 selft=0
 xmcs  s    nb2 qc  vss sg13_hv_nmos w=2u   l=1u  as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 0.21 uA, gm/ID 25
 xmps  s    s   vdd vdd sg13_hv_pmos w=1u   l=2u  as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 0.21 uA, gm/ID 10
 xmsm  ng   s   vdd vdd sg13_hv_pmos w=1u   l=2u  as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 0.03 uA, triode once released

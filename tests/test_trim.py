@@ -377,73 +377,111 @@ def test_pin_levels():
     assert levels["d9"] == 1.2
 
 
-def test_bench_deck():
-    deck = tester.bench_deck("/h/header.spice", "/h/cells.spice", "/p/netlists/willow_ref.sp")
+def test_slots_deck():
+    slots = [((16, 0), True, None), ((5, 19), True, "base"), ((5, 19), False, "unloaded")]
+    deck = tester.slots_deck("/h/header.spice", "/h/cells.spice", "/p/netlists/willow_ref.sp",
+                             "/p/benches/nodesets/tt_3.3V_27C.inc", slots, 3.3, 27, 1.2, 2.0, 1e-3,
+                             50)
     lines = deck.splitlines()
 
     assert lines[0].startswith("*")
     assert ".include /h/header.spice" in lines
-    assert ".include /p/netlists/willow_ref.sp" in lines
+    assert ".include /p/benches/nodesets/tt_3.3V_27C.inc" in lines
     assert "xref vdd vddd 0 vref d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 willow_ref" in lines
-    assert "rtester  vref  0  3e+09" in lines
-    assert "itester  vref  0  2e-10" in lines
+    assert "vvdd   vdd   0  3.3" in lines
     assert "rd0   sd0  d0  1000" in lines
-    assert "vvdd   vdd   0  dc {vdd} pwl(0 0 10u {vdd})" in lines
     assert "cd0   d0  0  1e-09" in lines
+    assert "option temp=27 reltol=0.001 trtol=50" in lines
+    assert "tran 1u 120u 0 2u" in lines
     assert lines[-1] == ".end"
 
+    # d9 rises for B1 = 5, d2 stays low, the tester lets go for the last slot
+    assert "vd9   sd9  0  pwl(0u 0 40u 0 41u 1.2 41.5u 1.2 42u 1.2 43u 1.2 121u 1.2)" in lines
+    assert "vd2   sd2  0  pwl(0u 0 121u 0)" in lines
+    assert "vtester  tester  0  pwl(0u 1 80u 1 81u 0 81.5u 0 82u 0 83u 0 121u 0)" in lines
+    assert any(line.startswith("btester  vref  0  i = v(tester) * (v(vref) / 3e+09 + 2e-10)")
+               for line in lines)
+
+
+def test_slot_values_read_each_end():
+    time = np.linspace(0, 120e-6, 1201)
+    vref = 0.5 + 1e-3 * np.floor(time / 40e-6 + 1e-9)
+    final, earlier = tester.slot_values(time, vref, 3)
+    assert final == pytest.approx([501.0, 502.0, 503.0])
+    assert earlier == pytest.approx([500.0, 501.0, 502.0])
+
+
+def test_short_transient_fails():
+    time = np.linspace(0, 100e-6, 101)
+    with pytest.raises(tester.SimulationError, match="before the last slot"):
+        tester.slot_values(time, np.full(101, 0.6), 3)
+
+
+def test_nodeset_lines_keep_the_reference_nodes():
+    printed = ["xref.va = 6.234450e-01", "vref = 6.001e-01", "xref.xcore.xq1a.s1 = 2.5e-10",
+               "n.xref.xcore.xma1.nsg13_hv_pmos#bi = 3.3", "xref.xdac.k2_0 = 6.3e-06",
+               "xref.xcore.xr0.dt = 0", "Doing analysis at TEMP = 27"]
+    assert tester.nodeset_lines(printed) == [".nodeset v(xref.va)=0.623445",
+                                             ".nodeset v(xref.xdac.k2_0)=6.3e-06"]
+    with pytest.raises(tester.SimulationError, match="not a number|is nan"):
+        tester.nodeset_lines(["xref.va = nan"])
+    with pytest.raises(tester.SimulationError, match="no node"):
+        tester.nodeset_lines(["vref = 0.6"])
+
+
+def test_nodeset_file_falls_back(tmp_path):
+    (tmp_path / "tt_3.3V_27C.inc").write_text(".nodeset v(xref.va)=0.62\n")
+    assert tester.nodeset_file("tt", 3.3, 27.0, tmp_path) == tmp_path / "tt_3.3V_27C.inc"
+    assert tester.nodeset_file("ss", 3.3, 27.0, tmp_path) == Path(tester.FALLBACK_NODESET)
+
+
+def test_sweep_picks_each_temperature():
+    temps = np.arange(-40, 126, 1.0)
+    values = 600 + temps / 100
+    assert tester.pick(temps, values, [-40, 27, 125]) == pytest.approx([599.6, 600.27, 601.25])
+    with pytest.raises(tester.SimulationError, match="no point at 26.5 C"):
+        tester.pick(temps, values, [26.5])
 
 # ----------------------------------------------------------------------------
 # Tester session
 # ----------------------------------------------------------------------------
 
-class FakeSession(tester.Spice):
-    """A synthetic die behind the session's own reading counter."""
+class FakeDie(tester.Die):
+    """A synthetic die behind the bench's own reading counter."""
 
     def __init__(self):
         self.readings = 0
-        self.word = (trim.RESET_B1, 0)
-        self.tester = True
+        self.runs = 0
+        self.vdd = self.temp = None
         self.taken = []
 
-    def set_conditions(self, vdd, temp):
-        pass
-
-    def set_word(self, b1, b2):
-        self.word = (b1, b2)
-
-    def set_tester(self, connected):
-        self.tester = connected
-
-    def power_up_at(self, b1, b2):
-        self.set_word(b1, b2)
-
-    def settled_vref_mv(self, step):
-        self.taken.append((step, self.tester))
-        return die_mv(CASE_V0, 0.875, CASE_B1, CASE_B2, *self.word)
+    def run_slots(self, name, slots):
+        self.runs += 1
+        values = {}
+        for word, connected, label in slots:
+            if label is None:
+                continue
+            self.taken.append((label, connected))
+            self.readings += connected
+            values[label] = die_mv(CASE_V0, 0.875, CASE_B1, CASE_B2, *word)
+        return values
 
 
 def test_measurements_count_every_reading(tmp_path):
-    session = FakeSession()
+    die = FakeDie()
 
-    result = tester.trim_sequence(session, tmp_path, seed=3)
+    result = tester.trim_sequence(die, tmp_path, seed=3)
 
-    loaded = [step for step, connected in session.taken if connected]
+    loaded = [step for step, connected in die.taken if connected]
     assert result["measurements"] == len(loaded) == 12
     assert loaded == list(trim.STEP_NAMES) + [trim.VERIFY]
-    assert session.taken[-1] == ("the chosen code, unloaded", False)
-    assert session.readings == len(session.taken) == 13
+    assert die.taken[-1] == ("the chosen code, unloaded", False)
+    assert len(die.taken) == 13
+    assert (die.vdd, die.temp) == (tester.TRIM_VDD, tester.TRIM_TEMP)
 
     # the untrimmed figure is the fit's, from noisy readings
     assert result["untrimmed"] == pytest.approx(
         die_mv(CASE_V0, 0.875, CASE_B1, CASE_B2, trim.RESET_B1, 0), rel=2e-3)
-
-
-def test_extra_reading_is_counted():
-    session = FakeSession()
-    session.vref_mv("base")
-    session.vref_mv("base")
-    assert session.readings == 2
 
 
 def test_reading_noise_is_seeded_and_sized():
@@ -457,9 +495,9 @@ def test_reading_noise_is_seeded_and_sized():
 
 
 def test_noisy_readings_repeat(tmp_path):
-    first = tester.trim_sequence(FakeSession(), tmp_path, seed=3)["readings"]
-    again = tester.trim_sequence(FakeSession(), tmp_path, seed=3)["readings"]
-    other = tester.trim_sequence(FakeSession(), tmp_path, seed=4)["readings"]
+    first = tester.trim_sequence(FakeDie(), tmp_path, seed=3)["readings"]
+    again = tester.trim_sequence(FakeDie(), tmp_path, seed=3)["readings"]
+    other = tester.trim_sequence(FakeDie(), tmp_path, seed=4)["readings"]
 
     assert first == again
     assert first.values != other.values

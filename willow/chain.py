@@ -2,7 +2,6 @@
 # chain.py   trim register to vref through d_cosim
 # ----------------------------------------------------------------------------
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -36,6 +35,7 @@ HIGH_FRACTION   = 0.75        # and 1 above this one
 # so the stacks have charged by 200 us (the tester's b2_0 figure) and the
 # first word can follow at 250 us. The readings' own settling check stands.
 SLOT_US         = tester.SLOT_US
+STEPS_US        = (1.0, 0.5, 0.2, 0.1)   # print steps of the power-up, tried in turn
 RELEASE_US      = 245         # rst_n released before the first sdi bit
 SHIFT_US        = 250         # first sdi bit
 RESET_US        = 5           # second reset, between the sdi and otp loads
@@ -278,7 +278,7 @@ def run_deck(folder, name, text_for_step, stop_us):
     with the tester's next print step."""
     folder = Path(folder)
     names = ["vref", *tester.PINS]
-    for attempt, step_us in enumerate(tester.STEPS_US):
+    for attempt, step_us in enumerate(STEPS_US):
         deck_path = folder / f"{name}.sp"
         wave_path = folder / f"{name}_wave.data"
         wave_path.unlink(missing_ok=True)
@@ -300,7 +300,7 @@ def run_deck(folder, name, text_for_step, stop_us):
                     f"the transient stopped at {wave['time_us'][-1]:.2f} us, not {stop_us:g} us")
             return wave
         except (tester.SimulationError, measure.MeasureError) as exc:
-            if attempt == len(tester.STEPS_US) - 1:
+            if attempt == len(STEPS_US) - 1:
                 raise tester.SimulationError(f"{name}: {exc}, log in {name}.log") from None
             print(f"{name} transient with a {step_us} us step failed ({exc}), run again")
 
@@ -322,7 +322,7 @@ def chain_measure(wave, schedule, word, vddd):
             settled_vref_mv(wave, schedule["otp_read"], "the otp load"))
 
 
-def run_chain(header, netlist, folder, vdd, temp, vddd):
+def run_chain(header, netlist, folder, process, vdd, temp, vddd):
     if abs(vdd - tester.TRIM_VDD) > 1e-9 or abs(temp - tester.TRIM_TEMP) > 1e-9:
         raise ChainError(f"the chain compares with a trim at {tester.TRIM_VDD:g} V and "
                          f"{tester.TRIM_TEMP} C, not {vdd:g} V and {temp:g} C "
@@ -330,13 +330,8 @@ def run_chain(header, netlist, folder, vdd, temp, vddd):
     compiled = compile_register(folder)
 
     # the die's own trim, without reading noise
-    trim_deck = folder / "tester.sp"
-    trim_deck.write_text(tester.bench_deck(header, netlist, Path(tester.TOP).resolve()))
-    spice = tester.Spice(trim_deck, folder, vddd)
-    try:
-        result = tester.tester_trim(spice, folder, None)
-    finally:
-        spice.close()
+    die = tester.Die(header, netlist, folder, process, vdd, temp, vddd)
+    result = tester.trim_sequence(die, folder, None)
     tester.print_trim(result)
     word = CHAIN_WORD
     b1, b2 = trim.word_codes(word)
@@ -442,24 +437,13 @@ def main(argv=None):
         return 2
 
     try:
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
-                                     "SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_TEMP")
-                   if not os.environ.get(name)]
-        if missing:
-            raise ChainError("not run by signoff, missing " + ", ".join(missing))
-        try:
-            vdd = float(os.environ["SIGNOFF_VDD"])
-            vddd = float(os.environ["SIGNOFF_VDDD"])
-            temp = float(os.environ["SIGNOFF_TEMP"])
-        except ValueError:
-            raise ChainError("SIGNOFF_VDD, SIGNOFF_VDDD or SIGNOFF_TEMP is not a number") from None
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        run = tester.signoff_conditions()
+        header, netlist, folder = run["header"], run["netlist"], run["folder"].resolve()
         if argv[0] == "chain":
-            run_chain(header, netlist, folder, vdd, temp, vddd)
+            run_chain(header, netlist, folder, run["process"], run["vdd"], run["temp"],
+                      run["vddd"])
         else:
-            run_vddd_late(header, netlist, folder, vddd)
+            run_vddd_late(header, netlist, folder, run["vddd"])
     except (ChainError, tester.SimulationError, measure.MeasureError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1

@@ -56,45 +56,21 @@ def netlist_kind(netlist):
 # Transistor runs
 # ----------------------------------------------------------------------------
 
-# Each session powers up at its first word and reads the others in 40 us
-# slots, as the trim bench does. A transient that stops is run again from
-# power-up with the next print step.
-def session(deck, folder, vddd, vdd, temp, words, temps=None):
-    folder.mkdir(exist_ok=True)
-    spice = tester.Spice(deck, folder, vddd)
-    try:
-        for attempt in range(len(tester.STEPS_US)):
-            spice.first_step = attempt
-            try:
-                return session_readings(spice, vdd, temp, words, temps)
-            except tester.SimulationError:
-                if attempt == len(tester.STEPS_US) - 1:
-                    raise
-                print(f"{folder.name}: the transient stopped, run again from power-up")
-    finally:
-        spice.close()
+# Each run starts from the die's operating point at the reset word and reads
+# its words in slots, unloaded, as the trim bench reads its own.
+def word_run(die, name, words, first=None):
+    reset = (trim.RESET_B1, 0)
+    slots = [(reset, False, first)] + [(word, False, word) for word in words]
+    return die.run_slots(name, slots)
 
 
-def session_readings(spice, vdd, temp, words, temps):
-    spice.word = words[0]
-    spice.tester = False
-    spice.set_conditions(vdd, temp)
-    if temps is not None:
-        return spice.sweep_temp_mv(temps)
-    values = []
-    for b1, b2 in words:
-        spice.set_word(b1, b2)
-        values.append(spice.vref_mv(f"B1 {b1}, B2 {b2}"))
-    return values
-
-
-def noise_deck(header, netlist, top, vdd, vddd):
+def noise_deck(header, netlist, top, nodeset, vdd, vddd):
     lines = [
         "* willow_ref output noise for the model",
         f".include {header}",
         f".include {netlist}",
         f".include {top}",
-        f".include {Path('benches/nodeset.inc').resolve()}",
+        f".include {nodeset}",
         "",
         f"vvdd   vdd   0  dc {vdd:g} ac 1",
         f"vvddd  vddd  0  {vddd:g}",
@@ -117,10 +93,11 @@ def noise_deck(header, netlist, top, vdd, vddd):
     return "\n".join(lines) + "\n"
 
 
-def noise_run(header, netlist, top, vdd, vddd, folder):
+def noise_run(die, folder):
     folder.mkdir(exist_ok=True)
     deck = folder / "noise.sp"
-    deck.write_text(noise_deck(header, netlist, top, vdd, vddd))
+    deck.write_text(noise_deck(die.header, die.netlist, die.top, die.nodeset(), die.vdd,
+                               die.vddd))
     with open(folder / "noise.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT).returncode
@@ -140,50 +117,44 @@ def noise_run(header, netlist, top, vdd, vddd, folder):
 # ----------------------------------------------------------------------------
 
 def run_model(corner):
-    deck, folder, vdd, vddd = tester.environment()
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    temp = float(os.environ["SIGNOFF_TEMP"])
-    kind = netlist_kind(netlist)
-    deck = Path(deck).resolve()
-    folder = Path(folder).resolve()
+    die, run = tester.signoff_die()
+    temp = run["temp"]
+    vdd = run["vdd"]
+    kind = netlist_kind(die.netlist)
+    folder = run["folder"].resolve()
+    print(f"starting point: {die.nodeset()}")
 
-    # The fit's words and the codes are shared evenly by WORD_JOBS sessions,
-    # and the temperatures by two more, so that a corner takes about as long
-    # as a trim.
-    fit_words = [(trim.RESET_B1, 0)] + [(b1, b2) for _, b1, b2 in trim.STEPS]
+    # The fit's words and the codes are shared evenly by WORD_JOBS runs, and
+    # the temperature curve is a DC sweep at the reset word beside them.
+    fit_words = [(b1, b2) for _, b1, b2 in trim.STEPS]
     codes = visiting_order(random_codes(), fit_words[-1])
-    per_session = -(-(len(fit_words) + len(codes)) // WORD_JOBS)
-    cuts = [0] + [per_session * k - len(fit_words) for k in range(1, WORD_JOBS)] + [len(codes)]
+    per_run = -(-(len(fit_words) + len(codes)) // WORD_JOBS)
+    cuts = [0] + [per_run * k - len(fit_words) for k in range(1, WORD_JOBS)] + [len(codes)]
     shares = [codes[start:stop] for start, stop in zip(cuts[:-1], cuts[1:])]
-    sweep = [t for t in SWEEP_TEMPS if not np.isclose(t, temp)]
-    sweep_shares = [sweep[k::2] for k in range(2)]
+    reset = (trim.RESET_B1, 0)
 
-    with ThreadPoolExecutor(max_workers=WORD_JOBS + len(sweep_shares) + 1) as pool:
-        words = [pool.submit(session, deck, folder / f"words_{k}", vddd, vdd, temp,
-                             (fit_words if k == 0 else []) + share)
+    with ThreadPoolExecutor(max_workers=WORD_JOBS + 2) as pool:
+        words = [pool.submit(word_run, die, f"words_{k}", (fit_words if k == 0 else []) + share,
+                             "reset" if k == 0 else None)
                  for k, share in enumerate(shares)]
-        temps = [pool.submit(session, deck, folder / f"sweep_{k}", vddd, vdd, temp,
-                             [(trim.RESET_B1, 0)], share)
-                 for k, share in enumerate(sweep_shares)]
-        noise = pool.submit(noise_run, header, netlist, Path(tester.TOP).resolve(),
-                            vdd, vddd, folder / "noise")
+        sweep = pool.submit(die.sweep_temp_mv, "sweep", reset)
+        noise = pool.submit(noise_run, die, folder / "noise")
         values = [future.result() for future in words]
-        first = values[0][:len(fit_words)]
-        code_mv = dict(zip(codes, values[0][len(fit_words):] +
-                           [value for share in values[1:] for value in share]))
-        sweep_mv = [value for future in temps for value in future.result()]
-        sweep_order = [t for share in sweep_shares for t in share]
+        reset_mv = values[0]["reset"]
+        readings = [values[0][word] for word in fit_words]
+        code_mv = {code: values[k][code] for k, share in enumerate(shares) for code in share}
+        sweep_temps, sweep_values = sweep.result()
         freq, v2hz = noise.result()
 
-    reset_mv = first[0]
-    readings = first[1:len(fit_words)]
+    others = [t for t in SWEEP_TEMPS if not np.isclose(t, temp)]
+    sweep_mv = list(tester.pick(sweep_temps, sweep_values, others))
+    sweep_order = others
     v0, a0, a, c = dac_weights(readings)
     temps_all = np.array([temp] + sweep_order)
     reset_all = np.array([reset_mv] + sweep_mv)
     coeffs = temp_curve(temps_all, reset_all, reference=temp)
     white, flicker, gamma, pole = noise_fit(freq, v2hz)
-    model = Model(corner=os.environ.get("SIGNOFF_CORNER", "?"),
+    model = Model(corner=corner,
                   run=f"model bench, {corner}, {kind}",
                   ref_temp=temp, vdd=vdd, v0_mv=v0, a0=a0, a=a, c=c,
                   temp_coeffs=coeffs, white_v2hz=white, flicker_v2=flicker,

@@ -6,12 +6,12 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from willow import trim
+from willow.measure import MeasureError, read_columns
 
 # ----------------------------------------------------------------------------
 # Bench conditions
@@ -27,15 +27,18 @@ READING_NOISE_MV = 0.16         # rms of one 100 ms reading, 0.1 Hz to 5 Hz
 VERIFY_INDEX     = len(trim.STEPS)
 SANE_MV          = (400.0, 800.0)
 SWEEP_TEMP       = (-40, 125, 15)
-SWEEP_JOBS       = 4            # sessions that share the drift's sweep
-POWER_UP_US      = 400          # the 2 nA stack of b2_0 charges in about 200 us
-SLOT_US          = 40           # each later word, held in the same transient
-STEPS_US         = (1.0, 0.5, 0.2, 0.1)   # print steps of the power-up, tried in turn
+SWEEP_FINE       = (-40, 125, 1)     # C, the DC sweep that holds every temperature read
+SLOT_US          = 40           # each word, held in one transient
+EDGE_US          = 1.0          # source ramp, into the 1 us of DRIVE_OHM and DRIVE_FARAD
+AFTER_EDGE_US    = (0.5, 1.0, 2.0)   # breakpoints after each ramp
+STEP_US          = 1.0
+ATTEMPTS         = ((2.0, 1e-3, 50), (1.0, 1e-4, 7))   # largest step in us, reltol, trtol
 CHECK_US         = 10           # a reading may move by SETTLED_MV over this time
 SETTLED_MV       = 0.02
 TOP              = "netlists/willow_ref.sp"
+NODESETS         = "benches/nodesets"
+FALLBACK_NODESET = "benches/nodeset.inc"
 PINS             = tuple(f"d{k}" for k in range(9, -1, -1))
-OUTPUT_LINES     = 200000
 
 
 class SimulationError(RuntimeError):
@@ -116,228 +119,290 @@ def box_tc_ppm(temps, values):
 
 
 # ----------------------------------------------------------------------------
-# Deck and ngspice session
+# Starting point
 # ----------------------------------------------------------------------------
 
-def bench_deck(header, netlist, top):
-    lines = [
-        "* willow_ref tester bench",
+def nodeset_file(process, vdd, temp, folder=NODESETS):
+    """The nominal die's node voltages at the reset word for these conditions,
+    or the core's own few nodes where none was made."""
+    name = Path(folder) / f"{process}_{vdd:g}V_{temp:g}C.inc"
+    return name if name.is_file() else Path(FALLBACK_NODESET)
+
+
+def nodeset_lines(printed, prefix="xref."):
+    """.nodeset lines from ngspice's 'print all' of an operating point: the
+    top's nets and the nets of the blocks it instantiates. Device internals
+    (names with '#') and the nodes inside the kit's subcircuits are left out."""
+    lines = []
+    for line in printed:
+        found = re.fullmatch(r"(\S+)\s*=\s*(\S+)", line)
+        if not found:
+            continue
+        name, text = found.groups()
+        if not name.startswith(prefix) or "#" in name or name.count(".") > 2:
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            raise SimulationError(f"{name} is '{text}' in the operating point") from None
+        if not np.isfinite(value):
+            raise SimulationError(f"{name} is {text} in the operating point")
+        lines.append(f".nodeset v({name})={value:.9g}")
+    if not lines:
+        raise SimulationError("the operating point printed no node of the reference")
+    return lines
+
+# ----------------------------------------------------------------------------
+# Slotted transients
+# ----------------------------------------------------------------------------
+
+# Slot = (word, tester connected, label). A transient runs from the die's own
+# operating point at the first slot's word and holds each slot SLOT_US. The
+# output is read at the end of every labelled slot.
+#
+# The corners after each edge are breakpoints, which restart the time step
+# small where the shifters flip. With a 5 us largest step, about one run in
+# three stopped there with 'timestep too small', with or without them, so
+# the step is held to 2 us.
+def schedule_pwl(levels):
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            start = index * SLOT_US
+            points += [(start, levels[index - 1]), (start + EDGE_US, levels[index])]
+            points += [(start + EDGE_US + after, levels[index]) for after in AFTER_EDGE_US]
+    points.append((len(levels) * SLOT_US + EDGE_US, levels[-1]))
+    return "pwl(" + " ".join(f"{time:g}u {level:g}" for time, level in points) + ")"
+
+
+def deck_head(title, header, netlist, top, nodeset, vdd, vddd):
+    return [
+        f"* {title}",
         f".include {header}",
         f".include {netlist}",
         f".include {top}",
+        f".include {nodeset}",
         "",
-        "* supplies; vdd ramps in 10 us, since every reading starts from power-up",
-        "vvdd   vdd   0  dc {vdd} pwl(0 0 10u {vdd})",
-        "vvddd  vddd  0  {vddd}",
-        "",
-        "* register word through 1 kOhm, with 1 us edges",
+        f"vvdd   vdd   0  {vdd:g}",
+        f"vvddd  vddd  0  {vddd:g}",
     ]
+
+
+def slots_deck(header, netlist, top, nodeset, slots, vdd, temp, vddd, max_step_us, reltol,
+               trtol):
+    pins = [pin_levels(b1, b2, vddd) for (b1, b2), _, _ in slots]
+    tester = [1.0 if connected else 0.0 for _, connected, _ in slots]
+    stop = len(slots) * SLOT_US
+    lines = deck_head("willow_ref tester bench, slotted transient", header, netlist, top,
+                      nodeset, vdd, vddd)
+    lines += ["", "* register word through 1 kOhm, with 1 us edges"]
     for pin in PINS:
-        lines.append(f"v{pin}   s{pin}  0  0")
+        lines.append(f"v{pin}   s{pin}  0  {schedule_pwl([levels[pin] for levels in pins])}")
         lines.append(f"r{pin}   s{pin}  {pin}  {DRIVE_OHM:g}")
         lines.append(f"c{pin}   {pin}  0  {DRIVE_FARAD:g}")
     lines += [
         "",
-        "* tester input, removed for the trimmed figure",
-        f"rtester  vref  0  {TESTER_OHM:g}",
-        f"itester  vref  0  {TESTER_AMP:g}",
+        "* tester input, 3 GOhm and 0.2 nA while connected",
+        f"vtester  tester  0  {schedule_pwl(tester)}",
+        f"btester  vref  0  i = v(tester) * (v(vref) / {TESTER_OHM:g} + {TESTER_AMP:g})",
         "",
         "xref vdd vddd 0 vref " + " ".join(PINS) + " willow_ref",
         "",
+        ".control",
+        f"option temp={temp:g} reltol={reltol:g} trtol={trtol:g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(vref)",
+        f"tran {STEP_US:g}u {stop:g}u 0 {max_step_us:g}u",
+        "wrdata vref.data v(vref)",
+        "echo slots_done",
+        ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-class Spice:
-    _prompt = re.compile(r"^ngspice \d+ -> ")
+def static_deck(title, header, netlist, top, nodeset, word, vdd, vddd, control):
+    """The top with its d pins held at one word, unloaded."""
+    levels = pin_levels(*word, vddd)
+    lines = deck_head(title, header, netlist, top, nodeset, vdd, vddd)
+    lines += [f"v{pin}   {pin}  0  {levels[pin]:g}" for pin in PINS]
+    lines += ["xref vdd vddd 0 vref " + " ".join(PINS) + " willow_ref", "", ".control"]
+    lines += control + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
-    def __init__(self, deck, folder, vddd):
-        self.deck = deck
+
+def sweep_deck(header, netlist, top, nodeset, word, vdd, vddd, temps):
+    first, last, step = temps
+    return static_deck("willow_ref output over temperature, unloaded", header, netlist, top,
+                       nodeset, word, vdd, vddd, [
+                           "set wr_singlescale",
+                           "set wr_vecnames",
+                           "save v(vref)",
+                           # half a step past the end, so that rounding keeps the last point
+                           f"dc temp {first:g} {last + step / 2:g} {step:g}",
+                           "wrdata vref.data v(vref)",
+                           "echo sweep_done",
+                       ])
+
+
+def run_batch(folder, name, text, done):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                capture_output=True, text=True)
+    except OSError as exc:
+        raise SimulationError(f"cannot start ngspice ({exc})") from None
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    try:
+        check_output([line.strip() for line in log.splitlines()], f"{name}.sp")
+    except SimulationError as exc:
+        raise SimulationError(f"{exc}, see {folder / (name + '.log')}") from None
+    if result.returncode != 0 or done not in log:
+        raise SimulationError(f"ngspice stopped in {name}.sp, see {folder / (name + '.log')}")
+    try:
+        return read_columns(folder / "vref.data", 2)
+    except MeasureError as exc:
+        raise SimulationError(str(exc)) from None
+
+
+def slot_values(time, vref, count):
+    """vref at the end of each slot and CHECK_US before it, in mV."""
+    ends = SLOT_US * np.arange(1, count + 1) * 1e-6
+    if time[-1] < ends[-1] * (1 - 1e-9):
+        raise SimulationError(f"the transient ends at {time[-1] * 1e6:.2f} us, "
+                              f"before the last slot at {ends[-1] * 1e6:g} us")
+    final = np.interp(ends, time, vref) * 1e3
+    earlier = np.interp(ends - CHECK_US * 1e-6, time, vref) * 1e3
+    return final, earlier
+
+
+class Die:
+    """One die of the run, at the conditions given, simulated in slotted
+    transients from its own operating point. Each run is a fresh ngspice of
+    the same netlist and seed, so every run sees the same mismatch."""
+
+    def __init__(self, header, netlist, folder, process, vdd, temp, vddd):
+        self.header = header
+        self.netlist = netlist
         self.folder = Path(folder)
+        self.top = Path(TOP).resolve()
+        if not self.top.is_file():
+            raise SimulationError(f"top netlist {self.top} not found")
+        self.process = process
+        self.vdd = vdd
+        self.temp = temp
         self.vddd = vddd
-        self.marks = 0
         self.readings = 0
-        self.word = (trim.RESET_B1, 0)
-        self.tester = True
-        self.end_us = None
-        self.first_step = 0
-        self.log = open(self.folder / "ngspice.log", "w")
-        try:
-            self.process = subprocess.Popen(
-                ["ngspice", "-p", str(deck)], cwd=self.folder, text=True,
-                stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        except OSError as exc:
-            raise SimulationError(f"cannot start ngspice ({exc})") from None
-        self.send(["set numdgt=12", "set wr_singlescale", "set wr_vecnames"])
+        self.runs = 0
 
-    def send(self, commands):
-        self.marks += 1
-        mark = f"@@done {self.marks}"
-        try:
-            self.process.stdin.write("\n".join(commands + [f"echo {mark}"]) + "\n")
-            self.process.stdin.flush()
-        except OSError:
-            raise SimulationError("ngspice stopped reading commands") from None
+    def at(self, vdd, temp):
+        self.vdd = vdd
+        self.temp = temp
+        return self
 
-        output = []
-        for _ in range(OUTPUT_LINES):
-            raw = self.process.stdout.readline()
-            if not raw:
-                raise SimulationError("ngspice ended before the commands were done")
-            self.log.write(raw)
-            line = self._prompt.sub("", raw.rstrip("\n")).strip()
-            if line == mark:
-                break
-            output.append(line)
-        else:
-            raise SimulationError(f"ngspice wrote over {OUTPUT_LINES} lines")
+    def nodeset(self):
+        return nodeset_file(self.process, self.vdd, self.temp).resolve()
 
-        check_output(output, commands[-1])
-        return output
-
-    def set_word(self, b1, b2):
-        levels = pin_levels(b1, b2, self.vddd)
-        self.send([f"alter v{pin} dc = {level:g}" for pin, level in levels.items()])
-        self.word = (b1, b2)
-
-    def set_tester(self, connected):
-        ohm = TESTER_OHM if connected else 1e18
-        amp = TESTER_AMP if connected else 0.0
-        self.send([f"alter rtester = {ohm:g}", f"alter itester dc = {amp:g}"])
-        self.tester = connected
-
-    def set_conditions(self, vdd, temp):
-        # The supply is changed through its parameter, which the ramp uses too.
-        # reset keeps the sample's mismatch but restores every altered source
-        # and option, so the word and the tester are set again.
-        self.send([f"alterparam vdd = {vdd:g}", "reset", f"option temp={temp:g}"])
-        self.end_us = None
-        self.set_tester(self.tester)
-        self.set_word(*self.word)
-
-    def vref_mv(self, step):
-        self.readings += 1
-        return self.settled_vref_mv(step)
-
-    def power_up_at(self, b1, b2):
-        self.set_word(b1, b2)
-        self.end_us = POWER_UP_US
-        self.power_up()
-
-    # Newton and gmin stepping fail on some trim words, where the npn13G2
-    # self-heating node goes to NaN. The readings are therefore taken like the
-    # tester's own: one transient from power-up, paused at the end of each word's
-    # slot. On the word compared, the end of a power-up agreed with a
-    # converged operating point to 1 uV.
-    def settled_vref_mv(self, step):
-        if self.end_us is None:
-            self.end_us = POWER_UP_US
-            self.power_up()
-        else:
-            self.end_us += SLOT_US
-            self.send(["delete all", f"stop when time = {self.end_us}u", "resume"])
-        output = self.send([
-            "let last = length(v(vref)) - 1",
-            "let vref_mv = v(vref)[last] * 1e3",
-            "let end_us = time[last] * 1e6",
-            f"meas tran earlier_v find v(vref) at={self.end_us - CHECK_US}u",
-            "let settle_mv = abs(vref_mv - earlier_v * 1e3)",
-            "print vref_mv settle_mv end_us",
-        ])
-        end_us = printed_value(output, "end_us", step)
-        if abs(end_us - self.end_us) > 0.01:
-            raise SimulationError(f"the transient stopped at {end_us:.2f} us, not {self.end_us} us")
-        value = check_sane(step, printed_value(output, "vref_mv", step))
-        moved = printed_value(output, "settle_mv", step)
-        if moved > SETTLED_MV:
-            raise InsaneReading(f"vref at {step} still moved {moved:.3f} mV over {CHECK_US} us")
-        return value
-
-    # The power-up transient now and then stops at its first point with the
-    # npn13G2 self-heating node at NaN. A smaller print step moves the first
-    # time points, so the start is tried again with each step in turn.
-    def power_up(self):
-        steps = STEPS_US[self.first_step:] + STEPS_US[:self.first_step]
-        for attempt, step_us in enumerate(steps):
+    def run_slots(self, name, slots):
+        """Settled vref in mV at every labelled slot, by label. A transient
+        that stops is run again with the next settings."""
+        for attempt, (max_step_us, reltol, trtol) in enumerate(ATTEMPTS):
+            self.runs += 1
+            text = slots_deck(self.header, self.netlist, self.top, self.nodeset(), slots,
+                              self.vdd, self.temp, self.vddd, max_step_us, reltol, trtol)
             try:
-                self.send(["delete all", "save v(vref)", f"stop when time = {self.end_us}u",
-                           f"tran {step_us}u {20 * POWER_UP_US}u uic"])
-                return
+                time, vref = run_batch(self.folder / name, f"slots_{attempt}", text,
+                                       "slots_done")
+                break
             except SimulationError:
-                if attempt == len(steps) - 1:
+                if attempt == len(ATTEMPTS) - 1:
                     raise
-                print(f"power-up transient with a {step_us} us step stopped, run again")
+                # the simulator's own words would void the run, so they stay
+                # in the run's log
+                following = ATTEMPTS[attempt + 1]
+                log = self.folder / name / f"slots_{attempt}.log"
+                print(f"{name}: the transient stopped, see {log}; run again with a "
+                      f"{following[0]:g} us largest step, reltol {following[1]:g} and "
+                      f"trtol {following[2]:g}")
 
-    def sweep_temp_mv(self, temps):
-        values = []
-        for temp in temps:
-            self.send([f"option temp={temp:g}"])
-            self.end_us = None
-            values.append(self.vref_mv(f"{temp:g} C"))
+        final, earlier = slot_values(time, vref, len(slots))
+        values = {}
+        for (word, connected, label), value, before in zip(slots, final, earlier):
+            if label is None:
+                continue
+            check_sane(label, value)
+            moved = abs(value - before)
+            if moved > SETTLED_MV:
+                raise InsaneReading(f"vref at {label} still moved {moved:.3f} mV "
+                                    f"over {CHECK_US} us")
+            if connected:
+                self.readings += 1
+            values[label] = value
         return values
 
-    def close(self):
-        try:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-        except OSError:
-            pass
-        self.process.wait()
-        self.log.close()
+    def sweep_temp_mv(self, name, word, temps=SWEEP_FINE):
+        """Unloaded vref over temperature at one word, a DC sweep. It starts
+        from the end nearer the nodeset's temperature and runs towards the
+        other."""
+        low, high, step = temps
+        if abs(self.temp - high) < abs(self.temp - low):
+            temps = (high, low, -step)
+        text = sweep_deck(self.header, self.netlist, self.top, self.nodeset(), word,
+                          self.vdd, self.vddd, temps)
+        temp, vref = run_batch(self.folder / name, "sweep", text, "sweep_done")
+        first, last, step = temps
+        expected = np.arange(first, last + step / 2, step)
+        if temp.size != expected.size or not np.allclose(temp, expected):
+            raise SimulationError(f"the sweep in {name} holds {temp.size} temperatures, "
+                                  f"not {expected.size} from {first:g} to {last:g} C")
+        values = vref * 1e3
+        for t, value in zip(temp, values):
+            check_sane(f"{t:g} C", value)
+        return temp, values
 
 # ----------------------------------------------------------------------------
 # Trim on the simulated die
 # ----------------------------------------------------------------------------
 
-# A transient that stops at a word change can't be resumed, so the whole trim
-# is run again from power-up, starting with the next print step.
-def tester_trim(spice, folder, seed):
-    for attempt in range(len(STEPS_US)):
-        spice.first_step = attempt
-        try:
-            return trim_sequence(spice, folder, seed)
-        except SimulationError:
-            if attempt == len(STEPS_US) - 1:
-                raise
-            print(f"the transient stopped at a word change; trim run again from power-up "
-                  f"with a {STEPS_US[attempt + 1]} us step")
-
-
-def tester_reading(spice, seed, index, step):
+def tester_reading(value_mv, seed, index):
     noise = 0.0 if seed is None else reading_noise_mv(seed, index)
-    return round(spice.vref_mv(step) + noise, 1)
+    return round(value_mv + noise, 1)
 
 
-def trim_sequence(spice, folder, seed):
-    spice.set_conditions(TRIM_VDD, TRIM_TEMP)
-    spice.set_tester(True)
-    spice.power_up_at(trim.RESET_B1, 0)
-    first = spice.readings
+# Each transient starts at the reset word, where the nodeset holds the die's
+# operating point, so the first slot of each is not read. The verify word is
+# known only after the fit, so it has a transient of its own.
+def trim_sequence(die, folder, seed):
+    die.at(TRIM_VDD, TRIM_TEMP)
+    first = die.readings
+    reset = (trim.RESET_B1, 0)
     noise = "none" if seed is None else f"{READING_NOISE_MV} mV rms, seed {seed}"
     comments = ["willow_ref die, simulated tester readings", f"reading noise {noise}"]
 
     # eleven readings and the fit
-    readings = []
-    for index, (step, b1, b2) in enumerate(trim.STEPS):
-        spice.set_word(b1, b2)
-        readings.append(tester_reading(spice, seed, index, step))
+    slots = [(reset, True, None)] + [((b1, b2), True, step) for step, b1, b2 in trim.STEPS]
+    values = die.run_slots("readings", slots)
+    readings = [tester_reading(values[step], seed, index)
+                for index, (step, _, _) in enumerate(trim.STEPS)]
     file = Path(folder) / "trim_readings.txt"
     trim.write(file, readings, comments=comments)
     weights = trim.fit(trim.parse(file).values)
     b1, b2, predicted = trim.choose(weights)
 
-    # verify reading
-    spice.set_word(b1, b2)
-    verify = tester_reading(spice, seed, VERIFY_INDEX, trim.VERIFY)
+    # The verify reading, then the bench's own look at the die's true output,
+    # without the tester and without reading noise. No tester takes that
+    # one, so it is left out of the count.
+    unloaded = "the chosen code, unloaded"
+    values = die.run_slots("verify", [(reset, True, None), ((b1, b2), True, trim.VERIFY),
+                                      ((b1, b2), False, unloaded)])
+    verify = tester_reading(values[trim.VERIFY], seed, VERIFY_INDEX)
     trim.write(file, readings, (b1, b2, verify), comments=comments)
     parsed = trim.parse(file)
-    measurements = spice.readings - first
-
-    # The bench's own look at the die's true output, without the tester and
-    # without reading noise. No tester takes it, so it is left out of the count.
-    spice.set_tester(False)
-    vout = spice.vref_mv("the chosen code, unloaded")
     return {
         "untrimmed": float(trim.predict(weights)[trim.RESET_B1, 0]),
         "readings": parsed,
@@ -345,8 +410,8 @@ def trim_sequence(spice, folder, seed):
         "b2": b2,
         "predicted": predicted,
         "verify": verify,
-        "vout": vout,
-        "measurements": measurements,
+        "vout": values[unloaded],
+        "measurements": die.readings - first,
     }
 
 
@@ -363,30 +428,39 @@ def print_trim(result):
 # Benches
 # ----------------------------------------------------------------------------
 
-def environment():
+def signoff_conditions():
+    """The run's folder and conditions, as signoff sets them."""
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
-             "SIGNOFF_VDDD")
+             "SIGNOFF_VDDD", "SIGNOFF_TEMP", "SIGNOFF_PROCESS")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SimulationError("not run by signoff, missing " + ", ".join(missing))
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vddd = float(os.environ["SIGNOFF_VDDD"])
+        vdd, vddd, temp = (float(os.environ[name])
+                           for name in ("SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_TEMP"))
     except ValueError:
-        raise SimulationError("SIGNOFF_VDD or SIGNOFF_VDDD is not a number") from None
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    top = Path(TOP).resolve()
-    if not top.is_file():
-        raise SimulationError(f"top netlist {top} not found")
-    deck = folder / "tester.sp"
-    deck.write_text(bench_deck(os.environ["SIGNOFF_HEADER"],
-                               os.environ["SIGNOFF_NETLIST"], top))
-    return deck, folder, vdd, vddd
+        raise SimulationError("SIGNOFF_VDD, SIGNOFF_VDDD or SIGNOFF_TEMP is not a number") from None
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "process": os.environ["SIGNOFF_PROCESS"],
+        "vdd": vdd,
+        "vddd": vddd,
+        "temp": temp,
+    }
 
 
-def run_trim(spice, folder, seed_text):
+def signoff_die():
+    run = signoff_conditions()
+    die = Die(run["header"], run["netlist"], run["folder"], run["process"],
+              run["vdd"], run["temp"], run["vddd"])
+    return die, run
+
+
+def run_trim(die, folder, seed_text):
     seed = signoff_seed(seed_text)
-    result = tester_trim(spice, folder, seed)
+    result = trim_sequence(die, folder, seed)
     untrimmed = result["untrimmed"]
     print_trim(result)
     print(f"untrimmed output {untrimmed:.2f} mV, predicted by the fit at B1 {trim.RESET_B1}, B2 0")
@@ -403,79 +477,100 @@ def run_trim(spice, folder, seed_text):
         print(f"verdict: miss, trimmed error {error:+.4f} % outside ±{trim.LIMIT_PCT} %")
 
 
-def sweep_share(deck, folder, vddd, vdd, word, temps):
-    """The unloaded output at the chosen word over some of the sweep's
-    temperatures, in a session of its own."""
-    folder.mkdir(exist_ok=True)
-    spice = Spice(deck, folder, vddd)
-    try:
-        spice.word = word
-        spice.tester = False
-        spice.set_conditions(vdd, temps[0])
-        return spice.sweep_temp_mv(temps)
-    finally:
-        spice.close()
+def pick(temps, values, wanted):
+    """values at the wanted temperatures of a sweep."""
+    picked = []
+    for t in wanted:
+        hits = np.flatnonzero(np.isclose(temps, t))
+        if hits.size != 1:
+            raise SimulationError(f"the sweep holds no point at {t:g} C")
+        picked.append(values[hits[0]])
+    return np.array(picked)
 
 
 # A drift run has nominal devices and no seed. Its trim then reads without
 # noise, which moves the chosen code by a step at most and the drift not at all.
-def run_drift(spice, folder, vdd, seed_text):
+def run_drift(die, folder, vdd, temp, seed_text):
     seed = signoff_seed(seed_text) if seed_text else None
     if seed is None:
         print("nominal devices: trim readings taken without reading noise")
-    result = tester_trim(spice, folder, seed)
+    result = trim_sequence(die, folder, seed)
     print_trim(result)
     print(f"trim_error_pct = {abs(trim.error_pct(result['vout'])):.4f}")
 
-    # The sweep's power-ups take most of a drift run, so SWEEP_JOBS more
-    # ngspice sessions of the same deck and seed share its temperatures,
-    # while this one reads the output at the trim's temperature.
+    # The output at the chosen word comes from a DC sweep at the corner's own
+    # supply, which starts from the operating point at its coldest point.
+    die.at(vdd, temp)
+    fine_temps, fine_mv = die.sweep_temp_mv("sweep", (result["b1"], result["b2"]), SWEEP_FINE)
     start, stop, step = SWEEP_TEMP
     temps = np.arange(start, stop + 1, step, dtype=float)
-    shares = [temps[k::SWEEP_JOBS] for k in range(SWEEP_JOBS)]
-    with ThreadPoolExecutor(max_workers=SWEEP_JOBS) as pool:
-        futures = [pool.submit(sweep_share, Path(spice.deck).resolve(),
-                               Path(folder).resolve() / f"sweep_{k}",
-                               spice.vddd, vdd, spice.word, share)
-                   for k, share in enumerate(shares)]
-        spice.set_conditions(vdd, TRIM_TEMP)
-        vout = spice.vref_mv(f"{TRIM_TEMP} C, {vdd:g} V")
-        values = np.empty(temps.size)
-        for k, future in enumerate(futures):
-            values[k::SWEEP_JOBS] = future.result()
+    values = pick(fine_temps, fine_mv, temps)
+    vout = pick(fine_temps, fine_mv, [TRIM_TEMP])[0]
     tc = box_tc_ppm(temps, values)
     print(f"drift over {temps.min():g} to {temps.max():g} C at {vdd:g} V, "
           "box method on the mean of the sweep")
+    for t, value in zip(temps, values):
+        print(f"  {t:6.1f} C  {value:9.4f} mV")
     print(f"vmin_mv = {values.min():.4f}")
     print(f"vmax_mv = {values.max():.4f}")
     print(f"vout_mv = {vout:.4f}")
     print(f"tc_ppm = {tc:.3f}")
 
 
+# The nominal die's operating point at the reset word, written as a nodeset
+# for the other benches at the same conditions (make nodesets).
+def run_nodeset(die, folder):
+    text = static_deck("willow_ref operating point at the reset word", die.header,
+                       die.netlist, die.top, Path(FALLBACK_NODESET).resolve(),
+                       (trim.RESET_B1, 0), die.vdd, die.vddd, ["op", "print all", "echo op_done"])
+    deck = Path(folder) / "op.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (Path(folder) / "op.log").write_text(log)
+    printed = [line.strip() for line in log.splitlines()]
+    check_output(printed, "op")
+    if result.returncode != 0 or "op_done" not in log:
+        raise SimulationError(f"the operating point failed, see {Path(folder) / 'op.log'}")
+    vref = check_sane("the reset word", printed_value(printed, "vref", "the reset word") * 1e3)
+    body = nodeset_lines(printed)
+    name = f"{die.process}_{die.vdd:g}V_{die.temp:g}C.inc"
+    text = [
+        "* " + "-" * 76,
+        f"* {name}   nodeset of willow_ref, {die.process}, {die.vdd:g} V, {die.temp:g} C",
+        "* " + "-" * 76,
+        "* Generated by make nodesets (willow/tester.py nodeset) from the nominal",
+        f"* die's operating point at the reset word, vref {vref:.4f} mV. A starting",
+        "* guess for Newton only.",
+    ] + body
+    (Path(folder) / name).write_text("\n".join(text) + "\n")
+    print(f"nodes = {len(body)}")
+    print(f"vout_mv = {vref:.4f}")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv not in (["trim"], ["drift"]):
-        print("usage: python -m willow.tester trim|drift", file=sys.stderr)
+    if argv not in (["trim"], ["drift"], ["nodeset"]):
+        print("usage: python -m willow.tester trim|drift|nodeset", file=sys.stderr)
         return 2
 
-    spice = None
     try:
-        deck, folder, vdd, vddd = environment()
+        die, run = signoff_die()
         seed_text = os.environ.get("SIGNOFF_SEED")
-        spice = Spice(deck, folder, vddd)
+        print(f"starting point: {die.nodeset()}")
         if argv[0] == "trim":
-            run_trim(spice, folder, seed_text)
+            run_trim(die, run["folder"], seed_text)
+        elif argv[0] == "drift":
+            run_drift(die, run["folder"], run["vdd"], run["temp"], seed_text)
         else:
-            run_drift(spice, folder, vdd, seed_text)
+            run_nodeset(die, run["folder"])
     except SimulationError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1
     except InsaneReading as exc:
         print(f"no figure from this die: {exc}, so the core has not settled")
         return 1
-    finally:
-        if spice is not None:
-            spice.close()
     return 0
 
 

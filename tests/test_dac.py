@@ -95,6 +95,15 @@ def test_every_bit_is_set_while_a_part_settles(first):
         assert np.all(np.interp(settling, times, levels) == 2.7)
 
 
+def test_the_sweep_loosens_reltol_for_its_own_transient():
+    deck = dac.bench_deck("header.spice", "netlist.spice", 3.3, range(0, 8))
+    lines = deck.splitlines()
+    tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    assert lines[tran - 1] == "option reltol=0.001"
+    assert not any(line.lower().startswith(".option") for line in lines)
+    assert lines[tran] == f"tran 0.5u {dac.FIRST_US + 7 * dac.SLOT_US:g}u 0 2u uic"
+
+
 def test_a_settled_part_passes():
     time = np.linspace(0, dac.FIRST_US, 200) * 1e-6
     dac.check_settled(time, 0.6 - 0.1 * np.exp(-time / 20e-6))
@@ -187,6 +196,18 @@ def test_a_part_that_never_runs_fails_the_sweep(tmp_path, monkeypatch, capsys):
         dac.run(tmp_path, "h", "n", 3.3, jobs=2)
     retries = capsys.readouterr().out
     assert retries.count("slots 256 to 383 stopped early") == len(dac.MAX_STEPS_US) - 1
+
+
+def test_each_retry_halves_the_largest_step(tmp_path, monkeypatch):
+    steps = []
+
+    def fake(folder, deck_text, count):
+        steps.append(re.search(r"^tran \S+ \S+ 0 (\S+) uic$", deck_text, re.M).group(1))
+        raise dac.BenchError("ngspice stopped")
+    monkeypatch.setattr(dac, "simulate", fake)
+    with pytest.raises(dac.BenchError):
+        dac.run_part(tmp_path, "h", "n", 3.3, range(0, 8))
+    assert steps == ["2u", "1u", "0.5u"]
 
 
 def test_a_part_not_settled_is_not_run_again(tmp_path, monkeypatch, capsys):

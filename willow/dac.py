@@ -21,10 +21,11 @@ SETTLE_US    = 400.0              # every bit set, until the longest stack has c
 SETTLE_CHECK_US = 100.0           # out may move by SETTLED_PCT over this time
 SETTLED_PCT  = 0.002              # a fiftieth of the finest bit's step
 FIRST_US     = SETTLE_US + 20.0   # end of a part's first slot
-SLOT_US      = 10.0
+SLOT_US      = 20.0
 EDGE_US      = 0.01
 STEP_US      = 0.5
 MAX_STEPS_US = (2.0, 1.0, 0.5)    # largest steps, tried in turn
+TRAN_RELTOL  = 1e-3               # the sweep's own, see bench_deck
 PART         = 128
 PART_JOBS    = 4                  # parts simulated at once
 SANE_MV      = (300.0, 900.0)
@@ -92,6 +93,12 @@ def largest_gap_pct(values, low, high):
 # that from out. Each part therefore starts from 0 V on every node (uic)
 # with every bit set for SETTLE_US, and the bench refuses a part whose out
 # still moves at the end of it.
+#
+# Most time points fall in the 10 ns bit edges and in the glitch on out that
+# follows each. The deck loosens reltol to 1e-3 for its own transient, which
+# takes about 40 points a code in place of 64, and holds each code 20 us so
+# that the glitch's tail has died out when out is read. In 10 us slots out
+# still moved by up to 13 uV at the read.
 def gray(index):
     return index ^ (index >> 1)
 
@@ -142,6 +149,7 @@ def bench_deck(header, netlist, vdd, slots=range(CODES), max_step_us=MAX_STEPS_U
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(out)",
+        f"option reltol={TRAN_RELTOL:g}",
         f"tran {STEP_US:g}u {stop:g}u 0 {max_step_us:g}u uic",
         "wrdata dac_wave.data v(out)",
         "echo dac_sweep_done",
@@ -260,8 +268,9 @@ def main(argv=None):
         return 1
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        outputs = run(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
-                      os.environ["SIGNOFF_NETLIST"], vdd)
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        outputs = run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
+        np.savetxt(folder / "dac_outputs_mv.txt", outputs, fmt="%.9f")
         report(outputs)
     except ValueError:
         print("error: SIGNOFF_VDD is not a number", file=sys.stderr)

@@ -267,6 +267,7 @@ the shifters and stopped the transient at the start-up's sense transistor. A
 reading that still moves by more than 0.02 mV over its last 10 µs is refused.
 At the end of a power-up transient the output agreed with a converged
 operating point to 1 µV (B1 = 2, B2 = 31 at typical, sample 1).
+The readings now start from the die's own operating point (5.8).
 
 5.3 Power-up transient stopped at its first point
 -------------------------------------------------
@@ -482,6 +483,106 @@ another fifth. None of these can shrink without dropping dies, codes or
 corners that the rows require, and the per-run changes that were tried and
 not kept are listed above and in 9.4, so the run time stays open in the
 pending list.
+
+5.8 Readings from the die's own operating point
+-----------------------------------------------
+
+Cause of the run time of 5.7: every trim, every model session and every
+temperature of the drift bench powered the die up from 0 V and waited
+400 µs for the 2 nA stack of b2_0, because operating points failed at some
+trim words with the npn13G2's thermal node at NaN (5.2). A power-up cost
+about 1000 time points, and the eleven readings about 3000 more, at
+reltol = 1e-4 and a largest step of 1 µs (18 s and 43 s of one die's 70 s at
+typ, sample 1, schematic blocks and extracted DAC, alone on the machine).
+
+Fix, in four parts.
+
+Self-heating is off in every npn13G2 (selft = 0). A diode dissipates under
+0.2 µW, a rise of about 2 mK. vref rose by 0.011 mV at every word (592.5370
+to 592.5475 mV at the reset word and 600.2383 to 600.2489 mV at the chosen
+code, trim bench, typ, sample 1).
+
+The nominal die's node voltages at the reset word are kept as nodesets in
+benches/nodesets, one file for each process, supply and temperature that a
+bench starts from (make nodesets). From them Newton converges in 13 to 17
+iterations (0.4 s) where dynamic gmin stepping took 3341 (14.5 s), on
+another mismatch die as well. The DAC's stack nodes are the ones that matter:
+without them the nodeset still needed gmin stepping. A nodeset only guides
+Newton, so a stale file costs time and not accuracy, and a node that is no
+longer in the netlists is ignored with a warning. tests/test_nodesets.py
+checks that every node is a net of the netlists. Newton from the nodeset of
+the reset word still needs gmin stepping at a far word (B1 = 15, B2 = 31) or
+at 125 C from a 27 C nodeset.
+
+Each transient starts from that operating point and holds a schedule known
+beforehand, with the words as PWL sources. A transient from an operating
+point that was paused, altered and resumed at each word stopped with
+'timestep too small' at the second or third word, whether the word was set
+by altering a DC source or a PWL source, or the start was set by .ic with
+uic, while the same words as PWL sources ran through. The trim therefore
+takes two transients, the eleven readings and then the verify reading with
+the unloaded look, each starting at the reset word, whose first slot is not
+read. The tester's load is a B source (3 GΩ and 0.2 nA while connected).
+
+The transients run with reltol = 1e-3, trtol = 50 and a largest step of
+2 µs, and a run that stops is run again at reltol = 1e-4, trtol = 7 and
+1 µs. The slot ends are settled, where Newton converges far below the
+tolerance. Against the second settings the readings agreed within 0.3 µV
+(model bench words, fast, 19 slots) and every reading still moved by under
+1 µV over its last 10 µs, against the 20 µV the bench allows. A 5 µs largest
+step stopped about one run in three as a shifter flipped, with or without
+extra breakpoints after each edge, and trapezoidal integration left the
+readings 1.7 mV off, ringing. At 1e-3 a few runs of the model bench still
+stop at a word change (two of twelve at the three corners), so the retry is
+kept. A gmin of 1e-15 let those runs through but moved vref by 10 µV, so it
+is not used. The drift bench reads its twelve temperatures from one DC
+sweep over temperature at the chosen code, in 1 C steps, and the model bench
+takes its temperature curve from the same sweep at the reset code. The first
+point of the drift's sweep still needs gmin stepping (about 15 s), because
+the chosen code is not the nodeset's word. One DC sweep through the model
+bench's 76 words, with the d pins as functions of the swept source, took
+207,000 Newton iterations (765 s) and was dropped.
+
+Cost after the fix, timed alone on the machine: a trim at typ takes about
+25 s (was 70 s), a drift run about 60 s (was 290 s), and the model bench
+about 170 to 190 CPU-seconds a corner with its four runs, sweep and noise
+run beside each other. Figures before and after (schematic blocks, extracted
+DAC, signoff sim one corner at a time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+     - Tolerance
+   * - trim, typ, samples 1 and 2: codes, error_pct
+     - 990 and 896, 0.0397 and 0.0209 %
+     - 990 and 827, 0.0415 and 0.0304 %
+     - readings within 0.02 mV before rounding; a reading that rounds the
+       other way moves a die's code (sample 2, b2_2 696.4 to 696.5 mV) and
+       its error within the code grid, 0.085 %
+   * - drift, typ, nominal die
+     - 7.967 ppm/C, 599.35 to 600.14 mV
+     - 7.979 ppm/C, 599.36 to 600.15 mV
+     - 0.05 ppm/C
+   * - model_agreement, typ, slow, fast
+     - 0.0034, 0.0033, 0.0029 mV
+     - 0.0034, 0.0033, 0.0029 mV
+     - 0.001 mV
+
+The same change in the DAC's code sweep (willow/dac.py) is reltol = 1e-3 for
+its own transient and 20 µs in place of 10 µs a code. The 10 µs slots were
+read while the glitch after each edge still moved out by a few µV, so the
+steps between neighbouring codes of the old sweep differed by up to 12.9 µV
+from a sweep with 20 µs slots (part 0, typ). The new sweep lies within
+0.65 µV of that settled sweep and takes 6.4 CPU-minutes a corner in place of
+12 to 15 (dac bench, extracted DAC, alone on the machine). Its steps differ
+from the old sweep's by up to 21 µV, the old sweep's own settling error. The
+code grid moved from 0.05003, 0.05005 and 0.04968 % to 0.04968, 0.04977 and
+0.04986 % at typ, slow and fast, within a tolerance of 0.0005 %. reltol = 1e-3
+with 10 µs slots moved the steps by up to 30 µV, 1 µs edges cost more time
+points, and one part of 256 codes saved 12 % but moved the steps by 12 µV.
 
 6. Trim DAC layout
 ==================
@@ -1482,7 +1583,9 @@ the same output to 1 nV with 40% less time on one die, but a trtol of 20 on
 the same die stopped with 'timestep too small' at the start-up's sense
 transistor, and with trtol = 50 three of the first seven dies at typ had to
 run their power-up again (one of them ten times), where none of the 60 dies
-of the CI run of bf5af81 did. Neither is used.
+of the CI run of bf5af81 did. Neither was used then. With the nodesets of 5.8
+the operating point takes 0.4 s, and the transients from it run at
+trtol = 50 with a retry.
 
 10. Safe operating area
 =======================

@@ -105,6 +105,15 @@ reports the trimmed error (error_pct) from that value. No tester takes that
 reading. It is the testbench's measure of the die's true output, and it is not
 counted.
 
+The bench simulates the session in two transients, each from the die's own
+operating point at the reset word: the eleven readings, then the verify
+reading and the unloaded look. Each word is held for 40 µs and applied
+through 1 kΩ with a 1 µs edge, and a reading that still moves by more than
+0.02 mV over its last 10 µs is refused. Newton finds the operating point in
+under 20 iterations from the nominal die's node voltages at the same process,
+supply and temperature, which `make nodesets` keeps in benches/nodesets
+(design notes 5.8).
+
 ### 3.2 Error budget
 
 The specification allows ±0.25% (1.5 mV) after trim. The code grid, the
@@ -177,6 +186,7 @@ Every target runs from the project's root. The next table lists them.
 | `make trim SAMPLE=7 CORNER=typ` | treats mismatch sample 7 as a die, trims it on the transistors, and prints the readings, the chosen code and the trimmed error (see below for its cost) |
 | `make check` | the test command: pytest, then `signoff run` on each configuration in signoff/ |
 | `make layout` | draws the trim DAC core into build/gds/trim_dac.gds from the kit's PCells (layout/trim_dac.py) |
+| `make nodesets` | writes the nominal die's operating point at the reset word into benches/nodesets, one file for each process, supply and temperature that a bench starts from; run it again after a change to the netlists or the layout |
 | `make startup-mismatch` | the startup bench on 20 mismatch samples at slow and fast, -40 and 125 C, 2.7 V, outside CI |
 | `make crossings` | the ref, startup, loop and psrr benches at the crossing corners of `benches/crossings.toml`, outside CI |
 | `make drift-mismatch` | the drift bench on 10 mismatch samples at typical, outside CI |
@@ -195,7 +205,7 @@ The corners are typ, slow and fast, as `signoff/willow.limits.toml` defines them
 `signoff sim` can't select one mismatch sample, because `--samples` sets how
 many are drawn and `--seed` draws another set. `make trim SAMPLE=N` therefore
 simulates samples 1 to N (at least 2) and prints sample N, so it costs N trims
-of 1 to 2 minutes each.
+of about half a minute each.
 
 The three long runs print a table of every run, keep it in
 `build/longruns/TARGET.txt`, and fail when a run stops, prints no figure or
@@ -215,7 +225,7 @@ first, and the other blocks are their schematics.
 |---|---|---|
 | ref | deck, transient from all nodes at 0 V | vout_mv at the reset code |
 | trim | command, `willow.tester trim`, 20 mismatch samples at 3.3 V and 27 C | error_pct, measurements (tester readings counted), untrimmed_pct (predicted by the fit) |
-| drift | command, `willow.tester drift`: trim, then -40 to 125 C at the corner's supply, the twelve temperatures shared by four more ngspice sessions | tc_ppm (box method on the mean) |
+| drift | command, `willow.tester drift`: trim, then a DC sweep from -40 to 125 C at the chosen code and the corner's supply | tc_ppm (box method on the mean of twelve temperatures, 15 C apart) |
 | psrr | deck, .ac with a 2 pF load | dc_db, khz_db |
 | startup | deck, 10 µs ramp to 2.7 V, vddd at 0 V, -40 and 125 C | settle_us |
 | loop | deck, loop broken at ctl by a unity buffer | pm_deg, with loop gain and crossover |
@@ -224,7 +234,7 @@ first, and the other blocks are their schematics.
 | noise_tester | deck, .noise from 0.1 Hz to 5 Hz, no row | vn_uvrms, the noise of one tester reading |
 | bit_match | deck, 24 copies of each DAC stage's diode and outputs, with mismatch, no row | stage1_b4_sigma_pct and the like, the bit errors of the unit tests |
 | dac_margin | deck, A = 0.875 then A = 1.151 in one transient, no row | vds - vdsat in V of each DAC device group (design notes 4.4) |
-| model | command, `willow.model_bench`: fits the model at the corner, then reads 64 codes on the transistors | max_err_mv, rms_err_mv, with the fitted weights, the temperature curve and the noise fit |
+| model | command, `willow.model_bench`: fits the model at the corner, then reads 64 codes on the transistors in four transients, with a DC sweep over temperature at the reset code | max_err_mv, rms_err_mv, with the fitted weights, the temperature curve and the noise fit |
 | soa | deck, operating point with the kit's SOA flags set, no row | devices_over and the largest voltage of each flagged quantity |
 | chain | command, `willow.chain chain`, typ at 3.3 V and 27 C: the trim register in d_cosim (Icarus) loads 1010101010 from sdi and then from otp_code through the shifters to the DAC | sdi_error_mv, otp_error_mv against the trim's prediction (rows of the project's own, 0.3 mV) |
 | vddd_late | command, `willow.chain vddd_late`, no row: vddd ramps 200 µs after vdd with rst_n held low until vddd is good, then the boot load | vddd_disturb_mv, boot_vref_mv |
@@ -259,7 +269,7 @@ The drawn DAC core has its own configuration, `signoff/trim_dac.toml` (kind
 analog), which checks build/gds/trim_dac.gds for DRC, LVS and extraction and
 holds the code_grid row. Its bench, dac (`willow.dac`), feeds iin with 2.0 µA,
 loads out with a 300 kΩ rppd resistor and 2 pF, and visits all 1024 codes in
-Gray order, 10 µs a code, in eight transients of 128 codes, four at a time.
+Gray order, 20 µs a code, in eight transients of 128 codes, four at a time.
 Each transient first holds every bit set for 400 µs, so that every bit's
 stack has charged, and a transient whose output still moves at the end of
 that time fails the bench (design notes 5.6). It prints gap_pct, the largest

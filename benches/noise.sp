@@ -13,7 +13,8 @@ vddd  vddd 0 {vddd}
 xref  vdd vddd 0 vref d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 willow_ref
 cload vref 0 2p
 
-.include benches/nodeset.inc
+* the nominal die at typ; elsewhere Newton falls back to gmin stepping
+.include benches/nodesets/tt_3.3V_27C.inc
 
 .control
 op

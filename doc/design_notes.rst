@@ -396,7 +396,9 @@ the DAC's sweep took 22% fewer time points but moved the steps between
 neighbouring codes by up to 23 µV, twice what the start of a part moves
 them, so the sweep keeps ngspice's default.
 
-The whole of CI on a clean clone (.ci/run with an empty HOME, 8 cores):
+The whole of CI on a clean clone, with shared/ beside it, run as
+`time bash .ci/run` with CI=true and HOME an empty folder (8 cores). The CPU
+time is user plus sys.
 
 .. list-table::
    :header-rows: 1
@@ -456,6 +458,11 @@ The whole of CI on a clean clone (.ci/run with an empty HOME, 8 cores):
      - 343 min
      - the benches of 1339943, with only documents changed; every figure
        the same
+   * - 1263435
+     - 15 min 44 s
+     - 86.4 min
+     - benches from the die's own operating point, the code sweep at
+       reltol 1e-3 with 20 µs slots (5.8)
 
 In the run of 35667f8 the DAC's configuration ended after 16 minutes, and
 the 60 trims of the reference ended at 28 minutes after its start. signoff
@@ -480,16 +487,22 @@ of it the model fault, whose check runs the model bench at all three
 corners, two at a time. The trims take about half of the CPU time, the three
 code sweeps of the extracted DAC a fifth, and the model bench with its fault
 another fifth. None of these can shrink without dropping dies, codes or
-corners that the rows require, and the per-run changes that were tried and
-not kept are listed above and in 9.4, so the run time stays open in the
-pending list.
+corners that the rows require. What shrank instead was the cost of each:
+the benches now start from the die's own operating point, and the code
+sweep reads settled codes at a looser reltol (5.8). The run of 1263435 took
+86.4 CPU-minutes and 15 min 44 s, with every row met. In it the DAC's
+configuration ended after 11 minutes and the reference's spec check after
+10.7 minutes, and the five planted faults took 4.5 minutes more, most of it
+the model fault's three corners. Ten transients stopped at reltol = 1e-3
+and were run again at 1e-4 (4 of the 120 trim transients, the rest in the
+model bench and its fault).
 
 5.8 Readings from the die's own operating point
 -----------------------------------------------
 
-Cause of the run time of 5.7: every trim, every model session and every
-temperature of the drift bench powered the die up from 0 V and waited
-400 µs for the 2 nA stack of b2_0, because operating points failed at some
+Most of the run time of 5.7 went into power-ups. Every trim, every model
+session and every temperature of the drift bench powered the die up from
+0 V and waited 400 µs for the 2 nA stack of b2_0, because operating points failed at some
 trim words with the npn13G2's thermal node at NaN (5.2). A power-up cost
 about 1000 time points, and the eleven readings about 3000 more, at
 reltol = 1e-4 and a largest step of 1 µs (18 s and 43 s of one die's 70 s at
@@ -506,7 +519,7 @@ The nominal die's node voltages at the reset word are kept as nodesets in
 benches/nodesets, one file for each process, supply and temperature that a
 bench starts from (make nodesets). From them Newton converges in 13 to 17
 iterations (0.4 s) where dynamic gmin stepping took 3341 (14.5 s), on
-another mismatch die as well. The DAC's stack nodes are the ones that matter:
+another mismatch die as well. The DAC's stack nodes matter most, because
 without them the nodeset still needed gmin stepping. A nodeset only guides
 Newton, so a stale file costs time and not accuracy, and a node that is no
 longer in the netlists is ignored with a warning. tests/test_nodesets.py
@@ -534,8 +547,8 @@ step stopped about one run in three as a shifter flipped, with or without
 extra breakpoints after each edge, and trapezoidal integration left the
 readings 1.7 mV off, ringing. At 1e-3 a few runs of the model bench still
 stop at a word change (two of twelve at the three corners), so the retry is
-kept. A gmin of 1e-15 let those runs through but moved vref by 10 µV, so it
-is not used. The drift bench reads its twelve temperatures from one DC
+kept. A gmin of 1e-15 let one of those runs through but moved vref by
+10 µV, so it is not used. The drift bench reads its twelve temperatures from one DC
 sweep over temperature at the chosen code, in 1 C steps, and the model bench
 takes its temperature curve from the same sweep at the reset code. The first
 point of the drift's sweep still needs gmin stepping (about 15 s), because
@@ -543,11 +556,20 @@ the chosen code is not the nodeset's word. One DC sweep through the model
 bench's 76 words, with the d pins as functions of the swept source, took
 207,000 Newton iterations (765 s) and was dropped.
 
-Cost after the fix, timed alone on the machine: a trim at typ takes about
-25 s (was 70 s), a drift run about 60 s (was 290 s), and the model bench
-about 170 to 190 CPU-seconds a corner with its four runs, sweep and noise
-run beside each other. Figures before and after (schematic blocks, extracted
-DAC, signoff sim one corner at a time):
+The psrr and noise decks include the nodeset of typ, where their operating
+points now need no gmin stepping (noise bench 19 s in place of 37 s at
+typ). At slow and fast Newton falls back to gmin stepping from it, as it
+did from the core's own nodeset.
+
+Timed alone on the machine, a trim at typ now takes about 25 s (was 70 s),
+a drift run about 60 s (was 290 s), and the model bench about 170 to 190
+CPU-seconds a corner with its four runs, sweep and noise run beside each
+other.
+
+The next table compares the figures of the whole CI run of commit f998481
+(before) with those of commit 1263435 (after), both with the DAC extracted
+and the other blocks as schematics. Each tolerance is the one the change was
+held to.
 
 .. list-table::
    :header-rows: 1
@@ -556,20 +578,49 @@ DAC, signoff sim one corner at a time):
      - Before
      - After
      - Tolerance
-   * - trim, typ, samples 1 and 2: codes, error_pct
-     - 990 and 896, 0.0397 and 0.0209 %
-     - 990 and 827, 0.0415 and 0.0304 %
-     - readings within 0.02 mV before rounding; a reading that rounds the
-       other way moves a die's code (sample 2, b2_2 696.4 to 696.5 mV) and
-       its error within the code grid, 0.085 %
-   * - drift, typ, nominal die
-     - 7.967 ppm/C, 599.35 to 600.14 mV
-     - 7.979 ppm/C, 599.36 to 600.15 mV
-     - 0.05 ppm/C
-   * - model_agreement, typ, slow, fast
+   * - ref, vout_mv at typ, slow, fast
+     - 600.12, 601.64, 597.32 mV
+     - 600.14, 601.64, 597.34 mV
+     - 0.02 mV, the self-heating
+   * - trim, error_pct over 60 dies
+     - 0.0007 to 0.1046 %
+     - 0.0002 to 0.1063 %
+     - the code grid, 0.085 %, as a reading that rounds the other way
+       moves a die's code
+   * - trim, untrimmed_pct over 60 dies
+     - -2.9286 to 5.6781 %
+     - -2.9352 to 5.6781 %
+     - 0.01 %, a rounding of the readings through the fit
+   * - drift, tc_ppm at typ, slow, fast
+     - 7.967, 20.051, 10.64 ppm/C
+     - 7.979, 20.258, 10.631 ppm/C
+     - 0.05 ppm/C at the same code; the code at slow moved, see below
+   * - model, max_err_mv at typ, slow, fast
      - 0.0034, 0.0033, 0.0029 mV
      - 0.0034, 0.0033, 0.0029 mV
      - 0.001 mV
+   * - dac, gap_pct at typ, slow, fast
+     - 0.05003, 0.05005, 0.04968 %
+     - 0.04968, 0.04977, 0.04986 %
+     - 0.0005 %
+   * - chain, sdi and otp errors at typ
+     - 0.0189, 0.0189 mV
+     - 0.0091, 0.0092 mV
+     - 0.02 mV
+   * - psrr, startup, loop, supply, noise
+     - 54.281 dB, 15.44 to 19.92 µs, 66.896 deg, 13.8 µA, 244.53 µVrms
+     - 54.281 dB, 15.43 to 19.88 µs, 66.896 deg, 13.8 µA, 244.52 µVrms
+     - 0.1 dB, 0.1 µs, 0.1 deg, 0.1 µA, 0.1 µVrms
+
+At slow the drift bench's trim now picks B1 = 13, B2 = 19 in place of
+B1 = 12, B2 = 27, because its b2_2 reading rounds to 676.8 in place of
+676.7 mV. At the old code the new sweep gives 20.065 ppm/C (598.449 to
+600.435 mV) against 20.051 ppm/C (598.441 to 600.425 mV) before, and at the
+new code 20.258 ppm/C. The nominal die at typ trims to the reset code in
+both runs, with 7.967 and 7.979 ppm/C (599.35 to 600.14 mV and 599.36 to
+600.15 mV). On one mismatch die at typ (sample 2) the same kind of rounding
+moved the chosen code from 896 to 827 and the trimmed error from 0.0209 to
+0.0304 %.
 
 The same change in the DAC's code sweep (willow/dac.py) is reltol = 1e-3 for
 its own transient and 20 µs in place of 10 µs a code. The 10 µs slots were

@@ -186,7 +186,7 @@ the bench, the corner and the netlist kind.
        --seed draws another set). The README gives the cost beside the
        command.
      - signoff sim options; README Sect. 4
-     - open: SAMPLE=N runs N dies of 1 to 2 minutes each, stated
+     - open: SAMPLE=N runs N dies of about half a minute each, stated
    * - R17
      - Stage-2 units short of saturation margin
      - At slow with B1 = 31 and B2 = 31 (A = 1.151) the drain-side units of

@@ -110,16 +110,25 @@ datasheet: model soa
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, because the DAC's code sweep holds
-# only three cores for most of the reference's run. Each log is printed whole
-# once its run ends, and any failed run fails the target.
+# The configurations run side by side. The DAC's code sweep runs four
+# ngspice a corner, so its corners go one at a time, and the reference takes
+# five runs at once. More processes than cores cost CPU time, which is what
+# CI is held to. Each log is printed whole once its run ends, and any failed
+# run fails the target.
+SIGNOFF_CORES_trim_dac := 1
+SIGNOFF_CORES          := 5
+
 signoff: layout
 	@mkdir -p build; runs=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  name=$$(basename $$config .toml); \
-	  echo "signoff run $$config, log in build/signoff-$$name.log"; \
-	  signoff run $$config > build/signoff-$$name.log 2>&1 & \
+	  case $$name in \
+	    trim_dac) cores=$(SIGNOFF_CORES_trim_dac) ;; \
+	    *) cores=$(SIGNOFF_CORES) ;; \
+	  esac; \
+	  echo "signoff run -j $$cores $$config, log in build/signoff-$$name.log"; \
+	  signoff run -j $$cores $$config > build/signoff-$$name.log 2>&1 & \
 	  runs="$$runs $$!:$$name"; \
 	done; \
 	status=0; \

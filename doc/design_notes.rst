@@ -462,7 +462,20 @@ time is user plus sys.
      - 15 min 44 s
      - 86.4 min
      - benches from the die's own operating point, the code sweep at
-       reltol 1e-3 with 20 µs slots (5.8)
+       reltol 1e-3 with 20 µs slots (5.8); both configurations at once on
+       every core, up to 20 processes
+   * - 28b89ec
+     - 18 min 32 s
+     - 112.7 min
+     - the benches of 1263435, with only documents changed; every figure
+       the same. KLayout's DRC, one thread on a fixed layout, took 55 s in
+       place of 35 s, so the machine itself ran slower
+   * - c816460
+     - 12 min 54 s
+     - 76.7 min
+     - the DAC's corners one at a time (four ngspice) and five runs of the
+       reference at once, so that about as many processes run as there are
+       cores; every figure the same as in 1263435
 
 In the run of 35667f8 the DAC's configuration ended after 16 minutes, and
 the 60 trims of the reference ended at 28 minutes after its start. signoff
@@ -495,7 +508,11 @@ configuration ended after 11 minutes and the reference's spec check after
 10.7 minutes, and the five planted faults took 4.5 minutes more, most of it
 the model fault's three corners. Ten transients stopped at reltol = 1e-3
 and were run again at 1e-4 (4 of the 120 trim transients, the rest in the
-model bench and its fault).
+model bench and its fault), in every run since. The same tree took
+112.7 CPU-minutes in the next run, on a slower machine, and with up to 20
+processes on 8 cores the CPU time grows with the load. make signoff now runs
+the DAC's corners one at a time and five runs of the reference at once, and
+the run of c816460 took 76.7 CPU-minutes and 12 min 54 s.
 
 5.8 Readings from the die's own operating point
 -----------------------------------------------

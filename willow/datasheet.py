@@ -499,6 +499,9 @@ def main(argv=None):
         limits = {name: limits_index(f"signoff/{name}.toml") for name in runs}
         rows, missed = characteristics(tables, limits)
         soa, soa_devices = soa_summary(args.build / SOA)
+
+        # the runs' commit, read before the plots change the work tree
+        commits = {results.commit(run) for run in runs.values()}
         plots = {
             "temperature": plot_temperature(records),
             "psrr": plot_psrr(runs["willow"]),
@@ -506,7 +509,6 @@ def main(argv=None):
             "noise": plot_noise(records),
             "codes": plot_codes(records),
         }
-        commits = {results.commit(run) for run in runs.values()}
         label = (f"the signoff run of commit {', '.join(sorted(commits))} "
                  "(make check), one run a configuration")
         text = render(label, rows, missed, soa, soa_devices, records, plots)

@@ -476,6 +476,11 @@ time is user plus sys.
      - the DAC's corners one at a time (four ngspice) and five runs of the
        reference at once, so that about as many processes run as there are
        cores; every figure the same as in 1263435
+   * - e93cb7f
+     - 14 min 0 s
+     - 83.5 min
+     - the benches of c816460, with the datasheet's commit read before its
+       plots; every figure the same
 
 In the run of 35667f8 the DAC's configuration ended after 16 minutes, and
 the 60 trims of the reference ended at 28 minutes after its start. signoff
@@ -512,7 +517,8 @@ model bench and its fault), in every run since. The same tree took
 112.7 CPU-minutes in the next run, on a slower machine, and with up to 20
 processes on 8 cores the CPU time grows with the load. make signoff now runs
 the DAC's corners one at a time and five runs of the reference at once, and
-the run of c816460 took 76.7 CPU-minutes and 12 min 54 s.
+the runs of c816460 and e93cb7f took 76.7 and 83.5 CPU-minutes, 12 min 54 s
+and 14 min 0 s.
 
 5.8 Readings from the die's own operating point
 -----------------------------------------------

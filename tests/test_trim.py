@@ -451,12 +451,10 @@ class FakeDie(tester.Die):
 
     def __init__(self):
         self.readings = 0
-        self.runs = 0
         self.vdd = self.temp = None
         self.taken = []
 
     def run_slots(self, name, slots):
-        self.runs += 1
         values = {}
         for word, connected, label in slots:
             if label is None:

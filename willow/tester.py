@@ -246,7 +246,9 @@ def sweep_deck(header, netlist, top, nodeset, word, vdd, vddd, temps):
                        ])
 
 
-def run_batch(folder, name, text, done):
+def run_ngspice(folder, name, text, done):
+    """The printed lines of one batch run of the deck, which echoes done at
+    its end."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -258,14 +260,23 @@ def run_batch(folder, name, text, done):
         raise SimulationError(f"cannot start ngspice ({exc})") from None
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
+    printed = [line.strip() for line in log.splitlines()]
     try:
-        check_output([line.strip() for line in log.splitlines()], f"{name}.sp")
+        check_output(printed, f"{name}.sp")
     except SimulationError as exc:
         raise SimulationError(f"{exc}, see {folder / (name + '.log')}") from None
     if result.returncode != 0 or done not in log:
         raise SimulationError(f"ngspice stopped in {name}.sp, see {folder / (name + '.log')}")
+    return printed
+
+
+def run_batch(folder, name, text, done):
+    """The columns of vref.data, which the deck writes."""
+    data = Path(folder) / "vref.data"
+    data.unlink(missing_ok=True)
+    run_ngspice(folder, name, text, done)
     try:
-        return read_columns(folder / "vref.data", 2)
+        return read_columns(data, 2)
     except MeasureError as exc:
         raise SimulationError(str(exc)) from None
 
@@ -298,7 +309,6 @@ class Die:
         self.temp = temp
         self.vddd = vddd
         self.readings = 0
-        self.runs = 0
 
     def at(self, vdd, temp):
         self.vdd = vdd
@@ -312,7 +322,6 @@ class Die:
         """Settled vref in mV at every labelled slot, by label. A transient
         that stops is run again with the next settings."""
         for attempt, (max_step_us, reltol, trtol) in enumerate(ATTEMPTS):
-            self.runs += 1
             text = slots_deck(self.header, self.netlist, self.top, self.nodeset(), slots,
                               self.vdd, self.temp, self.vddd, max_step_us, reltol, trtol)
             try:
@@ -499,7 +508,7 @@ def run_drift(die, folder, vdd, temp, seed_text):
     print(f"trim_error_pct = {abs(trim.error_pct(result['vout'])):.4f}")
 
     # The output at the chosen word comes from a DC sweep at the corner's own
-    # supply, which starts from the operating point at its coldest point.
+    # supply, from the end of the range nearer the corner's temperature.
     die.at(vdd, temp)
     fine_temps, fine_mv = die.sweep_temp_mv("sweep", (result["b1"], result["b2"]), SWEEP_FINE)
     start, stop, step = SWEEP_TEMP
@@ -523,16 +532,7 @@ def run_nodeset(die, folder):
     text = static_deck("willow_ref operating point at the reset word", die.header,
                        die.netlist, die.top, Path(FALLBACK_NODESET).resolve(),
                        (trim.RESET_B1, 0), die.vdd, die.vddd, ["op", "print all", "echo op_done"])
-    deck = Path(folder) / "op.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (Path(folder) / "op.log").write_text(log)
-    printed = [line.strip() for line in log.splitlines()]
-    check_output(printed, "op")
-    if result.returncode != 0 or "op_done" not in log:
-        raise SimulationError(f"the operating point failed, see {Path(folder) / 'op.log'}")
+    printed = run_ngspice(folder, "op", text, "op_done")
     vref = check_sane("the reset word", printed_value(printed, "vref", "the reset word") * 1e3)
     body = nodeset_lines(printed)
     name = f"{die.process}_{die.vdd:g}V_{die.temp:g}C.inc"

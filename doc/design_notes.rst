@@ -481,6 +481,11 @@ time is user plus sys.
      - 83.5 min
      - the benches of c816460, with the datasheet's commit read before its
        plots; every figure the same
+   * - 4f33c63
+     - 14 min 10 s
+     - 85.4 min
+     - the tester benches' ngspice runs through one helper; every figure the
+       same
 
 In the run of 35667f8 the DAC's configuration ended after 16 minutes, and
 the 60 trims of the reference ended at 28 minutes after its start. signoff
@@ -517,8 +522,8 @@ model bench and its fault), in every run since. The same tree took
 112.7 CPU-minutes in the next run, on a slower machine, and with up to 20
 processes on 8 cores the CPU time grows with the load. make signoff now runs
 the DAC's corners one at a time and five runs of the reference at once, and
-the runs of c816460 and e93cb7f took 76.7 and 83.5 CPU-minutes, 12 min 54 s
-and 14 min 0 s.
+the runs of c816460, e93cb7f and 4f33c63 took 76.7, 83.5 and 85.4
+CPU-minutes, 12 min 54 s to 14 min 10 s.
 
 5.8 Readings from the die's own operating point
 -----------------------------------------------

@@ -1681,3 +1681,42 @@ voltages up to the full 3.6 V. The datasheet counts them by block and
 states the rating that the design relies on. The run writes about 1.2 million flag
 lines into its log, because every gmin step repeats them, so the bench stays
 outside CI and is run by ``make soa``.
+
+11. Trim procedure
+==================
+
+11.1 Meter error taken for the die's
+------------------------------------
+
+The trim's error budget had lines for the code grid, the tester's resolution,
+the reading noise and the model's departure, but none for the meter that takes
+every reading. The fit scales with the readings, so a gain error of the meter
+moves every predicted code by the same fraction and the chosen code by the
+opposite one, and an offset acts almost the same way: +1 mV on every reading
+left -0.150% on the nominal die, -0.161% on a die whose core is 1.05 times it,
+and -1 mV left +0.168% (tests/test_trim_suspect.py, model). The verify reading
+goes through the same meter and can't see it. Fix: the trim procedure now
+requires the meter to read 600 mV within ±0.06 mV (offset ±0.03 mV, gain
+error ±50 ppm), and the budget carries it as a line of 0.01%. Dies at 4σ of
+the kit's mismatch with the reading noise, read through the meter at each
+corner of that error, stay within 0.18% (same tests).
+
+11.2 A wrong reading that the fit could not see
+-----------------------------------------------
+
+Eleven readings fix the eleven weights exactly, so a wrong reading leaves no
+residual in the fit and moves the chosen code instead. On the nominal die, one
+reading 2 mV high on b1_4 chose B1 = 14, B2 = 18 at +0.168%, and the verify
+reading passed the ±0.25% test. Cause: the only reading that the fit does
+not use is the verify reading, and it was compared with 600 mV but not with
+the fit's own prediction at its code. Fix: the verify reading is compared with
+the prediction, and a distance beyond 3.3 σ of the reading noise, carried
+through the fit by its gradient at the chosen code, plus 0.02 mV marks the die
+as a suspect miss (README Sect. 3.4). The b1_4 glitch stands 1.04 mV from the
+prediction against a threshold of 0.98 mV and is marked. A 2 mV glitch on the
+other steps of the nominal die moves the prediction by less and is not marked,
+leaving at most 0.150%. Over 6600 sessions on 300 kit dies, each step glitched
+by ±2 mV in turn, the dies shipped beyond 0.20% fall from 718 to 8, and 16
+of 20000 dies with reading noise alone are marked (tests/test_trim_suspect.py,
+model). The threshold runs from 0.62 to 1.02 mV on those dies, as the fit's
+gradient changes with the chosen code.

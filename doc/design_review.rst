@@ -15,7 +15,9 @@ plan and the specification later added cases R9 to R12. A review of the
 circuit at the slow and fast corners from its operating points, and of the
 trim from its code and tests, added R13 to R18. R19 and R20 come from a
 review of the DAC's new bit switches and bit cascode bias by a reviewer with
-no part in them, by reading, arithmetic and two dac_margin runs. The table
+no part in them, by reading, arithmetic and two dac_margin runs. R21 to R23
+come from a review of the release, as a designer would review it, from its
+operating points, its word changes, its trim code and its documents. The table
 gives each finding with its failing case, its severity, the fix now in the
 design, the run or test that covers it, and its result so far. Results name
 the bench, the corner and the netlist kind.
@@ -39,7 +41,7 @@ the bench, the corner and the netlist kind.
      - R2/R0 from a temperature sweep of the core at typical. The sweep put
        the zero TC at 7.88 (design notes 1.1).
      - drift and ref benches at every corner
-     - met: box drift after trim 7.9 ppm/C at typ, 20.3 at slow and 10.8 at fast (drift bench); 600.14 mV at the reset code at typ (ref bench); schematic
+     - met: box drift after trim 7.98 ppm/C at typ, 20.26 at slow and 10.63 at fast (drift bench, extracted DAC, other blocks schematic, CI run of commit @CI@); 600.14 mV at the reset code at typ (ref bench, same run). The first cut gave 20.3 and 10.8 on the schematic DAC
    * - R2
      - Start-up released inside the Banba dead zone
      - A release by a branch-current copy lets a die with a wrong-sign OTA
@@ -49,14 +51,14 @@ the bench, the corner and the netlist kind.
        below R2a, so vb lies below va while the diodes are off.
      - startup bench at every corner and both temperature ends; 20
        mismatch samples at slow, once outside CI
-     - met: 15.4 to 20.0 µs at every corner and both temperature ends (startup bench, DAC extracted, the rest schematic); on the whole top, 20 mismatch samples and the nominal die at slow and fast, -40 and 125 C, all settled in 15.1 to 20.8 µs (design notes Sect. 7.1); an earlier run on the schematic DAC had five stops at -40 C, which did not come back
+     - met: 15.43 to 19.88 µs at every corner and both temperature ends (startup bench, DAC extracted, the rest schematic, CI run of commit @CI@); on the whole top, 20 mismatch samples and the nominal die at slow and fast, -40 and 125 C, all settled in 15.1 to 20.8 µs (design notes Sect. 7.1); an earlier run on the schematic DAC had five stops at -40 C, which did not come back
    * - R3
      - No inverted shifter output for B1[4]
      - A reset register or an absent vddd gives B1 = 0 and 525 mV.
      - high
      - level_shift has out and outb, and b1_4 takes outb.
      - ref bench (word at zero), startup bench (vddd at 0 V)
-     - met: 600.14 mV at typ, 601.65 at slow and 597.34 at fast with the word at zero (ref bench); 596.8 to 603.6 mV with vddd at 0 V (startup bench); schematic
+     - met: 600.14 mV at typ, 601.645 at slow and 597.34 at fast with the word at zero (ref bench); 596.7 to 603.6 mV with vddd at 0 V (startup bench); extracted DAC, other blocks schematic, CI run of commit @CI@
    * - R4
      - Noise budget counted only Rout
      - The core's noise reaches vref with a gain of about Rout/R0; the
@@ -64,7 +66,7 @@ the bench, the corner and the netlist kind.
      - medium
      - Per-source estimate; the stretch row is printed with its figure.
      - noise bench at typical, with its largest sources
-     - missed as expected: 245 µVrms at typ (noise bench, schematic), led by the OTA pair and load and the core mirrors; printed, listed as a stretch miss
+     - missed as expected: 244.5 µVrms at typ (noise bench, extracted DAC, other blocks schematic, CI run of commit @CI@), led by the OTA pair and load and the core mirrors; printed, listed as a stretch miss
    * - R5
      - Untrimmed spread underestimated
      - A 10% area spread on every npn13G2 instance and the OTA offset give
@@ -72,7 +74,7 @@ the bench, the corner and the netlist kind.
      - medium
      - Q1 of 4 and Q2 of 32 separate npn13G2; OTA load devices of 40 µm².
      - trim bench, 20 samples at every corner (untrimmed_pct)
-     - reported: untrimmed error from -2.5% to +6.5% (mean +1.0%, σ 2.2%) over 60 dies, 20 at each corner, all inside the trim's reach (trim bench, schematic)
+     - reported: untrimmed error from -2.94% to +5.68% (mean +1.01%, σ 2.15%) over 60 dies, 20 at each corner, all inside the trim's reach (trim bench, extracted DAC, other blocks schematic, CI run of commit @CI@); the first cut gave -2.5% to +6.5% on the schematic
    * - R6
      - Trim budget lines too small
      - Tester rounding through the quadratic and 15% bit mismatch widen the
@@ -80,7 +82,7 @@ the bench, the corner and the netlist kind.
      - medium
      - Grid 0.08%, tester 0.04%, model departure 0.05%, margin 0.08%.
      - trim unit tests (rounded readings, 15% mismatch); trim bench
-     - met: unit tests on 12 seeded dies with 15% mismatch and 0.1 mV rounding; worst trimmed error 0.051% over 60 dies, 20 at each corner (trim bench, schematic)
+     - met: unit tests on 12 seeded dies with 15% mismatch and 0.1 mV rounding; worst trimmed error 0.106% over 60 dies, 20 at each corner, with 0.16 mV rms of reading noise (trim bench, typ sample 8, extracted DAC, other blocks schematic, CI run of commit @CI@); the first cut gave 0.051% on the schematic without reading noise. The budget now stands in README Sect. 3.2 with the lines of R13 and R21
    * - R7
      - Unknown code while vddd ramps after vdd
      - With the core running, the shifters follow a register that may still
@@ -107,7 +109,7 @@ the bench, the corner and the netlist kind.
        0.2 nA. The trim bench applies that load to all twelve readings and
        takes the error with it removed.
      - trim bench
-     - met: the trim bench reads with the tester load and reports the unloaded error; worst trimmed error 0.051% over 60 dies, 20 at each corner (trim bench, schematic)
+     - met: the trim bench reads with the tester load and reports the unloaded error; worst trimmed error 0.106% over 60 dies, 20 at each corner (trim bench, extracted DAC, other blocks schematic, CI run of commit @CI@); the first cut gave 0.051% on the schematic without reading noise
    * - R10
      - Start-up, PSRR and loop rows can pass with the core at rest
      - settle_us to 1% of a wrong final value, and a PSRR or loop figure
@@ -137,7 +139,7 @@ the bench, the corner and the netlist kind.
        pins, through the shifters, to the DAC.
      - trim unit tests (word mapping); trim bench (code through the
        shifters); register path from sdi and otp_code
-     - met: the mapping is tested both ways, the trim bench drives every chosen word through the shifters, and the chain bench loads 1010101010 into the register from sdi and from otp_code in d_cosim, with vref 0.0189 mV from the trim's prediction both ways (chain bench, typ, extracted DAC, CI run of commit 7c4c45e)
+     - met: the mapping is tested both ways, the trim bench drives every chosen word through the shifters, and the chain bench loads 1010101010 into the register from sdi and from otp_code in d_cosim, with vref 0.0091 and 0.0092 mV from the trim's prediction (chain bench, typ, extracted DAC, CI run of commit @CI@)
    * - R13
      - Reading noise missing from the trim
      - The output's flicker noise, about 145 µVrms from 0.1 to 10 Hz at typ
@@ -151,7 +153,7 @@ the bench, the corner and the netlist kind.
        sample and the step, and the budget carries it.
      - noise_tester bench at typ, slow and fast; trim unit tests with
        reading noise; trim bench
-     - met: 135 µVrms at typ, 140 at slow and 130 at fast, 0.1 Hz to 5 Hz (noise_tester bench, 3.3 V, 27 C, schematic); worst trimmed error 0.047% without noise and 0.130% with 0.16 mV rms on 300 dies, 0.162% on 4σ dies (unit tests); 0.357% at 0.5 mV rms, kept as a listed case; trimmed error 0.060% and 0.023% with the noise (trim bench, typ, samples 1 and 2, schematic)
+     - met: 135 µVrms at typ, 140 at slow and 130 at fast, 0.1 Hz to 5 Hz (noise_tester bench, 3.3 V, 27 C, schematic); worst trimmed error 0.047% without noise and 0.130% with 0.16 mV rms on 300 dies, 0.162% on 4σ dies (unit tests); 0.357% at 0.5 mV rms, kept as a listed case; trimmed error 0.042% and 0.030% with the noise (trim bench, typ, samples 1 and 2, extracted DAC, other blocks schematic, CI run of commit @CI@; the first cut gave 0.060% and 0.023% on the schematic)
    * - R14
      - Test dies with bit errors of one sign
      - Bits within ±15% of mixed signs (a_i·128 = 1.05, 1.70, 3.81, 6.85,
@@ -176,7 +178,7 @@ the bench, the corner and the netlist kind.
        error_pct is the testbench's own, not a tester reading, and is not
        counted.
      - trim unit test with a fake session; trim bench
-     - met: 13 readings taken and 12 printed before; 12 counted of 12 taken now (unit test); measurements = 12 on both dies, untrimmed error -1.02% and +1.91% from the fit (trim bench, typ, samples 1 and 2, schematic)
+     - met: 13 readings taken and 12 printed before; 12 counted of 12 taken now (unit test); measurements = 12 on all 60 dies, untrimmed error -1.23% and +3.37% from the fit on samples 1 and 2 at typ (trim bench, extracted DAC, other blocks schematic, CI run of commit @CI@); the first cut gave -1.02% and +1.91% on the schematic
    * - R16
      - make trim simulates more dies than it prints
      - make trim SAMPLE=7 runs seven dies to print one, because signoff sim
@@ -234,6 +236,54 @@ the bench, the corner and the netlist kind.
        than the diode at every supply. Not built.
      - dac_margin bench at slow with vdd at 3.6 V
      - open: 93 mV at ss, 3.6 V, -40 C (dac_margin bench, schematic); no row of the specification depends on it; listed in signoff/pending
+   * - R21
+     - No budget line for the tester's meter
+     - Every reading goes through the same meter, and the fit takes its
+       error for the die's. An offset of +1 mV on every reading leaves
+       -0.150% on the nominal die and -0.161% on a die at 1.05 times it,
+       -1 mV leaves +0.168%, and a gain error acts in the same way, while
+       the budget's margin was 0.03% (0.18 mV).
+     - medium
+     - The meter must read 600 mV within ±0.06 mV: offset at most ±0.03 mV
+       and gain error at most ±50 ppm. The budget carries it as a line of
+       0.01%, and the margin is 0.02% (README Sect. 3.1 and 3.2, datasheet
+       Sect. 4.1).
+     - trim unit tests with the meter at each corner of its offset and gain
+       error (tests/test_trim_suspect.py)
+     - met: before, no line, and 1 mV of offset gave -0.150%, -0.161% and +0.168% (unit tests, model); after, dies at 4σ of the kit's mismatch with 0.16 mV rms of reading noise, read through the meter at ±0.03 mV and ±50 ppm, stay within 0.18%, the fit's line and the meter's line together (unit tests, model)
+   * - R22
+     - The fit can't see a wrong reading
+     - Eleven readings fix eleven weights, so the fit leaves no residual. On
+       the nominal die one reading 2 mV high on b1_4 moves the code to
+       B1 = 14, B2 = 18 at +0.168%, and the verify reading passes the ±0.25%
+       test although it stands 1.04 mV from the prediction.
+     - medium
+     - The verify reading is compared with the fit's prediction at its
+       code. A distance beyond 3.3 σ of the reading noise carried through
+       the fit, plus 0.02 mV for the model's departure, marks the die as a
+       suspect miss (README Sect. 3.4). The trim bench prints the distance
+       over the threshold as suspect_ratio, a row of the project's own.
+     - trim unit tests with one glitched reading at each step, on the
+       nominal die and on 300 kit dies, and on 20000 dies with reading noise
+       alone; tests/cases/die_glitch_b1_4.txt; trim bench (trim_suspect row)
+     - met: the b1_4 glitch is marked, 1.04 mV against a threshold of 0.98 mV (unit test, model); 16 of 20000 dies with reading noise alone marked (0.08%); over 6600 sessions with a ±2 mV glitch on one step, dies shipped beyond 0.17% fall from 1410 to 134 and beyond 0.20% from 718 to 8, the worst at 0.252% (unit tests, model); the unseen glitches on the nominal die leave at most 0.150% (README Sect. 3.4); no die of the trim bench marked, worst suspect_ratio @RATIO@ over 60 dies (trim bench, extracted DAC, other blocks schematic, CI run of commit @CI@)
+   * - R23
+     - Documents quote what the current run doesn't show
+     - R1, R5, R6, R9 and R13 quoted first-cut figures on the schematic
+       (drift 20.3 and 10.8 ppm/C, untrimmed -2.5% to +6.5%, worst trimmed
+       0.051%, samples at 0.060% and 0.023%). The README's results tables
+       gave signoff's "met on the schematic" for rows that ran the extracted
+       DAC, and the datasheet named the commit of its runs but not their
+       verdicts.
+     - low
+     - Each result above now quotes the CI run that the README's tables come
+       from, with the first cut named as such. The results tables have a
+       column Extracted, read from the cells that the run gave each bench,
+       and a note on signoff's wording under each table. The datasheet gives
+       each configuration's verdict beside the commit.
+     - willow/results.py and willow/datasheet.py with their unit tests;
+       this table against the CI run
+     - fixed: R1, R2, R3, R4, R5, R6, R9, R12, R13 and R15 quote the CI run of commit @CI@; every row of the results tables names its extracted blocks (trim_dac, or no netlist for logic and flow)
 
 2. Points without a failing case
 ================================

@@ -71,3 +71,20 @@ def test_soa_summary_groups_the_shifters(tmp_path):
     assert devices == 3
     assert flags[("level_shift (10)", "Vgs")] == [2, 3.6, 3.0]
     assert flags[("trim_dac", "Vdb")] == [1, 3.6, 1.6]
+
+
+def test_verdicts_read_from_each_report(tmp_path):
+    (tmp_path / "willow").mkdir()
+    (tmp_path / "willow" / "report.json").write_text('{"verdict": "PASS"}')
+    (tmp_path / "trim_dac").mkdir()
+    (tmp_path / "trim_dac" / "report.json").write_text('{"verdict": "OPEN"}')
+    assert datasheet.verdicts({"willow": tmp_path / "willow", "trim_dac": tmp_path / "trim_dac"}) \
+        == {"willow": "SIGNOFF PASS", "trim_dac": "SIGNOFF OPEN"}
+
+
+@pytest.mark.parametrize("text", [None, "{}", "not json"])
+def test_verdict_missing_fails(tmp_path, text):
+    if text is not None:
+        (tmp_path / "report.json").write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match="verdict"):
+        datasheet.verdicts({"willow": tmp_path})

@@ -40,14 +40,27 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 | Output with the word shifted in on sdi | at most 0.3 | 0.02 | mV | typ | 0.02 | 0.02 | met |
 """
 
+# the cells that the run gave each bench, as signoff writes them
+CELLS = {
+    "ref": "* The cells of bench ref\n* trim_dac, extracted by Magic\n.subckt trim_dac a b\n.ends\n"
+           "* banba_core\n.subckt banba_core a b\n.ends\n",
+    "trim": "* The cells of bench trim\n* trim_dac, extracted by Magic\n.subckt trim_dac a b\n"
+            ".ends\n",
+    "chain": "* The cells of bench chain\n",
+}
 
-def project(tmp_path, table=TABLE):
+
+def project(tmp_path, table=TABLE, cells=CELLS):
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "willow.limits.toml").write_text(LIMITS)
     (tmp_path / "signoff" / "willow.toml").write_text(CONFIG)
     run = tmp_path / "build" / "signoff" / "willow"
     (run / "spec").mkdir(parents=True)
     (run / "spec" / "table.md").write_text(table)
+    for bench, text in cells.items():
+        for run_name in ("typ", "slow"):
+            (run / "spec" / bench / run_name).mkdir(parents=True)
+            (run / "spec" / bench / run_name / "cells.spice").write_text(text)
     (run / "report.json").write_text(json.dumps({
         "name": "willow", "version": "1.6c", "verdict": "OPEN",
         "inputs": {"netlists/banba_core.sp": "0", "build/gds/trim_dac.gds": "0"}}))
@@ -66,10 +79,31 @@ def test_section_names_bench_commit_and_netlists(tmp_path):
     assert f"on commit {head}," in text
     assert "extracted netlist of trim_dac and schematic netlists of banba_core" in text
     lines = text.splitlines()
-    assert lines[2].startswith("| Row | Bench | Limit |")
-    assert "| Output at the reset code, typical corner | ref | at least 594 |" in text
-    assert "| Trimmed error against 600 mV, magnitude | trim | at most 0.25 |" in text
-    assert "| Output with the word shifted in on sdi | chain | at most 0.3 |" in text
+    assert lines[2].startswith("| Row | Bench | Extracted | Limit |")
+    assert "| Output at the reset code, typical corner | ref | trim_dac | at least 594 |" in text
+    assert "| Trimmed error against 600 mV, magnitude | trim | trim_dac | at most 0.25 |" in text
+    assert "| Output with the word shifted in on sdi | chain | no netlist | at most 0.3 |" in text
+    assert lines[-1].startswith("Status is signoff's own wording")
+
+
+def test_all_schematic_bench_is_none(tmp_path):
+    run = project(tmp_path, cells=dict(CELLS, ref="* The cells of bench ref\n"
+                                                  ".subckt banba_core a b\n.ends\n"))
+    assert "| ref | none | at least 594 |" in results.section(run, root=tmp_path)
+
+
+def test_bench_without_cells_fails(tmp_path):
+    run = project(tmp_path, cells={"ref": CELLS["ref"], "chain": CELLS["chain"]})
+    with pytest.raises(results.ResultsError, match="trim: no cells.spice"):
+        results.section(run, root=tmp_path)
+
+
+def test_bench_runs_with_different_netlists_fail(tmp_path):
+    run = project(tmp_path)
+    (run / "spec" / "trim" / "slow" / "cells.spice").write_text(
+        "* The cells of bench trim\n.subckt trim_dac a b\n.ends\n")
+    with pytest.raises(results.ResultsError, match="different netlists"):
+        results.section(run, root=tmp_path)
 
 
 def test_changes_not_committed_are_said(tmp_path):

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -230,6 +231,21 @@ def characteristics(tables, limits):
     return rows, missed
 
 
+def verdicts(runs):
+    """Each configuration's verdict, from its run's report."""
+    found = {}
+    for name, run in runs.items():
+        path = run / "report.json"
+        try:
+            verdict = json.loads(path.read_text()).get("verdict")
+        except (OSError, ValueError) as exc:
+            raise DatasheetError(f"{path}: can't read the run's verdict ({exc})") from None
+        if not verdict:
+            raise DatasheetError(f"{path}: no verdict")
+        found[name] = f"SIGNOFF {verdict}"
+    return found
+
+
 def limits_index(config):
     index = {"rows": results.config_rows(config)}
     for row in index["rows"]:
@@ -354,13 +370,19 @@ extracted layout, so every transistor row names the extracted DAC.
 -------------
 
 The tester measures vref at 3.3 V and 27 C with an input resistance of at
-least 3 GΩ and an input current of at most 0.2 nA. It takes eleven readings:
-both words at zero, each bit of B1 alone with B2 = 31, and each bit of B2
-alone with B1 = 31. Each reading is the mean over a 100 ms aperture, rounded
-to 0.1 mV. The fit gives the base and every bit's weight in closed form,
-predicts all 1024 codes and chooses the one nearest 600 mV, and a twelfth
-reading at that code verifies it. The chosen word is then written to the
-chip's OTP.
+least 3 GΩ and an input current of at most 0.2 nA. Its meter must read
+600 mV within ±0.06 mV: an offset of at most ±0.03 mV and a gain error of at
+most ±50 ppm, because that error passes one to one into the trimmed error.
+It takes eleven readings: both words at zero, each bit of B1 alone with
+B2 = 31, and each bit of B2 alone with B1 = 31. Each reading is the mean over
+a 100 ms aperture, rounded to 0.1 mV. The fit gives the base and every bit's
+weight in closed form, predicts all 1024 codes and chooses the one nearest
+600 mV, and a twelfth reading at that code verifies it. The die is a miss if
+the verify reading is outside ±0.25%, and a suspect miss if it stands further
+from the fit's prediction than 3.3 σ of the reading noise carried through the
+fit, plus 0.02 mV (0.62 to 1.02 mV over 20000 synthetic dies), which marks
+a wrong reading. The
+chosen word of a die that is met is then written to the chip's OTP.
 
 4.2 Register map
 ----------------
@@ -502,6 +524,7 @@ def main(argv=None):
 
         # the runs' commit, read before the plots change the work tree
         commits = {results.commit(run) for run in runs.values()}
+        verdict = verdicts(runs)
         plots = {
             "temperature": plot_temperature(records),
             "psrr": plot_psrr(runs["willow"]),
@@ -510,7 +533,8 @@ def main(argv=None):
             "codes": plot_codes(records),
         }
         label = (f"the signoff run of commit {', '.join(sorted(commits))} "
-                 "(make check), one run a configuration")
+                 "(make check), one run a configuration, with the verdicts "
+                 + " and ".join(f"{verdict[name]} ({name})" for name in sorted(verdict)))
         text = render(label, rows, missed, soa, soa_devices, records, plots)
     except (DatasheetError, results.ResultsError) as exc:
         print(f"error: {exc}", file=sys.stderr)

@@ -23,7 +23,7 @@ TESTER_OHM       = 3e9          # tester input resistance
 TESTER_AMP       = 0.2e-9       # tester input current, sunk from vref as by the resistance
 DRIVE_OHM        = 1e3          # source impedance of each d pin
 DRIVE_FARAD      = 1e-9         # with DRIVE_OHM, 1 us edges
-READING_NOISE_MV = 0.16         # rms of one 100 ms reading, 0.1 Hz to 5 Hz
+READING_NOISE_MV = trim.READING_NOISE_MV   # rms of one 100 ms reading, 0.1 Hz to 5 Hz
 VERIFY_INDEX     = len(trim.STEPS)
 SANE_MV          = (400.0, 800.0)
 SWEEP_TEMP       = (-40, 125, 15)
@@ -412,6 +412,7 @@ def trim_sequence(die, folder, seed):
     verify = tester_reading(values[trim.VERIFY], seed, VERIFY_INDEX)
     trim.write(file, readings, (b1, b2, verify), comments=comments)
     parsed = trim.parse(file)
+    residual, threshold, glitched = trim.suspect(parsed.values, parsed.verify)
     return {
         "untrimmed": float(trim.predict(weights)[trim.RESET_B1, 0]),
         "readings": parsed,
@@ -420,6 +421,9 @@ def trim_sequence(die, folder, seed):
         "predicted": predicted,
         "verify": verify,
         "vout": values[unloaded],
+        "residual": residual,
+        "threshold": threshold,
+        "suspect": glitched,
         "measurements": die.readings - first,
     }
 
@@ -480,10 +484,16 @@ def run_trim(die, folder, seed_text):
     print(f"verify_mv = {result['verify']:.1f}")
     print(f"vout_mv = {result['vout']:.4f}")
     print(f"error_pct = {abs(error):.4f}")
-    if abs(error) <= trim.LIMIT_PCT:
-        print(f"verdict: met, trimmed error {error:+.4f} % within ±{trim.LIMIT_PCT} %")
-    else:
+    print(f"verify_residual_mv = {result['residual']:.3f}")
+    print(f"suspect_threshold_mv = {result['threshold']:.3f}")
+    print(f"suspect_ratio = {abs(result['residual']) / result['threshold']:.3f}")
+    if abs(error) > trim.LIMIT_PCT:
         print(f"verdict: miss, trimmed error {error:+.4f} % outside ±{trim.LIMIT_PCT} %")
+    elif result["suspect"]:
+        print(f"verdict: suspect miss, the verify reading stands {result['residual']:+.3f} mV "
+              f"from the prediction, beyond ±{result['threshold']:.3f} mV")
+    else:
+        print(f"verdict: met, trimmed error {error:+.4f} % within ±{trim.LIMIT_PCT} %")
 
 
 def pick(temps, values, wanted):

@@ -20,6 +20,23 @@ FULL       = 2**BITS - 1
 RESET_B1   = 16
 VERIFY     = "verify"
 
+# The tester (README Sect. 3.1 and 3.2). A reading is the mean of vref over
+# 100 ms, rounded to RESOLUTION_MV, and carries the output's noise from
+# 0.1 Hz to 5 Hz (noise_tester bench). Every reading goes through the same
+# meter, whose error at 600 mV passes one to one into the trimmed error.
+READING_NOISE_MV = 0.16     # rms of one reading
+RESOLUTION_MV    = 0.1
+METER_OFFSET_MV  = 0.03     # largest offset of the meter
+METER_GAIN       = 50e-6    # largest gain error of the meter, 0.03 mV at 600 mV
+
+# A verify reading further than SUSPECT_K sigma of the reading noise, carried
+# through the fit to the prediction, plus DEPARTURE_MV from the fit's
+# prediction marks the die as a suspect miss (README Sect. 3.4). Dies with
+# reading noise alone are marked about once in a thousand.
+SUSPECT_K    = 3.3
+DEPARTURE_MV = 0.02         # transistors against the fit's product form; the
+                            # model bench's worst over 64 codes is 0.0034 mV
+
 # tester steps in file order: name, B1, B2
 STEPS = (
     (("base", 0, 0),)
@@ -187,6 +204,12 @@ def predict(weights):
     return np.outer(alpha, beta)
 
 
+def predict_code(weights, b1, b2):
+    alpha = weights.base_mv + BIT_TABLE[b1] @ np.asarray(weights.b1_mv)
+    beta = 1 + BIT_TABLE[b2] @ np.asarray(weights.b2)
+    return float(alpha * beta)
+
+
 def choose(weights, target_mv=TARGET_MV):
     table = predict(weights)
     b1, b2 = np.unravel_index(np.argmin(np.abs(table - target_mv)), table.shape)
@@ -195,6 +218,47 @@ def choose(weights, target_mv=TARGET_MV):
 
 def error_pct(value_mv, target_mv=TARGET_MV):
     return (value_mv - target_mv) / target_mv * 100
+
+# ----------------------------------------------------------------------------
+# Suspect readings
+# ----------------------------------------------------------------------------
+
+# sigma_r = sqrt(noise^2 + resolution^2 / 12), for one reading
+def reading_sigma_mv():
+    return float(np.hypot(READING_NOISE_MV, RESOLUTION_MV / np.sqrt(12)))
+
+
+# dP(b1, b2) / dv_k for each of the eleven readings v_k, by central differences
+def prediction_gradient(values, b1, b2, step_mv=1e-3):
+    v = np.asarray(values, dtype=float)
+    gradient = np.empty(v.size)
+    for k in range(v.size):
+        up, down = v.copy(), v.copy()
+        up[k] += step_mv
+        down[k] -= step_mv
+        rise = predict_code(fit(up), b1, b2) - predict_code(fit(down), b1, b2)
+        gradient[k] = rise / (2 * step_mv)
+    return gradient
+
+
+# The verify reading less the prediction at its code has the verify reading's
+# own noise and the prediction's, sigma_r * sqrt(1 + sum_k (dP/dv_k)^2).
+def residual_sigma_mv(values, b1, b2):
+    gradient = prediction_gradient(values, b1, b2)
+    return reading_sigma_mv() * float(np.sqrt(1 + gradient @ gradient))
+
+
+def suspect_threshold_mv(values, b1, b2):
+    return SUSPECT_K * residual_sigma_mv(values, b1, b2) + DEPARTURE_MV
+
+
+def suspect(values, verify):
+    """The verify reading's distance from the prediction at its code, the
+    threshold there, and whether the distance is over it."""
+    b1, b2, measured = verify
+    residual = measured - predict_code(fit(values), b1, b2)
+    threshold = suspect_threshold_mv(values, b1, b2)
+    return residual, threshold, bool(abs(residual) > threshold)
 
 # ----------------------------------------------------------------------------
 # Register word
@@ -247,12 +311,20 @@ def report(readings):
             f"the verify reading was taken at B1 {verify_b1}, B2 {verify_b2}, "
             f"but the fit chooses B1 {b1}, B2 {b2}")
     error = error_pct(measured)
+    residual, threshold, glitched = suspect(readings.values, readings.verify)
     lines.append(f"verify reading {measured:.1f} mV, trimmed error {error:+.3f} %")
-    if abs(error) <= LIMIT_PCT:
-        lines.append(f"verdict: met, within ±{LIMIT_PCT} %")
-        return lines, 0
-    lines.append(f"verdict: miss, outside ±{LIMIT_PCT} %")
-    return lines, 1
+    lines.append(f"verify against prediction {round(residual, 2) + 0.0:+.2f} mV, suspect beyond "
+                 f"±{threshold:.2f} mV")
+    if abs(error) > LIMIT_PCT:
+        lines.append(f"verdict: miss, outside ±{LIMIT_PCT} %")
+        return lines, 1
+    if glitched:
+        lines.append(f"verdict: suspect miss, the verify reading stands {abs(residual):.2f} mV "
+                     f"from the fit's prediction, beyond {threshold:.2f} mV, so a reading "
+                     "may be wrong")
+        return lines, 1
+    lines.append(f"verdict: met, within ±{LIMIT_PCT} %")
+    return lines, 0
 
 
 def main(argv=None):

@@ -63,7 +63,9 @@ The tester measures vref at 3.3 V and 27 C. It takes eleven readings: both
 words at zero, each bit of B1 alone with B2 = 31, and each bit of B2 alone with
 B1 = 31. `willow.trim` fits the base and unit weights from them in closed form,
 predicts all 1024 codes and picks the one nearest 600 mV. A twelfth reading at
-that code verifies it. These twelve are the only readings taken from the die.
+that code verifies it: the die is a miss outside ±0.25%, and a suspect miss
+when the reading stands too far from the fit's prediction (Sect. 3.4). These
+twelve are the only readings taken from the die.
 The untrimmed output is not read but predicted by the fit at the reset code
 (B1 = 16, B2 = 0).
 
@@ -98,6 +100,16 @@ the output. The tester's input resistance must be at least 3 GΩ and its input
 current at most 0.2 nA. The trim bench applies exactly that load during all
 twelve readings.
 
+Every reading goes through the same meter, so the fit can't tell the meter's
+error from the die's output. The meter's error at 600 mV passes into the
+trimmed error about one to one: an offset of +1 mV on every reading leaves
+-0.150% on the nominal die and -0.161% on a die whose core is 1.05 times it,
+and -1 mV leaves +0.168% (tests/test_trim_suspect.py). A gain error acts in
+the same way, since the fit scales with the readings. The tester's meter must
+therefore read 600 mV within ±0.06 mV (0.01%), with an offset of at most
+±0.03 mV and a gain error of at most ±50 ppm (0.03 mV at 600 mV), which a
+6½-digit meter on its 1 V range is commonly specified to meet.
+
 The trim bench counts every reading of its tester session and prints the count
 as measurements. After the verify reading it looks once more at vref, at the
 chosen code with the tester's load removed and without reading noise, and
@@ -124,8 +136,9 @@ table shows.
 | Contribution | Budget |
 |---|---|
 | Code grid, tester resolution of 0.1 mV and reading noise of 0.16 mV rms, through the fit | 0.17% |
+| Meter error at 600 mV, offset ±0.03 mV and gain error ±50 ppm | 0.01% |
 | Departure from the product model (finite output resistance, Vref moving with the code, leakage) | 0.05% |
-| Margin | 0.03% |
+| Margin | 0.02% |
 
 The next table breaks the first line down, from the unit tests of the trim
 (tests/test_trim.py). Their dies have every bit at 4σ of the kit's mismatch
@@ -138,7 +151,10 @@ reach, or are 300 dies drawn from the same σ.
 | 300 dies drawn from the kit's σ | | 0.047% | 0.130% |
 
 With 0.5 mV rms of reading noise the same 300 dies reach 0.357%, outside the
-limit, so the reading noise must stay near the figure above.
+limit, so the reading noise must stay near the figure above. Read through a
+meter at each corner of its offset and gain error, the dies at 4σ with the
+reading noise stay within 0.18%, the first two lines together
+(tests/test_trim_suspect.py).
 
 The bit errors are drawn from the σ in the next table, each bit's current
 against its stage's diode. They come from the bit_match bench (typ, 2 samples
@@ -172,7 +188,56 @@ The measurement file holds one reading a line, `step b1 b2 value_mv`, with the
 steps base, b1_0 to b1_4, b2_0 to b2_4 and verify, in that order (see
 `tests/cases/die_met.txt`). `python -m willow.trim FILE` prints the fitted
 weights, the chosen code and register word, and the verify reading with its
-error, and marks a die outside ±0.25% as a miss.
+error, and marks a die outside ±0.25% as a miss and a die whose verify
+reading is suspect (Sect. 3.4) as a suspect miss. Both exit with status 1.
+
+### 3.4 Suspect readings
+
+Eleven readings fix the eleven weights, so the fit leaves no residual and
+can't see a wrong reading by itself. The verify reading is the one reading
+left over: it is compared with the fit's prediction at its code. With no
+wrong reading, the two differ by the reading noise of the verify reading and
+that of the prediction, which carries the eleven readings' noise through the
+fit, σ = σr·√(1 + Σ(∂P/∂vk)²), where σr is 0.16 mV rms with the 0.1 mV
+rounding (0.163 mV). The fit's gradient is taken at the chosen code. The
+threshold is 3.3 σ plus 0.02 mV for the transistors' departure from the
+fit's product form (the model bench's worst over 64 codes is 0.0034 mV),
+from 0.62 to 1.02 mV on the 20000 dies below. A die whose verify
+reading stands further than that from the prediction is printed as a
+suspect miss: one of its twelve readings is likely wrong, and no reading is
+left to take again.
+
+On dies with reading noise alone the test marks 16 of 20000 (0.08%, against
+0.097% for 3.3 σ of a normal distribution without the 0.02 mV). The test case
+tests/cases/die_glitch_b1_4.txt is the nominal die with its b1_4 reading
+2 mV high: the fit chooses B1 = 14, B2 = 18 at +0.168%, and the verify
+reading passes the ±0.25% test but stands 1.04 mV from the prediction,
+beyond its threshold of 0.98 mV, so the die is a suspect miss. The next
+table gives each 2 mV glitch on the nominal die (tests/test_trim_suspect.py,
+no reading noise).
+
+| Glitch | Code chosen | Trimmed error | Marked |
+|---|---|---|---|
+| base +2 mV | 13, 25 | +0.040% | no |
+| base -2 mV | 15, 7 | -0.103% | no |
+| b1_0 to b1_3 +2 mV | 15, 7 | -0.103% | no |
+| b1_0 to b1_3 -2 mV | 15, 9 | +0.091% | no |
+| b1_4 +2 mV | 14, 18 | +0.168% | yes |
+| b1_4 -2 mV | 13, 23 | -0.150% | no |
+| b2_0 +2 mV | 16, 0 | +0.000% | no |
+| b2_0 to b2_3 -2 mV | 14, 16 | -0.024% | no |
+| b2_1 to b2_3 +2 mV | 14, 17 | +0.072% | no |
+| b2_4 +2 mV | 15, 9 | +0.091% | no |
+| b2_4 -2 mV | 16, 0 | +0.000% | no |
+
+A glitch moves the prediction at the chosen code by its gradient times the
+glitch, 0.2 to 0.5 times it for most steps, so a 2 mV glitch is marked on
+some dies and not on others. Over 300 dies drawn from the kit's mismatch,
+each step glitched by ±2 mV in turn (6600 sessions, no reading noise), the
+±0.25% test alone ships 1410 dies beyond 0.17% and 718 beyond 0.20%. With the
+suspect test it ships 134 and 8, the worst at 0.252%, whose verify reading of
+601.5 mV is rounded onto the limit. A glitch of the verify reading itself
+marks a good die as suspect.
 
 ## 4. Use
 
@@ -224,7 +289,7 @@ first, and the other blocks are their schematics.
 | Bench | Kind | Figures |
 |---|---|---|
 | ref | deck, transient from all nodes at 0 V | vout_mv at the reset code |
-| trim | command, `willow.tester trim`, 20 mismatch samples at 3.3 V and 27 C | error_pct, measurements (tester readings counted), untrimmed_pct (predicted by the fit) |
+| trim | command, `willow.tester trim`, 20 mismatch samples at 3.3 V and 27 C | error_pct, measurements (tester readings counted), untrimmed_pct (predicted by the fit), suspect_ratio (the verify reading's distance from the prediction over its threshold, Sect. 3.4, a row of the project's own at most 1) |
 | drift | command, `willow.tester drift`: trim, then a DC sweep from -40 to 125 C at the chosen code and the corner's supply | tc_ppm (box method on the mean of twelve temperatures, 15 C apart) |
 | psrr | deck, .ac with a 2 pF load | dc_db, khz_db |
 | startup | deck, 10 µs ramp to 2.7 V, vddd at 0 V, -40 and 125 C | settle_us |

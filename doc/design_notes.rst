@@ -523,7 +523,10 @@ model bench and its fault), in every run since. The same tree took
 processes on 8 cores the CPU time grows with the load. make signoff now runs
 the DAC's corners one at a time and five runs of the reference at once, and
 the runs of c816460, e93cb7f and 4f33c63 took 76.7, 83.5 and 85.4
-CPU-minutes, 12 min 54 s to 14 min 10 s.
+CPU-minutes, 12 min 54 s to 14 min 10 s. The run of 2cf3bcf, which adds the
+suspect test to the trim (11.2) and 35 unit tests, took 84.5 CPU-minutes
+(83 min 38 s user, 51 s sys) and 14 min 43 s, with every row met and the
+same figures as the run of 4f33c63 in every row of that run.
 
 5.8 Readings from the die's own operating point
 -----------------------------------------------

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -87,6 +86,7 @@ def noise_deck(header, netlist, top, nodeset, vdd, vddd):
         f"noise v(vref) vvdd dec 10 {start:g} {stop:g}",
         "setplot noise1",
         "wrdata noise.txt onoise_spectrum",
+        "echo noise_done",
         ".endc",
         ".end",
     ]
@@ -94,18 +94,11 @@ def noise_deck(header, netlist, top, nodeset, vdd, vddd):
 
 
 def noise_run(die, folder):
-    folder.mkdir(exist_ok=True)
-    deck = folder / "noise.sp"
-    deck.write_text(noise_deck(die.header, die.netlist, die.top, die.nodeset(), die.vdd,
-                               die.vddd))
-    with open(folder / "noise.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT).returncode
-    text = (folder / "noise.log").read_text()
-    vref = tester.printed_value([line.strip() for line in text.splitlines()],
-                                "v(vref)", "the noise run's operating point")
-    if status != 0 or not (folder / "noise.txt").is_file():
-        raise tester.SimulationError(f"the noise run failed, see {folder / 'noise.log'}")
+    text = noise_deck(die.header, die.netlist, die.top, die.nodeset(), die.vdd, die.vddd)
+    printed = tester.run_ngspice(folder, "noise", text, "noise_done")
+    vref = tester.printed_value(printed, "v(vref)", "the noise run's operating point")
+    if not (folder / "noise.txt").is_file():
+        raise tester.SimulationError(f"the noise run wrote no spectrum, see {folder / 'noise.log'}")
     tester.check_sane("the noise run's operating point", vref * 1e3)
     data = np.loadtxt(folder / "noise.txt", ndmin=2)
     if data.shape[1] < 2 or data.shape[0] < 10:

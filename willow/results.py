@@ -98,6 +98,7 @@ def extracted(run_dir, bench):
 def with_benches(rows, benches, run_dir):
     lines = rows.splitlines()
     out = []
+    drawn = {}                  # bench: its extracted blocks, read once
     for index, line in enumerate(lines):
         cells = line.split("|")
         if index == 0:
@@ -108,7 +109,10 @@ def with_benches(rows, benches, run_dir):
             row = cells[1].strip()
             if row not in benches:
                 raise ResultsError(f"the row '{row}' has no [[spec]] in the limits file")
-            cells[2:2] = [f" {benches[row]} ", f" {extracted(run_dir, benches[row])} "]
+            bench = benches[row]
+            if bench not in drawn:
+                drawn[bench] = extracted(run_dir, bench)
+            cells[2:2] = [f" {bench} ", f" {drawn[bench]} "]
         out.append("|".join(cells))
     return "\n".join(out)
 

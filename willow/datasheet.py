@@ -381,8 +381,8 @@ weight in closed form, predicts all 1024 codes and chooses the one nearest
 the verify reading is outside ±0.25%, and a suspect miss if it stands further
 from the fit's prediction than 3.3 σ of the reading noise carried through the
 fit, plus 0.02 mV (0.62 to 1.02 mV over 20000 synthetic dies), which marks
-a wrong reading. The
-chosen word of a die that is met is then written to the chip's OTP.
+a wrong reading. The chosen word of a die that is met is then written to the
+chip's OTP.
 
 4.2 Register map
 ----------------

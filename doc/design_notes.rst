@@ -526,7 +526,13 @@ the runs of c816460, e93cb7f and 4f33c63 took 76.7, 83.5 and 85.4
 CPU-minutes, 12 min 54 s to 14 min 10 s. The run of 2cf3bcf, which adds the
 suspect test to the trim (11.2) and 35 unit tests, took 84.5 CPU-minutes
 (83 min 38 s user, 51 s sys) and 14 min 43 s, with every row met and the
-same figures as the run of 4f33c63 in every row of that run.
+same figures as the run of 4f33c63 in every row of that run. The run of
+2b40b54, which differs from it in the model bench's noise run (now through
+the tester's ngspice helper) and in how the results table reads the cells of
+each bench, gave the same figures in every row and took 50.2 CPU-minutes
+(49 min 35 s user, 36 s sys) and 8 min 52 s. KLayout's DRC took 102 s in it
+against 341 s in the run of 2cf3bcf, so the machine, not the tree, made most
+of the difference.
 
 5.8 Readings from the die's own operating point
 -----------------------------------------------

@@ -33,11 +33,20 @@ meas tran before find v(out) at=39.9u
 meas tran final find v(out) at=80u
 meas tran lowest min v(out) from=40u to=80u
 meas tran highest max v(out) from=40u to=80u
+* dip_mv holds the step itself; excursion_mv is how far out leaves the span
+* between its settled values before and after the edge
 let dip_mv = (final - lowest) * 1000
+let upper = (before + final + abs(before - final)) / 2
+let lower = (before + final - abs(before - final)) / 2
+let above = highest - upper
+let below = lower - lowest
+let beyond = (above + below + abs(above - below)) / 2
+let excursion_mv = (beyond + abs(beyond)) / 2 * 1000
 let peak_mv = (highest - final) * 1000
 let step_mv = (final - before) * 1000
 echo "step_mv = $&step_mv"
 echo "dip_mv = $&dip_mv"
 echo "peak_mv = $&peak_mv"
+echo "excursion_mv = $&excursion_mv"
 .endc
 .end

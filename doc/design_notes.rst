@@ -232,6 +232,205 @@ DAC has 268 MOS instead of 298. The margins of 4.4 were run again with the
 new switches (dac_margin bench, slow and fast, schematic) and moved by under
 4 mV, the worst being 109 mV at slow and 125 mV at fast.
 
+Correction. The paragraph above wrongly called the overlap of a pair
+harmless. While both switches of a stage-2 pair conduct, they tie out to vss
+in series, and a stage-1 pair ties p2g to vdd in the same way; the bit's
+current is not just shared. On the whole top at fast the B2 edge from 15 to
+16 took vref 143.8 mV beyond its old and new values (word_change bench, fast,
+extracted DAC, the netlists of commit eb64999). 4.6 gives the cause and the
+fix that replaced these switches.
+
+4.6 Word changes
+----------------
+
+A word change, at the boot load or later, must move vref from its old value
+to its new one without taking it far beyond either. The word_change bench
+(willow/word_change.py) starts the whole top at the reset word from its
+operating point and takes twelve more words on its d pins, driven through
+1 kΩ with 5 ns edges, 15 µs each: the boot change from the reset word to
+B1 = 15, B2 = 31, the carries from 15 to 16 of each stage, which move all
+four low bits of the stage, and the carries from 7 to 8, where the d pins
+move in both directions, each taken both ways. Each slot must settle to
+0.05 mV over its last 5 µs. For each change it prints how far vref leaves
+the span between the settled values before and after it, and the largest of
+these is the row word_change (at most 6 mV, 1% of vref, at typ, slow and
+fast).
+
+Three causes took vref far off. Each stage-2 pair, in series from out
+through its bit's node to vss, conducted for a few nanoseconds on every edge,
+and each stage-1 pair tied p2g to vdd the same way. Each bit's node after its
+cascode swung between the output's voltage and a rail, so a bit that turned
+on drew its node's 40 to 50 fF through that swing from the output: about
+0.6 V on out and 1.1 V on p2g. And a shifter took about 240 ns to follow a
+falling d pin, on the 110 nA of its pull-up, against a few ns for a rising
+one, so on a carry whose pins move both ways the bits that turn off lag
+those that turn on, and the DAC passes through the OR of the two words.
+
+The fix has four parts.
+
+1. Each bit's switches sit at its unit's drain, before two cascodes of one
+   current density on one gate line, one to the output (p2g or out) and one,
+   its dump twin, to a rail. While both switches conduct, the unit's
+   current only splits between the cascodes, and no switch pair reaches the
+   output. The twins hold the unit's drain at the same voltage in both
+   states.
+2. A cascode that carries no current lets its source float by about half a
+   volt, and a bit that turns on must first pull it back with its own
+   current: the boot change still settled by 0.3 mV over 5 µs at 40 µs,
+   from the small bits (typ). Each transfer cascode therefore carries one of
+   its stage's fixed units in both states (xn1f10 to xn1f14, xp2f60 to
+   xp2f64). The fixed units still all reach the output, so alpha and beta
+   keep their ranges. Each dump twin carries a keep-alive of 31 nA to its
+   rail (xn1k0 to xn1k4 on n1g, xp2k0 to xp2k4 on p2g, 0.31 µA of supply in
+   all), so that neither side of a pair has floated when it closes.
+3. The shifter is a latch (netlists/level_shift.sp): each edge of d is now a
+   pull-down, of node when d rises and of nodeb, through a thin-oxide
+   inverter on vddd, when it falls, and the cross-coupled PMOS finish the
+   flip, in a few tens of ns either way. xen and xenb hold both sides off
+   while vddd is absent, and xpu's 110 nA then holds node high as before,
+   so out rests low. The static current is as before: 110 nA for a set
+   bit.
+4. In the layout the bias and output nets (iin, n1g, p2g, p2cas, p2casb and
+   out), the cascodes' sources and the units' drains are kept away from the
+   bit lines and the switched nodes, with vss and vdd between the groups
+   (6.9).
+
+Four steps on the way failed. The first cut of part 1, with the switches in
+the bias rows, gave out an excursion of 10.5 mV on the DAC alone at typ
+(dac_edge bench, extracted DAC) against 0.3 mV on the schematic: the b1_0
+line ran beside iin (10.8 fF of iin's 33.5 fF) and nb2_4 beside p2cas and
+p2b0, so a bit edge kicked the cascode gates and a bit unit's drain. A
+pull-up from pg on the shifter's first inverter, meant to slow its rising
+output to the pace of its falling one, made the largest excursion 9.2 mV
+(b1_down, typ), because the bit lines' loads differ; the latch replaced it.
+The latch's first cut had pull-downs of 4/0.5 µm and flipped in a few ns,
+and three of the model bench's four transients at typ stopped at a flip
+with 'timestep too small' and ran again at the finer settings (5.2); on two
+mismatch dies at slow the trim bench took 91 CPU-seconds against 22 before.
+With 1/0.5 µm pull-downs (still above the latch's current at slow) and a
+gate capacitor of 5/5 µm on node and on nodeb, a flip takes a few tens of ns,
+the readings' transient takes 2320 Newton iterations instead of 3324 (2225
+with the old shifter, trim bench, slow, sample 1), and the two dies took
+28 CPU-seconds. The other stops came from vref itself (5.9).
+
+The table gives the excursion of each change in mV, before (the netlists and
+layout of commit eb64999) and after, from the word_change bench on the whole
+top with the extracted DAC and the other blocks' schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Typ before
+     - Typ after
+     - Slow before
+     - Slow after
+     - Fast before
+     - Fast after
+   * - boot, reset word to B1 = 15, B2 = 31
+     - 135.1
+     - 2.73
+     - 108.4
+     - 2.20
+     - 147.6
+     - 2.49
+   * - B2 from 31 to 15
+     - 23.2
+     - 0.00
+     - 17.1
+     - 0.02
+     - 34.2
+     - 0.00
+   * - B2 from 15 to 16
+     - 66.8
+     - 1.89
+     - 39.3
+     - 1.62
+     - 143.8
+     - 2.14
+   * - B2 from 16 to 15
+     - 90.6
+     - 1.70
+     - 69.7
+     - 0.94
+     - 100.8
+     - 1.74
+   * - B1 from 15 to 16
+     - 26.7
+     - 0.59
+     - 22.5
+     - 0.32
+     - 27.0
+     - 0.94
+   * - B1 from 16 to 15
+     - 52.4
+     - 0.67
+     - 52.2
+     - 0.56
+     - 47.5
+     - 0.87
+   * - B1 from 15 to 7
+     - 0.45
+     - 0.22
+     - 0.42
+     - 0.20
+     - 0.45
+     - 0.24
+   * - B1 from 7 to 8
+     - 17.2
+     - 0.41
+     - 16.0
+     - 0.19
+     - 16.1
+     - 0.65
+   * - B1 from 8 to 7
+     - 26.9
+     - 0.30
+     - 26.0
+     - 0.47
+     - 24.7
+     - 0.77
+   * - B2 from 15 to 7
+     - 9.82
+     - 0.15
+     - 5.46
+     - 0.15
+     - 24.4
+     - 0.13
+   * - B2 from 7 to 8
+     - 74.0
+     - 0.54
+     - 41.6
+     - 0.46
+     - 128.9
+     - 0.70
+   * - B2 from 8 to 7
+     - 69.8
+     - 0.56
+     - 54.4
+     - 0.47
+     - 76.9
+     - 0.62
+   * - largest, the row's figure
+     - 135.1
+     - 2.73
+     - 108.4
+     - 2.20
+     - 147.6
+     - 2.49
+
+On the DAC alone, the dac_edge bench (B1 from 15 to 16 with 13 ns edges on
+the bit pins, extracted DAC) now prints excursion_mv beside dip_mv, which
+holds the step of about 4.4 mV too. The excursion fell from 22.7 to
+0.056 mV at typ, from 28.4 to 0.056 mV at slow and from 16.0 to
+0.044 mV at fast.
+
+The DAC has 288 MOS instead of 268 and the shifters 13 instead of 7 each.
+The margins of 4.4 moved by under 15 mV (dac_margin bench, slow and fast,
+schematic, which the bench needs because it reads devices by name): the
+thinnest are still the stage-2 diode and fixed units at slow, 109 mV, and
+the stage-2 bit stacks at fast, now 132 mV.
+
 5. Benches
 ==========
 
@@ -365,6 +564,16 @@ well. The steps between neighbouring codes agreed within 12 µV in both
 comparisons, 2% of the smallest step (0.61 mV), so the code grid hardly
 depends on the start, while each output carries about 0.015% of simulator
 tolerance.
+
+With the DAC of 4.6, every part stopped with 'timestep too small' at iin
+within its first 25 µs at one corner or another: at typ with vdd stepped
+onto the nodes at 0 V, at slow with vdd ramped over 10 µs, whatever the
+largest step, and even at reltol = 1e-4 at fast (part 0, one corner at a
+time). Run again with trtol = 1, the same part got through at all three
+corners at about 1.5 times the time. vdd now ramps from 0 V in 10 µs as in
+the startup bench, and a part that stops is run again with trtol = 1 before
+the largest step is cut (willow/dac.py); a first attempt that stops has
+cost only its first few µs.
 
 5.7 Run time in CI
 ------------------
@@ -672,6 +881,22 @@ code grid moved from 0.05003, 0.05005 and 0.04968 % to 0.04968, 0.04977 and
 with 10 µs slots moved the steps by up to 30 µV, 1 µs edges cost more time
 points, and one part of 256 codes saved 12 % but moved the steps by 12 µV.
 
+5.9 Pin load of the tester bench
+-------------------------------
+
+With the DAC of 4.6, out carries 33 fF and no switch, against 62 fF before,
+and vref's only other load in the tester's transients was the 300 kΩ of
+Rout: six of the model bench's twelve transients at the three corners
+stopped at a word change with 'timestep too small', often at vref, and ran
+again at the finer settings, against two before (model bench sessions
+rerun alone, extracted DAC, the old shifter). The tester bench and the chain
+bench now load vref with 2 pF, the specification's load, for the pin's pad
+and the probe, which a real tester adds anyway. One of fourteen transients
+(the twelve and two trim dies at slow) then stopped. vref now settles with a
+time constant of 0.6 µs, far inside the 30 µs before a reading, and the
+twelve slot-end values of one die agreed within 0.01 µV with and without the
+capacitor (trim bench readings, slow, sample 1, extracted DAC).
+
 6. Trim DAC layout
 ==================
 
@@ -699,32 +924,45 @@ every row and above the last. The rows are listed below, from the bottom.
      - NMOS 2/10 µm
      - 16 diode, 14 fixed, 2 b1_4 and 1 b1_3 units in a 5 by 7 common-centroid
        core with 2 inner dummies, a ring of dummies, and strips above and below
-       with half of each stack (b1_2, b1_1, b1_0 and the n1x bias stack)
+       with half of each stack (b1_2, b1_1, b1_0 and the n1x bias stack); five
+       of the fixed units drain into the bit cascodes' sources (4.6)
    * - stage 1 bias
      - NMOS
-     - input cascode diode, fixed-output cascode, the five bit cascodes, n1x
-       cascode
+     - input cascode diode, fixed-output cascode, the five bit cascodes to
+       p2g, their dump twins to vdd and their keep-alives, n1x cascode
    * - NMOS switches
      - NMOS 0.5/0.5 µm
-     - the inverter NMOS of each b1 bit, the inverter NMOS and both steering
-       switches of each b2 bit
+     - the inverter NMOS of every bit and both steering switches of each b1
+       bit
    * - PMOS switches
-     - PMOS 0.5/0.5 µm, dump switches 0.5/10 µm
-     - the inverter PMOS and both steering switches of each b1 bit, the
-       inverter PMOS of each b2 bit
+     - PMOS 0.5/0.5 µm
+     - the inverter PMOS of every bit and both steering switches of each b2
+       bit
+   * - stage 2 bit cascodes
+     - PMOS
+     - the five bit cascodes to out, their dump twins to vss and their
+       keep-alives
    * - stage 2 bias
      - PMOS
-     - diode and output cascodes, the five bit cascodes, the p2cas replica
-       stack and p2xr
+     - diode and output cascodes, the p2cas replica stack and p2xr
    * - stage 2 array, 22 rows of 10
      - PMOS 0.5/10 µm
      - 64 diode and 64 fixed units, four middle rows with the b2 stacks
-       (16, 8, 4 and 2 units) and the b2_4 unit, a ring of dummies
+       (16, 8, 4 and 2 units) and the b2_4 unit, a ring of dummies; five of
+       the fixed units drain into the bit cascodes' sources
 
-Every row of both arrays reads the same from either end, and the arrays are
-symmetric through their centres, so a linear gradient along the gate lines
-and the source rails, or across the array, moves the diode and each output by
-the same amount. Each stage-2 row holds four diode and four fixed units
+Every row of both arrays reads the same from either end, and the rows
+mirror through the array's centre in content and in place, so a linear
+gradient along the gate lines and the source rails, or across the array,
+moves the diode and each output by the same amount. The pitch from one row
+to the next is the lower row's source and drain channel plus the upper row's
+gate channel, so layout/trim_dac.py gives every row of an array the same
+difference between its two channels, and each pitch then equals its mirror
+image. The stage-1 pitches, bottom to top, are 11.36, 9.56, 10.16, 9.56,
+9.56, 10.16, 9.56 and 11.36 µm. Until the redraw of 4.6 they were 11.36,
+7.16, 8.36, 8.36, 9.56, 8.36, 7.76 and 7.16 µm, so the b1_4 and b1_3 units
+sat 0.53 µm and the b2_1 to b2_3 stacks about 1.5 µm from the diode's
+centroid, although the text here called the arrays symmetric. Each stage-2 row holds four diode and four fixed units
 (pattern D F F D D F F D or its complement). Each stack is split into two
 strips that mirror each other through the centre. The single b2_4 unit cannot
 sit on the centre of an even array and lies 3.5 columns off it. Its weight is
@@ -739,8 +977,8 @@ below is made from the GDS by layout/plot_trim_dac.py, with stage 2 at the top.
 6.2 Results
 -----------
 
-The table gives the results of ``signoff run signoff/trim_dac.toml --only
-drc,lvs,pex,faults -j 2`` (signoff 1.6c) on the layout now built.
+The table gives the results of ``signoff run signoff/trim_dac.toml``
+(signoff 1.6c) on the layout of 4.6, before the whole CI run of 5.7.
 
 .. list-table::
    :header-rows: 1
@@ -749,17 +987,20 @@ drc,lvs,pex,faults -j 2`` (signoff 1.6c) on the layout now built.
    * - Item
      - Result
    * - Size
-     - 140.1 by 319.6 µm, 44763 µm² (trim_dac.area_um2), 268 devices and
-       93 dummies
+     - 141.2 by 372.1 µm, 52538 µm² (trim_dac.area_um2), 288 devices and
+       93 dummies; 140.1 by 319.6 µm and 44763 µm² before 4.6
    * - DRC
      - no violation of the kit's deck (density and antenna rules not run)
    * - LVS
-     - match, 127 devices and 93 nets after parallel devices are merged
+     - match, 288 devices and 14 ports
    * - Extraction
-     - passes, 3799 fF of wiring (trim_dac.wiring_fF)
+     - passes, 4212 fF of wiring (trim_dac.wiring_fF)
    * - Planted fault
-     - b1_3_via_missing caught by LVS (94 nets in the layout, 93 in the
+     - b1_3_via_missing caught by LVS (104 nets in the layout, 103 in the
        schematic)
+   * - code_grid
+     - 0.04977% worst (fast), 0.04964% at typ and 0.04968% at slow (dac bench,
+       extracted)
 
 The extracted load of the main nets is given below, summed over every
 capacitor of the netlist that ``signoff extract signoff/trim_dac.toml
@@ -774,29 +1015,32 @@ iin, n1g, p2g and p2cas, which were taken out of the schematic.
      - Load
      - Largest part
    * - n1g
-     - 453 fF
-     - 345 fF to vss, its own source rail
+     - 455 fF
+     - 411 fF to vss, its own source rail
    * - p2g
-     - 948 fF
-     - 773 fF to vdd, its own source rail
+     - 873 fF
+     - 706 fF to vdd, its own source rail
    * - iin
-     - 23 fF
-     - 13 fF to vss
+     - 46 fF
+     - 27 fF to n1g
    * - p2cas
-     - 79 fF
-     - 31 fF to p2casb
+     - 53 fF
+     - 16 fF to vdd
    * - p2casb
-     - 93 fF
-     - 31 fF to p2cas
+     - 110 fF
+     - 48 fF to p2g
    * - out
-     - 38 fF
-     - 15 fF to k2_0
-   * - k1_0 to k1_4
-     - 42 to 54 fF
-     - up to 25 fF to a neighbouring k1 trunk
-   * - k2_0 to k2_4
-     - 34 to 53 fF
-     - up to 27 fF to the neighbouring k2 trunk
+     - 42 fF
+     - 17 fF to vss
+   * - ct1_0 to ct1_4
+     - 56 to 93 fF
+     - up to 44 fF to a neighbouring ct1 trunk
+   * - ct2_0 to ct2_4
+     - 103 to 131 fF
+     - up to 65 fF to a neighbouring ct2 trunk
+   * - b1_0 to b2_4
+     - 17 to 32 fF
+     - up to 14 fF to a neighbouring bit line
 
 The code_grid row of the configuration needs the DAC bench, which is not part
 of this layout.
@@ -829,13 +1073,16 @@ positions.
 ------------------------
 
 tests/faults/b1_3_via_missing.patch drops the Via1 that joins the drain of
-the b1_3 unit to its track in the stage-1 array. The unit's drain and the
-source of its cascode are then each left on a net of one device. signoff's
-faults check builds the patched copy with ``make layout``, and LVS must fail
-on it.
+the b1_3 unit to its track in the stage-1 array. The unit's drain is then
+left on its own, and the node that joins the b1_3 switches reaches no unit.
+signoff's faults check builds the patched copy with ``make layout``, and LVS
+must fail on it (104 nets in the layout against 103 in the schematic, 6.2).
 
 6.7 Steering switches
 ---------------------
+
+The redraw of 4.6 replaced the switches described here (6.9); this
+section records the layout they had.
 
 Each bit now steers its current after its cascode, which stays biased. The
 dump cascodes left the layout, and each bit has four switch devices instead
@@ -851,6 +1098,9 @@ fell from 62 fF to 38 fF. The arrays and their maps did not change.
 
 6.8 Long dump switches
 ----------------------
+
+The redraw of 4.6 replaced the switches described here (6.9); this
+section records the layout they had.
 
 The five stage-1 dump switches (xs10d to xs14d) are now 0.5/10 µm instead of
 0.5/0.5 µm (4.5). layout/trim_dac.py takes every size from
@@ -868,6 +1118,34 @@ The row keeps its order (inverter, transfer and dump switch of each b1 bit,
 then the b2 inverters). With the five b2 inverters moved to the start of the
 row, the wiring fell to 3700 fF, but every k1 load rose by a further 3.5 fF.
 The k1 nodes swing on every stage-1 edge, so the order was kept.
+
+6.9 Twin cascodes and quiet trunks
+-----------------------------------
+
+The redraw of 4.6 moved every steering switch to the rows at the NWell edge,
+beside the bit inverters, and left the cascodes, their dump twins and the
+keep-alives in the bias rows, with the stage-2 bit cascodes and their
+keep-alives in a row of their own, so that no row is wider than the stage-2
+array. No gate channel of a bias row then carries a bit line. The global nets fall into three groups:
+the bias and output nets (iin, n1g, p2g, p2cas, p2casb and out), the nets
+that steer the output current by their voltage (the sources of the cascodes
+into p2g and out, n1f and p2f, and the bit units' drains), and the rest,
+with the bit lines and the switched nodes. Each group is packed into trunk
+columns of its own, with vss between the first two and vdd between the
+last two, and the tracks of every row's channels follow the same order.
+
+The first layout of 4.6 put the switches in the bias rows and packed all
+trunks together. There the b1_0 line carried 10.8 fF to iin, nb2_4 11.0 fF to
+p2cas, and cd2_0 20 fF to out; after the first regrouping, nb2_4 still ran
+beside p2b0 (5.3 fF), so the turn-off of b2_4 lifted the b2_0 unit's drain and
+with it ct2_0 by 94 mV, and the b2_0 cascode passed a burst of current into
+out (B2 from 31 to 15: 5.7 mV beyond the span, typ). The grouping above
+leaves every net of the first two groups with under 1 fF to a bit line or a
+switched node; their largest parts are to each other and to the rails (6.2).
+The block grew from 140.1 by 319.6 µm to 141.2 by 372.1 µm, the width by
+the spine's new trunks, the height by the row of stage-2 bit cascodes, the
+channel tracks of the ten fixed units that now drain apart, and the equal
+channel differences of 6.1.
 
 7. Corners and mismatch
 =======================
@@ -1588,12 +1866,23 @@ blocks schematic, netlists of commit 0a32806).
      - 0.00060 mV
      - 605.6698 mV
 
-While vddd is absent, each shifter's xen holds its node high, which is the
-same state that a low d pin gives once vddd is present. The ramp therefore
+While vddd is absent, each shifter's xen holds its node high (with the latch
+of 4.6, xen and xenb, with xpu), which is the same state that a low d pin
+gives once vddd is present. The ramp therefore
 switches nothing, and the disturbance stays within the simulator's
 tolerance. At typ the boot value agrees with the fit of 8.1 at B1 = 14,
 B2 = 30 (608.30 mV with the tester's load, which lowers vref by about
 0.12 mV). Each run took 37 to 50 CPU-seconds.
+
+With the DAC and the latch shifter of 4.6 the three corners were run again
+in the same way (vddd_late bench, extracted DAC, the other blocks
+schematic). vref at 200 µs was 600.21, 601.76 and 597.49 mV at typ, slow
+and fast, the largest disturbance 0.0905, 0.0830 and 0.0946 mV, and vref
+after the boot load 608.49, 610.04 and 605.79 mV. The disturbance is no
+longer within the simulator's tolerance: as vddd rises, each latch's xinb
+turns on and pulls nodeb low wherever it had floated high while vddd was
+absent, and out does not change. The disturbance stays under 0.1 mV,
+0.016% of vref.
 
 9. Model
 ========

@@ -17,7 +17,8 @@ trim from its code and tests, added R13 to R18. R19 and R20 come from a
 review of the DAC's new bit switches and bit cascode bias by a reviewer with
 no part in them, by reading, arithmetic and two dac_margin runs. R21 to R23
 come from a review of the release, as a designer would review it, from its
-operating points, its word changes, its trim code and its documents. The table
+operating points, its word changes, its trim code and its documents, and R24
+from the same review of its word changes on the whole top. The table
 gives each finding with its failing case, its severity, the fix now in the
 design, the run or test that covers it, and its result so far. Results name
 the bench, the corner and the netlist kind.
@@ -223,7 +224,7 @@ the bench, the corner and the netlist kind.
        current is small while each still passes its bit's current with a
        drop of about 0.1 V.
      - dac_edge bench, B1 from 15 to 16, DAC alone
-     - met: dip 100.1 mV before and 5.2 mV after at fast, 8.4 mV at typ and 8.5 mV at slow after (dac_edge bench, schematic)
+     - replaced by R24: dip_mv (100.1 mV before and 5.2 mV after at fast, 8.4 mV at typ and 8.5 mV at slow after, dac_edge bench, schematic) holds the step of about 4.4 mV; the bench now prints excursion_mv beside it, the distance beyond the old and new values, which was 22.7 mV at typ, 28.4 at slow and 16.0 at fast with these switches (extracted DAC, commit eb64999) and is 0.056, 0.056 and 0.044 mV with those of R24 (dac_edge bench, extracted DAC)
    * - R20
      - Bit cascode bias moves with the supply
      - xp2xr has its gate at vss, so its drop, and with it the extra
@@ -284,6 +285,29 @@ the bench, the corner and the netlist kind.
      - willow/results.py and willow/datasheet.py with their unit tests;
        this table against the CI run
      - fixed: R1, R2, R3, R4, R5, R6, R9, R12, R13 and R15 quote the CI run of commit 2b40b54; every row of the results tables names its extracted blocks (trim_dac, or no netlist for logic and flow)
+   * - R24
+     - Word changes take vref far beyond its old and new values
+     - Each stage-2 steering pair (xs2Nt, xs2Nd) conducts at once for a few
+       nanoseconds on every B2 edge, which ties out to vss, and each
+       stage-1 pair ties p2g to vdd. Each bit's node after its cascode swings
+       between the output and a rail, and a shifter follows a falling d pin
+       about 240 ns after a rising one, so a carry passes through far
+       codes. On the whole top, d driven through 1 kΩ with 5 ns edges, the
+       boot change from the reset word to B1 = 15, B2 = 31 went 135.1 mV
+       beyond its old and new values at typ, 108.4 mV at slow and 147.6 mV
+       at fast, and B2 from 15 to 16 143.8 mV at fast.
+     - high
+     - Each bit's switches sit at its unit's drain, before twin cascodes to
+       the output and to a rail, so that an overlap only splits the bit's
+       current. Each transfer cascode carries one fixed unit and each twin a
+       keep-alive, so no cascode turns off. The shifter is a latch, whose
+       edges are both pull-downs. The bias and output nets and the nets that
+       set the output current are laid out apart from the bit lines
+       (design notes 4.6 and 6.9).
+     - word_change bench, the boot change and the carries from 15 to 16 and
+       from 7 to 8 of both stages, each both ways (row word_change, at most
+       6 mV at typ, slow and fast); dac_edge prints excursion_mv
+     - met: largest excursion 2.73 mV at typ, 2.20 mV at slow and 2.49 mV at fast, against 135.1, 108.4 and 147.6 mV before (word_change bench, extracted DAC, other blocks schematic, each corner by signoff sim; before: the netlists and layout of commit eb64999); design notes 4.6 gives each change
 
 2. Points without a failing case
 ================================

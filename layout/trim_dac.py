@@ -93,15 +93,32 @@ STAGE2_UNITS = {
 # Rows outside the arrays
 # ----------------------------------------------------------------------------
 
-NMOS_SWITCHES = ["xs1%dn" % bit for bit in range(5)] \
-              + ["xs2%d%s" % (bit, s) for bit in range(5) for s in "ntd"]
-NMOS_BIAS     = ["xn1top", "xn1fcas", "xn1b4cas", "xn1b3cas", "xn1b2cas",
-                 "xn1b1cas", "xn1b0cas", "xn1xcas"]
-PMOS_BIAS     = ["xp2dcas", "xp2fcas", "xp2b4cas", "xp2b3cas", "xp2b2cas",
-                 "xp2xa", "xp2xb", "xp2xc", "xp2xcas", "xp2xr", "xp2b1cas",
-                 "xp2b0cas"]
-PMOS_SWITCHES = ["xs1%d%s" % (bit, s) for bit in range(5) for s in "ptd"] \
-              + ["xs2%dp" % bit for bit in range(5)]
+# The bit inverters and steering switches sit in the rows at the NWell edge,
+# and the cascodes in the bias rows, so that no gate channel carries a bit
+# line beside a cascode gate line.
+NMOS_SWITCHES = ["xs1%dn" % bit for bit in range(5)] + ["xs2%dn" % bit for bit in range(5)] \
+              + [name for bit in (4, 3, 2, 1, 0) for name in ("xs1%dt" % bit, "xs1%dd" % bit)]
+PMOS_SWITCHES = ["xs1%dp" % bit for bit in range(5)] + ["xs2%dp" % bit for bit in range(5)] \
+              + [name for bit in (4, 3, 2, 1, 0) for name in ("xs2%dt" % bit, "xs2%dd" % bit)]
+NMOS_BIAS     = ["xn1top", "xn1fcas"] \
+              + [name for bit in (4, 3, 2, 1, 0)
+                 for name in ("xn1b%dcas" % bit, "xn1b%dcad" % bit, "xn1k%d" % bit)] \
+              + ["xn1xcas"]
+PMOS_BIAS     = ["xp2dcas", "xp2fcas", "xp2xa", "xp2xb", "xp2xc", "xp2xcas", "xp2xr"]
+# the stage-2 bit cascodes and keep-alives take a row of their own, which
+# keeps every row within the width of the stage-2 array
+PMOS_BITS     = [name for bit in (4, 3, 2, 1, 0)
+                 for name in ("xp2b%dcas" % bit, "xp2b%dcad" % bit, "xp2k%d" % bit)]
+
+# Bias and output nets that a bit edge must not reach: their trunks and tracks
+# are kept apart from the bit lines and the switched nodes, with vdd and vss
+# between.
+QUIET = ["iin", "n1g", "p2g", "p2cas", "p2casb", "out"]
+# The sources of the cascodes into p2g and out, and the bit units' drains
+# that the switches join to them, whose every mV moves the output current:
+# between vss and vdd, away from the quiet nets and from the rest.
+SOURCES = ["n1f", "p2f"] + ["%s%d" % (net, bit) for net in ("ct1_", "ct2_", "n1b", "p2b")
+                            for bit in range(5)]
 
 # ----------------------------------------------------------------------------
 # Layers and rules
@@ -265,7 +282,24 @@ def find_globals(rows):
         for _, net, _ in straps:
             channels.setdefault(net, set()).add((index, "S"))
     nets = [net for net, used in channels.items() if len(used) > 1]
-    return PORTS + sorted(set(nets) - set(PORTS))
+    rest = PORTS + sorted(set(nets) - set(PORTS))
+    ordered = QUIET + ["vss"] + SOURCES + ["vdd"]
+    return [net for net in ordered if net in rest] + [net for net in rest if net not in ordered]
+
+
+def spine_columns(nets, reach):
+    """Trunk columns: the quiet bias and output nets on the left, vss, the
+    cascode sources, vdd, then the switching nets, each group packed on its
+    own, so that a rail stands between the groups."""
+    columns, start = {}, 0
+    groups = ([net for net in nets if net in QUIET], ["vss"],
+              [net for net in nets if net in SOURCES], ["vdd"],
+              [net for net in nets if net not in QUIET + SOURCES + ["vdd", "vss"]])
+    for group in groups:
+        packed = pack([(net, *reach[net]) for net in group], gap=1.0)
+        columns.update({net: start + index for net, index in packed.items()})
+        start += max(packed.values()) + 1
+    return columns
 
 
 def pack(spans, gap=0.4, first=()):
@@ -417,6 +451,18 @@ def stack_rows(top, wiring, rows, y, kind, rail):
             a, b = heights[id(first)], heights[id(second)]
             for index in range(3):
                 a[index] = b[index] = max(a[index], b[index])
+        # The pitch from one row to the next is the lower row's source and
+        # drain channel plus the upper row's gate channel. Every row of a
+        # block gets the same difference between its two channels, so each
+        # pitch equals its mirror image and the rows mirror in place too.
+        spread = sorted(heights[id(row)][2] - heights[id(row)][1] for row in members)
+        middle = spread[len(spread) // 2]
+        for row in members:
+            size = heights[id(row)]
+            if size[2] - size[1] < middle:
+                size[2] = size[1] + middle
+            else:
+                size[1] = size[2] - middle
 
     left = min(x for row in rows for _, x in row.placed) - 0.5
     right = max(x + FOOTPRINTS[d.spec].right - FOOTPRINTS[d.spec].left
@@ -474,7 +520,8 @@ def main():
     # the switches meet at the NWell edge, which keeps the bit lines short
     nmos = map_rows(STAGE1, STAGE1_UNITS, "nmosHV", "vss", 0, pitch, "stage1")
     nmos += [list_row(NMOS_BIAS, 0, "bias1"), list_row(NMOS_SWITCHES, 0, "switches1")]
-    pmos = [list_row(PMOS_SWITCHES, 0, "switches2"), list_row(PMOS_BIAS, 0, "bias2")]
+    pmos = [list_row(PMOS_SWITCHES, 0, "switches2"), list_row(PMOS_BITS, 0, "bits2"),
+            list_row(PMOS_BIAS, 0, "bias2")]
     pmos += map_rows(STAGE2, STAGE2_UNITS, "pmosHV", "vdd", 0, pitch, "stage2")
 
     nets = find_globals(nmos + pmos)
@@ -486,7 +533,7 @@ def main():
     # trunks whose reaches are apart then share a column
     columns = {net: index for index, net in enumerate(nets)}
     reach = draw(nmos, pmos, columns, len(nets))[1]
-    columns = pack([(net, *reach[net]) for net in nets], gap=1.0, first=("vdd", "vss"))
+    columns = spine_columns(nets, reach)
     top = draw(nmos, pmos, columns, max(columns.values()) + 1)[0]
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)

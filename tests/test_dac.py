@@ -95,11 +95,22 @@ def test_every_bit_is_set_while_a_part_settles(first):
         assert np.all(np.interp(settling, times, levels) == 2.7)
 
 
+def test_vdd_ramps_from_zero_before_the_settling_ends():
+    deck = dac.bench_deck("header.spice", "netlist.spice", 2.7, range(0, 8))
+    line = next(line for line in deck.splitlines() if line.startswith("vvdd "))
+    pairs = re.search(r"pwl\((.*)\)", line).group(1).split()
+    points = [(float(t.rstrip("u")) * (1e6 if not t.endswith("u") else 1), float(v))
+              for t, v in zip(pairs[0::2], pairs[1::2])]
+    assert points[0] == (0.0, 0.0)
+    assert points[-1] == (dac.RAMP_US, 2.7)
+    assert dac.RAMP_US < dac.SETTLE_US / 10
+
+
 def test_the_sweep_loosens_reltol_for_its_own_transient():
     deck = dac.bench_deck("header.spice", "netlist.spice", 3.3, range(0, 8))
     lines = deck.splitlines()
     tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
-    assert lines[tran - 1] == "option reltol=0.001"
+    assert lines[tran - 1] == "option reltol=0.001 trtol=7"
     assert not any(line.lower().startswith(".option") for line in lines)
     assert lines[tran] == f"tran 0.5u {dac.FIRST_US + 7 * dac.SLOT_US:g}u 0 2u uic"
 
@@ -195,19 +206,20 @@ def test_a_part_that_never_runs_fails_the_sweep(tmp_path, monkeypatch, capsys):
     with pytest.raises(dac.BenchError, match="ngspice stopped"):
         dac.run(tmp_path, "h", "n", 3.3, jobs=2)
     retries = capsys.readouterr().out
-    assert retries.count("slots 256 to 383 stopped early") == len(dac.MAX_STEPS_US) - 1
+    assert retries.count("slots 256 to 383 stopped early") == len(dac.ATTEMPTS) - 1
 
 
-def test_each_retry_halves_the_largest_step(tmp_path, monkeypatch):
+def test_each_retry_tightens_the_step_or_the_truncation_error(tmp_path, monkeypatch):
     steps = []
 
     def fake(folder, deck_text, count):
-        steps.append(re.search(r"^tran \S+ \S+ 0 (\S+) uic$", deck_text, re.M).group(1))
+        steps.append((re.search(r"^tran \S+ \S+ 0 (\S+) uic$", deck_text, re.M).group(1),
+                      re.search(r"^option .*trtol=(\S+)$", deck_text, re.M).group(1)))
         raise dac.BenchError("ngspice stopped")
     monkeypatch.setattr(dac, "simulate", fake)
     with pytest.raises(dac.BenchError):
         dac.run_part(tmp_path, "h", "n", 3.3, range(0, 8))
-    assert steps == ["2u", "1u", "0.5u"]
+    assert steps == [("2u", "7"), ("2u", "1"), ("1u", "1"), ("0.5u", "1")]
 
 
 def test_a_part_not_settled_is_not_run_again(tmp_path, monkeypatch, capsys):

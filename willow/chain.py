@@ -345,7 +345,8 @@ def run_chain(header, netlist, folder, process, vdd, temp, vddd):
     block = register_block(compiled, vddd, schedule["changes"], word)
     load = ["* tester input, as for the trim readings",
             f"rtester  vref  0  {tester.TESTER_OHM:g}",
-            f"itester  vref  0  {tester.TESTER_AMP:g}"]
+            f"itester  vref  0  {tester.TESTER_AMP:g}",
+            f"cpin     vref  0  {tester.PIN_FARAD:g}"]
     stop_us = schedule["otp_read"]
     wave = run_deck(folder, "chain",
                     lambda step, data: deck(header, netlist, supplies, block, load,

@@ -18,13 +18,16 @@ SPAN         = (0.875, 1.15)      # targets, as gains of the reset code's output
 CODES        = 2**(2 * trim.BITS)
 DRIVE_OHM    = 1e3
 SETTLE_US    = 400.0              # every bit set, until the longest stack has charged
+RAMP_US      = 10.0               # vdd from 0 V, as in the startup bench
 SETTLE_CHECK_US = 100.0           # out may move by SETTLED_PCT over this time
 SETTLED_PCT  = 0.002              # a fiftieth of the finest bit's step
 FIRST_US     = SETTLE_US + 20.0   # end of a part's first slot
 SLOT_US      = 20.0
 EDGE_US      = 0.01
 STEP_US      = 0.5
-MAX_STEPS_US = (2.0, 1.0, 0.5)    # largest steps, tried in turn
+# largest step in us and trtol, tried in turn; the later attempts hold the
+# truncation error tighter, see bench_deck
+ATTEMPTS     = ((2.0, 7), (2.0, 1), (1.0, 1), (0.5, 1))
 TRAN_RELTOL  = 1e-3               # the sweep's own, see bench_deck
 PART         = 128
 PART_JOBS    = 4                  # parts simulated at once
@@ -92,13 +95,19 @@ def largest_gap_pct(values, low, high):
 # 0.1 V, where it takes 130 us to charge at 2 nA. A bit that is clear hides
 # that from out. Each part therefore starts from 0 V on every node (uic)
 # with every bit set for SETTLE_US, and the bench refuses a part whose out
-# still moves at the end of it.
+# still moves at the end of it. vdd ramps up in RAMP_US: with the DAC of
+# design notes 4.6, a step of vdd onto the nodes at 0 V stopped every part
+# at typ after 2.4 us, whatever the largest step.
 #
 # Most time points fall in the 10 ns bit edges and in the glitch on out that
 # follows each. The deck loosens reltol to 1e-3 for its own transient, which
 # takes about 40 points a code in place of 64, and holds each code 20 us so
 # that the glitch's tail has died out when out is read. In 10 us slots out
-# still moved by up to 13 uV at the read.
+# still moved by up to 13 uV at the read. With the DAC of design notes 4.6,
+# a part stops now and then with 'timestep too small' at iin in its first
+# 25 us, at one corner or another and whatever the largest step; a part run
+# again with trtol = 1 got through at every corner, at about 1.5 times the
+# time, so that is the retry.
 def gray(index):
     return index ^ (index >> 1)
 
@@ -122,14 +131,15 @@ def bit_source(pin, bit, vdd, slots=range(CODES)):
     return f"v{pin}  s{pin}  0  pwl({pairs})"
 
 
-def bench_deck(header, netlist, vdd, slots=range(CODES), max_step_us=MAX_STEPS_US[0]):
+def bench_deck(header, netlist, vdd, slots=range(CODES), max_step_us=ATTEMPTS[0][0],
+               trtol=ATTEMPTS[0][1]):
     slots = list(slots)
     lines = [
         "* trim_dac code grid, 2.0 uA in, 300 kOhm rppd and 2 pF out",
         f".include {header}",
         f".include {netlist}",
         "",
-        f"vvdd  vdd  0  {vdd:g}",
+        f"vvdd  vdd  0  pwl(0 0 {RAMP_US:g}u {vdd:g})",
         f"iin   vdd  iin  {IIN_AMP:g}",
         "",
         f"* bit drivers through 1 kOhm, Gray slots {slots[0]} to {slots[-1]}",
@@ -149,7 +159,7 @@ def bench_deck(header, netlist, vdd, slots=range(CODES), max_step_us=MAX_STEPS_U
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(out)",
-        f"option reltol={TRAN_RELTOL:g}",
+        f"option reltol={TRAN_RELTOL:g} trtol={trtol:g}",
         f"tran {STEP_US:g}u {stop:g}u 0 {max_step_us:g}u uic",
         "wrdata dac_wave.data v(out)",
         "echo dac_sweep_done",
@@ -205,20 +215,21 @@ def simulate(folder, deck_text, count):
 def run_part(folder, header, netlist, vdd, slots):
     part = folder / f"part_{slots[0]:04d}"
     part.mkdir(exist_ok=True)
-    for attempt, max_step_us in enumerate(MAX_STEPS_US):
+    for attempt, (max_step_us, trtol) in enumerate(ATTEMPTS):
         try:
-            return simulate(part, bench_deck(header, netlist, vdd, slots, max_step_us),
+            return simulate(part, bench_deck(header, netlist, vdd, slots, max_step_us, trtol),
                             len(slots))
         except NotSettled:
             raise
         except BenchError:
-            if attempt == len(MAX_STEPS_US) - 1:
+            if attempt == len(ATTEMPTS) - 1:
                 raise
             # the simulator's own words would void the run, so they stay in
             # the part's log
             print(f"slots {slots[0]} to {slots[-1]} stopped early, see "
                   f"{part / 'ngspice.log'}; run again with a "
-                  f"{MAX_STEPS_US[attempt + 1]} us largest step", flush=True)
+                  f"{ATTEMPTS[attempt + 1][0]} us largest step and trtol "
+                  f"{ATTEMPTS[attempt + 1][1]}", flush=True)
 
 
 # The parts are independent transients, each ngspice on one thread, so

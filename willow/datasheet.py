@@ -40,6 +40,7 @@ SOURCES = {
     "flow": "routed layout, OpenROAD",
     "dac": "extracted DAC alone",
     "chain": "register in d_cosim, transistors, extracted DAC",
+    "word_change": "transistors, extracted DAC",
 }
 
 

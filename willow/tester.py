@@ -21,6 +21,7 @@ TRIM_VDD         = 3.3          # V
 TRIM_TEMP        = 27           # C
 TESTER_OHM       = 3e9          # tester input resistance
 TESTER_AMP       = 0.2e-9       # tester input current, sunk from vref as by the resistance
+PIN_FARAD        = 2e-12        # vref's pad and probe, taken as the specification's load
 DRIVE_OHM        = 1e3          # source impedance of each d pin
 DRIVE_FARAD      = 1e-9         # with DRIVE_OHM, 1 us edges
 READING_NOISE_MV = trim.READING_NOISE_MV   # rms of one 100 ms reading, 0.1 Hz to 5 Hz
@@ -202,9 +203,10 @@ def slots_deck(header, netlist, top, nodeset, slots, vdd, temp, vddd, max_step_u
         lines.append(f"c{pin}   {pin}  0  {DRIVE_FARAD:g}")
     lines += [
         "",
-        "* tester input, 3 GOhm and 0.2 nA while connected",
+        "* tester input, 3 GOhm and 0.2 nA while connected, and the pin's 2 pF",
         f"vtester  tester  0  {schedule_pwl(tester)}",
         f"btester  vref  0  i = v(tester) * (v(vref) / {TESTER_OHM:g} + {TESTER_AMP:g})",
+        f"cpin     vref  0  {PIN_FARAD:g}",
         "",
         "xref vdd vddd 0 vref " + " ".join(PINS) + " willow_ref",
         "",

@@ -298,7 +298,8 @@ first, and the other blocks are their schematics.
 | noise | deck, .noise from 10 Hz to 100 kHz | vn_uvrms, with the largest sources in post.log |
 | noise_tester | deck, .noise from 0.1 Hz to 5 Hz, no row | vn_uvrms, the noise of one tester reading |
 | bit_match | deck, 24 copies of each DAC stage's diode and outputs, with mismatch, no row | stage1_b4_sigma_pct and the like, the bit errors of the unit tests |
-| dac_margin | deck, A = 0.875 then A = 1.151 in one transient, no row | vds - vdsat in V of each DAC device group (design notes 4.4) |
+| dac_margin | deck, A = 0.875 then A = 1.151 in one transient, no row; it reads devices by name, so it runs with `signoff sim ... --schematic` | vds - vdsat in V of each DAC device group (design notes 4.4) |
+| word_change | command, `willow.word_change`: the reset word, then twelve words on the d pins through 1 kΩ with 5 ns edges, 15 µs each (the boot change to B1 = 15, B2 = 31 and the carries from 15 to 16 and from 7 to 8 of both stages, each both ways) | excursion_mv, the largest distance of vref beyond the settled values before and after a change (a row of the project's own, at most 6 mV), with each change's figure (design notes 4.6) |
 | model | command, `willow.model_bench`: fits the model at the corner, then reads 64 codes on the transistors in four transients, with a DC sweep over temperature at the reset code | max_err_mv, rms_err_mv, with the fitted weights, the temperature curve and the noise fit |
 | soa | deck, operating point with the kit's SOA flags set, no row | devices_over and the largest voltage of each flagged quantity |
 | chain | command, `willow.chain chain`, typ at 3.3 V and 27 C: the trim register in d_cosim (Icarus) loads 1010101010 from sdi and then from otp_code through the shifters to the DAC | sdi_error_mv, otp_error_mv against the trim's prediction (rows of the project's own, 0.3 mV) |
@@ -335,12 +336,16 @@ analog), which checks build/gds/trim_dac.gds for DRC, LVS and extraction and
 holds the code_grid row. Its bench, dac (`willow.dac`), feeds iin with 2.0 µA,
 loads out with a 300 kΩ rppd resistor and 2 pF, and visits all 1024 codes in
 Gray order, 20 µs a code, in eight transients of 128 codes, four at a time.
-Each transient first holds every bit set for 400 µs, so that every bit's
-stack has charged, and a transient whose output still moves at the end of
+Each transient ramps vdd from 0 V in 10 µs and holds every bit set for
+400 µs, so that every bit's stack has charged, and a transient whose output still moves at the end of
 that time fails the bench (design notes 5.6). It prints gap_pct, the largest
 distance from a target between 0.875 and 1.15 times the reset code's output
 to the nearest code, in percent of the target. Its planted fault, a missing
 via on the b1_3 output, is caught by LVS (willow-trim design notes, Sect. 6).
+A second bench without a row, dac_edge, steps B1 from 15 to 16 on the DAC
+alone and prints the step, dip_mv (the final value less the lowest, which
+holds the step), and excursion_mv, the distance beyond the values before and
+after the edge.
 
 ## 6. Tools
 

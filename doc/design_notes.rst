@@ -248,9 +248,10 @@ to its new one without taking it far beyond either. The word_change bench
 (willow/word_change.py) starts the whole top at the reset word from its
 operating point and takes twelve more words on its d pins, driven through
 1 kΩ with 5 ns edges, 15 µs each: the boot change from the reset word to
-B1 = 15, B2 = 31, the carries from 15 to 16 of each stage, which move all
-four low bits of the stage, and the carries from 7 to 8, where the d pins
-move in both directions, each taken both ways. Each slot must settle to
+B1 = 15, B2 = 31, the carries from 15 to 16 of each stage, which change all
+five bits of the stage, and the carries from 7 to 8, each taken both ways.
+On all of them but B1 from 15 to 16, whose top bit is stored inverted, the
+d pins move in both directions. Each slot must settle to
 0.05 mV over its last 5 µs. For each change it prints how far vref leaves
 the span between the settled values before and after it, and the largest of
 these is the row word_change (at most 6 mV, 1% of vref, at typ, slow and
@@ -286,7 +287,9 @@ The fix has four parts.
 3. The shifter is a latch (netlists/level_shift.sp): each edge of d is now a
    pull-down, of node when d rises and of nodeb, through a thin-oxide
    inverter on vddd, when it falls, and the cross-coupled PMOS finish the
-   flip, in a few tens of ns either way. xen and xenb hold both sides off
+   flip. At B2 from 15 to 16 (typ) b2_4 rose 25 ns after its d pin and b2_3
+   fell 65 ns after its own, where the old shifter took about 240 ns to
+   follow the falling pin. xen and xenb hold both sides off
    while vddd is absent, and xpu's 110 nA then holds node high as before,
    so out rests low. The static current is as before: 110 nA for a set
    bit.
@@ -295,7 +298,7 @@ The fix has four parts.
    bit lines and the switched nodes, with vss and vdd between the groups
    (6.9).
 
-Four steps on the way failed. The first cut of part 1, with the switches in
+Three more steps on the way failed, besides those in part 2 and in 6.9. The first cut of part 1, with the switches in
 the bias rows, gave out an excursion of 10.5 mV on the DAC alone at typ
 (dac_edge bench, extracted DAC) against 0.3 mV on the schematic: the b1_0
 line ran beside iin (10.8 fF of iin's 33.5 fF) and nb2_4 beside p2cas and
@@ -307,15 +310,18 @@ The latch's first cut had pull-downs of 4/0.5 µm and flipped in a few ns,
 and three of the model bench's four transients at typ stopped at a flip
 with 'timestep too small' and ran again at the finer settings (5.2); on two
 mismatch dies at slow the trim bench took 91 CPU-seconds against 22 before.
-With 1/0.5 µm pull-downs (still above the latch's current at slow) and a
-gate capacitor of 5/5 µm on node and on nodeb, a flip takes a few tens of ns,
-the readings' transient takes 2320 Newton iterations instead of 3324 (2225
+With 1/0.5 µm pull-downs (the latch still flips at slow, 2.7 V, vddd at
+1.08 V and -40 C, in every bench run there) and a gate capacitor of 5/5 µm
+on node and on nodeb, a flip takes 25 to 65 ns, the readings' transient
+takes 2320 Newton iterations instead of 3324 (2225
 with the old shifter, trim bench, slow, sample 1), and the two dies took
 28 CPU-seconds. The other stops came from vref itself (5.9).
 
 The table gives the excursion of each change in mV, before (the netlists and
 layout of commit eb64999) and after, from the word_change bench on the whole
-top with the extracted DAC and the other blocks' schematics.
+top with the extracted DAC and the other blocks' schematics, each corner run
+with signoff sim; the CI run of commit 2571d6e gave the same figures for the
+row.
 
 .. list-table::
    :header-rows: 1
@@ -742,6 +748,17 @@ each bench, gave the same figures in every row and took 50.2 CPU-minutes
 (49 min 35 s user, 36 s sys) and 8 min 52 s. KLayout's DRC took 102 s in it
 against 341 s in the run of 2cf3bcf, so the machine, not the tree, made most
 of the difference.
+
+The run of 2571d6e, with the DAC, shifters and word_change bench of 4.6,
+took 85.6 CPU-minutes (84 min 54 s user, 44 s sys) and 14 min 7 s, with
+every row met, and KLayout's DRC took 340 s in it, as in the run of 2cf3bcf
+(84.5 CPU-minutes). Against that run the DAC's configuration took 334 s of
+wall time in place of 551 s, the reference's spec check 620 s in place of
+601 s with the word_change bench at three corners, and the planted faults
+178 s in place of 199 s. 19 of the 120 trim transients and 4 of the 12
+model transients stopped at reltol = 1e-3 and were run again at 1e-4, and
+all eight parts of the code sweep at slow were run again with trtol = 1
+(5.6).
 
 5.8 Readings from the die's own operating point
 -----------------------------------------------

@@ -119,6 +119,9 @@ QUIET = ["iin", "n1g", "p2g", "p2cas", "p2casb", "out"]
 # between vss and vdd, away from the quiet nets and from the rest.
 SOURCES = ["n1f", "p2f"] + ["%s%d" % (net, bit) for net in ("ct1_", "ct2_", "n1b", "p2b")
                             for bit in range(5)]
+# the groups in their order in the spine and in every channel, the other
+# nets after them
+GROUPS = (QUIET, ["vss"], SOURCES, ["vdd"])
 
 # ----------------------------------------------------------------------------
 # Layers and rules
@@ -283,7 +286,7 @@ def find_globals(rows):
             channels.setdefault(net, set()).add((index, "S"))
     nets = [net for net, used in channels.items() if len(used) > 1]
     rest = PORTS + sorted(set(nets) - set(PORTS))
-    ordered = QUIET + ["vss"] + SOURCES + ["vdd"]
+    ordered = [net for group in GROUPS for net in group]
     return [net for net in ordered if net in rest] + [net for net in rest if net not in ordered]
 
 
@@ -292,9 +295,9 @@ def spine_columns(nets, reach):
     cascode sources, vdd, then the switching nets, each group packed on its
     own, so that a rail stands between the groups."""
     columns, start = {}, 0
-    groups = ([net for net in nets if net in QUIET], ["vss"],
-              [net for net in nets if net in SOURCES], ["vdd"],
-              [net for net in nets if net not in QUIET + SOURCES + ["vdd", "vss"]])
+    grouped = [net for group in GROUPS for net in group]
+    groups = [[net for net in nets if net in group] for group in GROUPS]
+    groups.append([net for net in nets if net not in grouped])
     for group in groups:
         packed = pack([(net, *reach[net]) for net in group], gap=1.0)
         columns.update({net: start + index for net, index in packed.items()})

@@ -165,15 +165,26 @@ def nodeset_lines(printed, prefix="xref."):
 # small where the shifters flip. With a 5 us largest step, about one run in
 # three stopped there with 'timestep too small', with or without them, so
 # the step is held to 2 us.
-def schedule_pwl(levels):
+def edge_points(levels, slot_us, edge_us, after_us=()):
+    """(time in us, level) of a source that holds levels[k] from slot k on,
+    with a ramp of edge_us at each change and breakpoints after_us after it."""
     points = [(0.0, levels[0])]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
-            start = index * SLOT_US
-            points += [(start, levels[index - 1]), (start + EDGE_US, levels[index])]
-            points += [(start + EDGE_US + after, levels[index]) for after in AFTER_EDGE_US]
-    points.append((len(levels) * SLOT_US + EDGE_US, levels[-1]))
+            start = index * slot_us
+            points += [(start, levels[index - 1]), (start + edge_us, levels[index])]
+            points += [(start + edge_us + after, levels[index]) for after in after_us]
+    return points
+
+
+def pwl(points):
     return "pwl(" + " ".join(f"{time:g}u {level:g}" for time, level in points) + ")"
+
+
+def schedule_pwl(levels):
+    points = edge_points(levels, SLOT_US, EDGE_US, AFTER_EDGE_US)
+    points.append((len(levels) * SLOT_US + EDGE_US, levels[-1]))
+    return pwl(points)
 
 
 def deck_head(title, header, netlist, top, nodeset, vdd, vddd):

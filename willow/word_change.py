@@ -52,12 +52,7 @@ class WordChangeError(RuntimeError):
 
 def pin_pwl(levels):
     """A pin's source over the slots, with EDGE_NS ramps at each change."""
-    points = [(0.0, levels[0])]
-    for index in range(1, len(levels)):
-        if levels[index] != levels[index - 1]:
-            start = index * SLOT_US
-            points += [(start, levels[index - 1]), (start + EDGE_NS * 1e-3, levels[index])]
-    return "pwl(" + " ".join(f"{time:g}u {level:g}" for time, level in points) + ")"
+    return tester.pwl(tester.edge_points(levels, SLOT_US, EDGE_NS * 1e-3))
 
 
 def deck(header, netlist, top, nodeset, vdd, vddd, temp):

@@ -320,8 +320,8 @@ with the old shifter, trim bench, slow, sample 1), and the two dies took
 The table gives the excursion of each change in mV, before (the netlists and
 layout of commit eb64999) and after, from the word_change bench on the whole
 top with the extracted DAC and the other blocks' schematics, each corner run
-with signoff sim; the CI run of commit 2571d6e gave the same figures for the
-row.
+with signoff sim; the CI runs of commits 2571d6e and 67bcb99 gave the same
+figures for the row.
 
 .. list-table::
    :header-rows: 1
@@ -759,6 +759,11 @@ wall time in place of 551 s, the reference's spec check 620 s in place of
 model transients stopped at reltol = 1e-3 and were run again at 1e-4, and
 all eight parts of the code sweep at slow were run again with trtol = 1
 (5.6).
+The run of 67bcb99, which differs from it only in how the tester and the
+word_change bench write their sources and how the DAC layout script lists
+its net groups (the same decks and the same geometry), gave the same figure
+in every row and took 82.7 CPU-minutes (82 min 1 s user, 42 s sys) and
+13 min 40 s, with KLayout's DRC at 255 s.
 
 5.8 Readings from the die's own operating point
 -----------------------------------------------

@@ -42,7 +42,7 @@ the bench, the corner and the netlist kind.
      - R2/R0 from a temperature sweep of the core at typical. The sweep put
        the zero TC at 7.88 (design notes 1.1).
      - drift and ref benches at every corner
-     - met: box drift after trim 7.80 ppm/C at typ, 20.00 at slow and 10.09 at fast (drift bench, extracted DAC, other blocks schematic, CI run of commit 2571d6e); 600.21 mV at the reset code at typ (ref bench, same run). The first cut gave 20.3 and 10.8 on the schematic DAC
+     - met: box drift after trim 7.80 ppm/C at typ, 20.00 at slow and 10.09 at fast (drift bench, extracted DAC, other blocks schematic, CI run of commit 67bcb99); 600.21 mV at the reset code at typ (ref bench, same run). The first cut gave 20.3 and 10.8 on the schematic DAC
    * - R2
      - Start-up released inside the Banba dead zone
      - A release by a branch-current copy lets a die with a wrong-sign OTA
@@ -52,14 +52,14 @@ the bench, the corner and the netlist kind.
        below R2a, so vb lies below va while the diodes are off.
      - startup bench at every corner and both temperature ends; 20
        mismatch samples at slow, once outside CI
-     - met: 15.64 to 19.91 µs at every corner and both temperature ends (startup bench, DAC extracted, the rest schematic, CI run of commit 2571d6e); on the whole top, 20 mismatch samples and the nominal die at slow and fast, -40 and 125 C, all settled in 15.1 to 20.8 µs (design notes Sect. 7.1); an earlier run on the schematic DAC had five stops at -40 C, which did not come back
+     - met: 15.64 to 19.91 µs at every corner and both temperature ends (startup bench, DAC extracted, the rest schematic, CI run of commit 67bcb99); on the whole top, 20 mismatch samples and the nominal die at slow and fast, -40 and 125 C, all settled in 15.1 to 20.8 µs (design notes Sect. 7.1); an earlier run on the schematic DAC had five stops at -40 C, which did not come back
    * - R3
      - No inverted shifter output for B1[4]
      - A reset register or an absent vddd gives B1 = 0 and 525 mV.
      - high
      - level_shift has out and outb, and b1_4 takes outb.
      - ref bench (word at zero), startup bench (vddd at 0 V)
-     - met: 600.21 mV at typ, 601.76 at slow and 597.49 at fast with the word at zero (ref bench); 596.9 to 603.7 mV with vddd at 0 V (startup bench); extracted DAC, other blocks schematic, CI run of commit 2571d6e
+     - met: 600.21 mV at typ, 601.76 at slow and 597.49 at fast with the word at zero (ref bench); 596.9 to 603.7 mV with vddd at 0 V (startup bench); extracted DAC, other blocks schematic, CI run of commit 67bcb99
    * - R4
      - Noise budget counted only Rout
      - The core's noise reaches vref with a gain of about Rout/R0; the
@@ -67,7 +67,7 @@ the bench, the corner and the netlist kind.
      - medium
      - Per-source estimate; the stretch row is printed with its figure.
      - noise bench at typical, with its largest sources
-     - missed as expected: 244.9 µVrms at typ (noise bench, extracted DAC, other blocks schematic, CI run of commit 2571d6e), led by the OTA pair and load and the core mirrors; printed, listed as a stretch miss
+     - missed as expected: 244.9 µVrms at typ (noise bench, extracted DAC, other blocks schematic, CI run of commit 67bcb99), led by the OTA pair and load and the core mirrors; printed, listed as a stretch miss
    * - R5
      - Untrimmed spread underestimated
      - A 10% area spread on every npn13G2 instance and the OTA offset give
@@ -75,7 +75,7 @@ the bench, the corner and the netlist kind.
      - medium
      - Q1 of 4 and Q2 of 32 separate npn13G2; OTA load devices of 40 µm².
      - trim bench, 20 samples at every corner (untrimmed_pct)
-     - reported: untrimmed error from -3.34% to +6.09% (mean +0.89%, σ 2.46%) over 60 dies, 20 at each corner, all inside the trim's reach (trim bench, extracted DAC, other blocks schematic, CI run of commit 2571d6e); the first cut gave -2.5% to +6.5% on the schematic
+     - reported: untrimmed error from -3.34% to +6.09% (mean +0.89%, σ 2.46%) over 60 dies, 20 at each corner, all inside the trim's reach (trim bench, extracted DAC, other blocks schematic, CI run of commit 67bcb99); the first cut gave -2.5% to +6.5% on the schematic
    * - R6
      - Trim budget lines too small
      - Tester rounding through the quadratic and 15% bit mismatch widen the
@@ -83,7 +83,7 @@ the bench, the corner and the netlist kind.
      - medium
      - Grid 0.08%, tester 0.04%, model departure 0.05%, margin 0.08%.
      - trim unit tests (rounded readings, 15% mismatch); trim bench
-     - met: unit tests on 12 seeded dies with 15% mismatch and 0.1 mV rounding; worst trimmed error 0.114% over 60 dies, 20 at each corner, with 0.16 mV rms of reading noise (trim bench, typ sample 13, extracted DAC, other blocks schematic, CI run of commit 2571d6e); the first cut gave 0.051% on the schematic without reading noise. The budget now stands in README Sect. 3.2 with the lines of R13 and R21
+     - met: unit tests on 12 seeded dies with 15% mismatch and 0.1 mV rounding; worst trimmed error 0.114% over 60 dies, 20 at each corner, with 0.16 mV rms of reading noise (trim bench, typ sample 13, extracted DAC, other blocks schematic, CI run of commit 67bcb99); the first cut gave 0.051% on the schematic without reading noise. The budget now stands in README Sect. 3.2 with the lines of R13 and R21
    * - R7
      - Unknown code while vddd ramps after vdd
      - With the core running, the shifters follow a register that may still
@@ -110,7 +110,7 @@ the bench, the corner and the netlist kind.
        0.2 nA. The trim bench applies that load to all twelve readings and
        takes the error with it removed.
      - trim bench
-     - met: the trim bench reads with the tester load and reports the unloaded error; worst trimmed error 0.114% over 60 dies, 20 at each corner (trim bench, extracted DAC, other blocks schematic, CI run of commit 2571d6e); the first cut gave 0.051% on the schematic without reading noise
+     - met: the trim bench reads with the tester load and reports the unloaded error; worst trimmed error 0.114% over 60 dies, 20 at each corner (trim bench, extracted DAC, other blocks schematic, CI run of commit 67bcb99); the first cut gave 0.051% on the schematic without reading noise
    * - R10
      - Start-up, PSRR and loop rows can pass with the core at rest
      - settle_us to 1% of a wrong final value, and a PSRR or loop figure
@@ -140,7 +140,7 @@ the bench, the corner and the netlist kind.
        pins, through the shifters, to the DAC.
      - trim unit tests (word mapping); trim bench (code through the
        shifters); register path from sdi and otp_code
-     - met: the mapping is tested both ways, the trim bench drives every chosen word through the shifters, and the chain bench loads 1010101010 into the register from sdi and from otp_code in d_cosim, with vref 0.0254 mV from the trim's prediction both times (chain bench, typ, extracted DAC, CI run of commit 2571d6e)
+     - met: the mapping is tested both ways, the trim bench drives every chosen word through the shifters, and the chain bench loads 1010101010 into the register from sdi and from otp_code in d_cosim, with vref 0.0254 mV from the trim's prediction both times (chain bench, typ, extracted DAC, CI run of commit 67bcb99)
    * - R13
      - Reading noise missing from the trim
      - The output's flicker noise, about 145 µVrms from 0.1 to 10 Hz at typ
@@ -154,7 +154,7 @@ the bench, the corner and the netlist kind.
        sample and the step, and the budget carries it.
      - noise_tester bench at typ, slow and fast; trim unit tests with
        reading noise; trim bench
-     - met: 135 µVrms at typ, 140 at slow and 130 at fast, 0.1 Hz to 5 Hz (noise_tester bench, 3.3 V, 27 C, schematic); worst trimmed error 0.047% without noise and 0.130% with 0.16 mV rms on 300 dies, 0.162% on 4σ dies (unit tests); 0.357% at 0.5 mV rms, kept as a listed case; trimmed error 0.0035% and 0.0625% with the noise (trim bench, typ, samples 1 and 2, extracted DAC, other blocks schematic, CI run of commit 2571d6e; the first cut gave 0.060% and 0.023% on the schematic)
+     - met: 135 µVrms at typ, 140 at slow and 130 at fast, 0.1 Hz to 5 Hz (noise_tester bench, 3.3 V, 27 C, schematic); worst trimmed error 0.047% without noise and 0.130% with 0.16 mV rms on 300 dies, 0.162% on 4σ dies (unit tests); 0.357% at 0.5 mV rms, kept as a listed case; trimmed error 0.0035% and 0.0625% with the noise (trim bench, typ, samples 1 and 2, extracted DAC, other blocks schematic, CI run of commit 67bcb99; the first cut gave 0.060% and 0.023% on the schematic)
    * - R14
      - Test dies with bit errors of one sign
      - Bits within ±15% of mixed signs (a_i·128 = 1.05, 1.70, 3.81, 6.85,
@@ -179,7 +179,7 @@ the bench, the corner and the netlist kind.
        error_pct is the testbench's own, not a tester reading, and is not
        counted.
      - trim unit test with a fake session; trim bench
-     - met: 13 readings taken and 12 printed before; 12 counted of 12 taken now (unit test); measurements = 12 on all 60 dies, untrimmed error -0.95% and +3.44% from the fit on samples 1 and 2 at typ (trim bench, extracted DAC, other blocks schematic, CI run of commit 2571d6e); the first cut gave -1.02% and +1.91% on the schematic
+     - met: 13 readings taken and 12 printed before; 12 counted of 12 taken now (unit test); measurements = 12 on all 60 dies, untrimmed error -0.95% and +3.44% from the fit on samples 1 and 2 at typ (trim bench, extracted DAC, other blocks schematic, CI run of commit 67bcb99); the first cut gave -1.02% and +1.91% on the schematic
    * - R16
      - make trim simulates more dies than it prints
      - make trim SAMPLE=7 runs seven dies to print one, because signoff sim
@@ -267,7 +267,7 @@ the bench, the corner and the netlist kind.
      - trim unit tests with one glitched reading at each step, on the
        nominal die and on 300 kit dies, and on 20000 dies with reading noise
        alone; tests/cases/die_glitch_b1_4.txt; trim bench (trim_suspect row)
-     - met: the b1_4 glitch is marked, 1.04 mV against a threshold of 0.98 mV (unit test, model); 16 of 20000 dies with reading noise alone marked (0.08%); over 6600 sessions with a ±2 mV glitch on one step, dies shipped beyond 0.17% fall from 1410 to 134 and beyond 0.20% from 718 to 8, the worst at 0.252% (unit tests, model); the unseen glitches on the nominal die leave at most 0.150% (README Sect. 3.4); no die of the trim bench marked, worst suspect_ratio 0.814 (typ, sample 4) over 60 dies (trim bench, extracted DAC, other blocks schematic, CI run of commit 2571d6e)
+     - met: the b1_4 glitch is marked, 1.04 mV against a threshold of 0.98 mV (unit test, model); 16 of 20000 dies with reading noise alone marked (0.08%); over 6600 sessions with a ±2 mV glitch on one step, dies shipped beyond 0.17% fall from 1410 to 134 and beyond 0.20% from 718 to 8, the worst at 0.252% (unit tests, model); the unseen glitches on the nominal die leave at most 0.150% (README Sect. 3.4); no die of the trim bench marked, worst suspect_ratio 0.814 (typ, sample 4) over 60 dies (trim bench, extracted DAC, other blocks schematic, CI run of commit 67bcb99)
    * - R23
      - Documents quote what the current run doesn't show
      - R1, R5, R6, R9 and R13 quoted first-cut figures on the schematic
@@ -284,7 +284,7 @@ the bench, the corner and the netlist kind.
        each configuration's verdict beside the commit.
      - willow/results.py and willow/datasheet.py with their unit tests;
        this table against the CI run
-     - fixed: R1, R2, R3, R4, R5, R6, R9, R12, R13 and R15 quote the CI run of commit 2571d6e, the latest; every row of the results tables names its extracted blocks (trim_dac, or no netlist for logic and flow)
+     - fixed: R1, R2, R3, R4, R5, R6, R9, R12, R13 and R15 quote the CI run of commit 67bcb99, the latest; every row of the results tables names its extracted blocks (trim_dac, or no netlist for logic and flow)
    * - R24
      - Word changes take vref far beyond its old and new values
      - Each stage-2 steering pair (xs2Nt, xs2Nd) conducts at once for a few
@@ -307,7 +307,7 @@ the bench, the corner and the netlist kind.
      - word_change bench, the boot change and the carries from 15 to 16 and
        from 7 to 8 of both stages, each both ways (row word_change, at most
        6 mV at typ, slow and fast); dac_edge prints excursion_mv
-     - met: largest excursion 2.73 mV at typ, 2.20 mV at slow and 2.49 mV at fast, against 135.1, 108.4 and 147.6 mV before (word_change bench, extracted DAC, other blocks schematic; after: CI run of commit 2571d6e; before: the netlists and layout of commit eb64999, each corner by signoff sim); design notes 4.6 gives each change
+     - met: largest excursion 2.73 mV at typ, 2.20 mV at slow and 2.49 mV at fast, against 135.1, 108.4 and 147.6 mV before (word_change bench, extracted DAC, other blocks schematic; after: CI run of commit 67bcb99; before: the netlists and layout of commit eb64999, each corner by signoff sim); design notes 4.6 gives each change
 
 2. Points without a failing case
 ================================

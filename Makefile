@@ -12,8 +12,8 @@ JOBS    ?= 2
 NICE    := nice -n 10
 
 .PHONY: all venv tables sizing sim trim logic check test signoff layout model datasheet clean
-.PHONY: flow flow-plot soa chain vddd-late nodesets
-.PHONY: startup-mismatch crossings drift-mismatch
+.PHONY: flow flow-plot soa chain vddd-late por-dip nodesets
+.PHONY: startup-mismatch crossings drift-mismatch supply-long
 
 all: check
 
@@ -77,8 +77,9 @@ nodesets: venv layout
 # ---- long runs, outside CI -------------------------------------------------
 
 # Each runs signoff sim once a bench and corner, under nice so that other jobs
-# keep their share. SAMPLES overrides the count (20 for start-up, 10 for drift).
-startup-mismatch crossings drift-mismatch: venv layout
+# keep their share. SAMPLES overrides the count (20 for start-up, 10 for drift,
+# 5 for the supply runs).
+startup-mismatch crossings drift-mismatch supply-long: venv layout
 	$(NICE) $(PYTHON) -m willow.longruns $@ --jobs $(JOBS) $(if $(SAMPLES),--samples $(SAMPLES))
 
 # ---- trim register through the reference -----------------------------------
@@ -91,6 +92,11 @@ chain: venv layout
 
 vddd-late: venv layout
 	$(NICE) signoff sim $(CONFIG) vddd_late --corner $(CORNER) --out build/vddd-late/$(CORNER)
+
+# A dip of both supplies that fires the power-on reset, and the boot load
+# after it. por-dip has no row and runs only here.
+por-dip: venv layout
+	$(NICE) signoff sim $(CONFIG) por_dip --corner $(CORNER) --out build/por-dip/$(CORNER)
 
 # ---- model and datasheet ---------------------------------------------------
 

@@ -29,8 +29,8 @@ cload vref 0 2p
 .control
 * margins in V, of one device a group and the drain-side unit of each series
 * stack
-save v(vref) @n.xref.xdac.xn1top.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1d01.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1f01.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1fcas.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b4a.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b4cas.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b3a.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b3cas.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b2a.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b2cas.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b1a.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b1cas.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b0a.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b0cas.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1xa.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1xcas.nsg13_hv_nmos[vsat]
-save @n.xref.xdac.xp2dcas.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2d01.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2f01.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2fcas.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b4a.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b4cas.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b3b.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b3cas.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b2d.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b2cas.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b1h.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b1cas.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b016.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b0cas.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2xcas.nsg13_hv_pmos[vsat]
+save v(vref) @n.xref.xdac.xn1top.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1d01.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1f01.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1fcas.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b4a.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b4cas.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b3a.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b3cas.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b2a.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b2cas.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b1a.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b1cas.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b0a.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1b0cas.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1xa.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1xcas.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1ya.nsg13_hv_nmos[vsat] @n.xref.xdac.xn1ycas.nsg13_hv_nmos[vsat]
+save @n.xref.xdac.xp2dcas.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2d01.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2f01.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2fcas.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b4a.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b4cas.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b3b.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b3cas.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b2d.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b2cas.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b1h.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b1cas.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b016.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2b0cas.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2xcas.nsg13_hv_pmos[vsat] @n.xref.xdac.xp2ycas.nsg13_hv_pmos[vsat]
 tran 0.1u 600u uic
 
 meas tran vlow find v(vref) at=399u
@@ -57,6 +57,8 @@ meas tran low_n1b0a find @n.xref.xdac.xn1b0a.nsg13_hv_nmos[vsat] at=399u
 meas tran low_n1b0cas find @n.xref.xdac.xn1b0cas.nsg13_hv_nmos[vsat] at=399u
 meas tran low_n1xa find @n.xref.xdac.xn1xa.nsg13_hv_nmos[vsat] at=399u
 meas tran low_n1xcas find @n.xref.xdac.xn1xcas.nsg13_hv_nmos[vsat] at=399u
+meas tran low_n1ya find @n.xref.xdac.xn1ya.nsg13_hv_nmos[vsat] at=399u
+meas tran low_n1ycas find @n.xref.xdac.xn1ycas.nsg13_hv_nmos[vsat] at=399u
 meas tran low_p2dcas find @n.xref.xdac.xp2dcas.nsg13_hv_pmos[vsat] at=399u
 meas tran low_p2d01 find @n.xref.xdac.xp2d01.nsg13_hv_pmos[vsat] at=399u
 meas tran low_p2f01 find @n.xref.xdac.xp2f01.nsg13_hv_pmos[vsat] at=399u
@@ -72,6 +74,7 @@ meas tran low_p2b1cas find @n.xref.xdac.xp2b1cas.nsg13_hv_pmos[vsat] at=399u
 meas tran low_p2b016 find @n.xref.xdac.xp2b016.nsg13_hv_pmos[vsat] at=399u
 meas tran low_p2b0cas find @n.xref.xdac.xp2b0cas.nsg13_hv_pmos[vsat] at=399u
 meas tran low_p2xcas find @n.xref.xdac.xp2xcas.nsg13_hv_pmos[vsat] at=399u
+meas tran low_p2ycas find @n.xref.xdac.xp2ycas.nsg13_hv_pmos[vsat] at=399u
 
 * margins at A = 1.151
 meas tran high_n1top find @n.xref.xdac.xn1top.nsg13_hv_nmos[vsat] at=599u
@@ -90,6 +93,8 @@ meas tran high_n1b0a find @n.xref.xdac.xn1b0a.nsg13_hv_nmos[vsat] at=599u
 meas tran high_n1b0cas find @n.xref.xdac.xn1b0cas.nsg13_hv_nmos[vsat] at=599u
 meas tran high_n1xa find @n.xref.xdac.xn1xa.nsg13_hv_nmos[vsat] at=599u
 meas tran high_n1xcas find @n.xref.xdac.xn1xcas.nsg13_hv_nmos[vsat] at=599u
+meas tran high_n1ya find @n.xref.xdac.xn1ya.nsg13_hv_nmos[vsat] at=599u
+meas tran high_n1ycas find @n.xref.xdac.xn1ycas.nsg13_hv_nmos[vsat] at=599u
 meas tran high_p2dcas find @n.xref.xdac.xp2dcas.nsg13_hv_pmos[vsat] at=599u
 meas tran high_p2d01 find @n.xref.xdac.xp2d01.nsg13_hv_pmos[vsat] at=599u
 meas tran high_p2f01 find @n.xref.xdac.xp2f01.nsg13_hv_pmos[vsat] at=599u
@@ -105,5 +110,6 @@ meas tran high_p2b1cas find @n.xref.xdac.xp2b1cas.nsg13_hv_pmos[vsat] at=599u
 meas tran high_p2b016 find @n.xref.xdac.xp2b016.nsg13_hv_pmos[vsat] at=599u
 meas tran high_p2b0cas find @n.xref.xdac.xp2b0cas.nsg13_hv_pmos[vsat] at=599u
 meas tran high_p2xcas find @n.xref.xdac.xp2xcas.nsg13_hv_pmos[vsat] at=599u
+meas tran high_p2ycas find @n.xref.xdac.xp2ycas.nsg13_hv_pmos[vsat] at=599u
 .endc
 .end

@@ -2032,7 +2032,7 @@ not use is the verify reading, and it was compared with 600 mV but not with
 the fit's own prediction at its code. Fix: the verify reading is compared with
 the prediction, and a distance beyond 3.3 σ of the reading noise, carried
 through the fit by its gradient at the chosen code, plus 0.02 mV marks the die
-as a suspect miss (README Sect. 3.4). The b1_4 glitch stands 1.04 mV from the
+as a suspect miss (README Sect. 4.4). The b1_4 glitch stands 1.04 mV from the
 prediction against a threshold of 0.98 mV and is marked. A 2 mV glitch on the
 other steps of the nominal die moves the prediction by less and is not marked,
 leaving at most 0.150%. Over 6600 sessions on 300 kit dies, each step glitched

@@ -83,7 +83,7 @@ the bench, the corner and the netlist kind.
      - medium
      - Grid 0.08%, tester 0.04%, model departure 0.05%, margin 0.08%.
      - trim unit tests (rounded readings, 15% mismatch); trim bench
-     - met: unit tests on 12 seeded dies with 15% mismatch and 0.1 mV rounding; worst trimmed error 0.114% over 60 dies, 20 at each corner, with 0.16 mV rms of reading noise (trim bench, typ sample 13, extracted DAC, other blocks schematic, CI run of commit 67bcb99); the first cut gave 0.051% on the schematic without reading noise. The budget now stands in README Sect. 3.2 with the lines of R13 and R21
+     - met: unit tests on 12 seeded dies with 15% mismatch and 0.1 mV rounding; worst trimmed error 0.114% over 60 dies, 20 at each corner, with 0.16 mV rms of reading noise (trim bench, typ sample 13, extracted DAC, other blocks schematic, CI run of commit 67bcb99); the first cut gave 0.051% on the schematic without reading noise. The budget now stands in README Sect. 4.2 with the lines of R13 and R21
    * - R7
      - Unknown code while vddd ramps after vdd
      - With the core running, the shifters follow a register that may still
@@ -188,7 +188,7 @@ the bench, the corner and the netlist kind.
      - None: signoff sim can't select one sample (--samples sets a count,
        --seed draws another set). The README gives the cost beside the
        command.
-     - signoff sim options; README Sect. 4
+     - signoff sim options; README Sect. 5
      - open: SAMPLE=N runs N dies of about half a minute each, stated
    * - R17
      - Stage-2 units short of saturation margin
@@ -247,7 +247,7 @@ the bench, the corner and the netlist kind.
      - medium
      - The meter must read 600 mV within ±0.06 mV: offset at most ±0.03 mV
        and gain error at most ±50 ppm. The budget carries it as a line of
-       0.01%, and the margin is 0.02% (README Sect. 3.1 and 3.2, datasheet
+       0.01%, and the margin is 0.02% (README Sect. 4.1 and 4.2, datasheet
        Sect. 4.1).
      - trim unit tests with the meter at each corner of its offset and gain
        error (tests/test_trim_suspect.py)
@@ -262,12 +262,12 @@ the bench, the corner and the netlist kind.
      - The verify reading is compared with the fit's prediction at its
        code. A distance beyond 3.3 σ of the reading noise carried through
        the fit, plus 0.02 mV for the model's departure, marks the die as a
-       suspect miss (README Sect. 3.4). The trim bench prints the distance
+       suspect miss (README Sect. 4.4). The trim bench prints the distance
        over the threshold as suspect_ratio, a row of the project's own.
      - trim unit tests with one glitched reading at each step, on the
        nominal die and on 300 kit dies, and on 20000 dies with reading noise
        alone; tests/cases/die_glitch_b1_4.txt; trim bench (trim_suspect row)
-     - met: the b1_4 glitch is marked, 1.04 mV against a threshold of 0.98 mV (unit test, model); 16 of 20000 dies with reading noise alone marked (0.08%); over 6600 sessions with a ±2 mV glitch on one step, dies shipped beyond 0.17% fall from 1410 to 134 and beyond 0.20% from 718 to 8, the worst at 0.252% (unit tests, model); the unseen glitches on the nominal die leave at most 0.150% (README Sect. 3.4); no die of the trim bench marked, worst suspect_ratio 0.814 (typ, sample 4) over 60 dies (trim bench, extracted DAC, other blocks schematic, CI run of commit 67bcb99)
+     - met: the b1_4 glitch is marked, 1.04 mV against a threshold of 0.98 mV (unit test, model); 16 of 20000 dies with reading noise alone marked (0.08%); over 6600 sessions with a ±2 mV glitch on one step, dies shipped beyond 0.17% fall from 1410 to 134 and beyond 0.20% from 718 to 8, the worst at 0.252% (unit tests, model); the unseen glitches on the nominal die leave at most 0.150% (README Sect. 4.4); no die of the trim bench marked, worst suspect_ratio 0.814 (typ, sample 4) over 60 dies (trim bench, extracted DAC, other blocks schematic, CI run of commit 67bcb99)
    * - R23
      - Documents quote what the current run doesn't show
      - R1, R5, R6, R9 and R13 quoted first-cut figures on the schematic

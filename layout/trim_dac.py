@@ -25,10 +25,10 @@ PORTS = ["vdd", "vss", "iin", "out",
 # ----------------------------------------------------------------------------
 
 # Stage 1, NMOS units of 2/10 um. D diode, F fixed output, A b1_4, B b1_3,
-# X dummy. The stacks 0 (b1_0), 1 (b1_1), 2 (b1_2) and x (n1x) are split
-# into two strips that mirror each other through the centre.
+# X dummy. The stacks 0 (b1_0), 1 (b1_1), 2 (b1_2), x (n1x) and y (n1y) are
+# split into two strips that mirror each other through the centre.
 STAGE1 = """
-    X 0 0 0 0 1 1 2 x
+    y 0 0 0 0 1 1 2 x
     X X X X X X X X X
     X F D F D F D F X
     X D F D X D F D X
@@ -36,7 +36,7 @@ STAGE1 = """
     X D F D X D F D X
     X F D F D F D F X
     X X X X X X X X X
-    x 2 1 1 0 0 0 0 X
+    x 2 1 1 0 0 0 0 y
 """
 
 # Stage 2, PMOS units of 0.5/10 um. D diode, F fixed output, X dummy, and
@@ -77,6 +77,7 @@ STAGE1_UNITS = {
     "1": ["xn1b1" + s for s in "dcba"],
     "2": ["xn1b2b", "xn1b2a"],
     "x": ["xn1xb", "xn1xa"],
+    "y": ["xn1yb", "xn1ya"],
 }
 
 STAGE2_UNITS = {
@@ -103,8 +104,9 @@ PMOS_SWITCHES = ["xs1%dp" % bit for bit in range(5)] + ["xs2%dp" % bit for bit i
 NMOS_BIAS     = ["xn1top", "xn1fcas"] \
               + [name for bit in (4, 3, 2, 1, 0)
                  for name in ("xn1b%dcas" % bit, "xn1b%dcad" % bit, "xn1k%d" % bit)] \
-              + ["xn1xcas"]
-PMOS_BIAS     = ["xp2dcas", "xp2fcas", "xp2xa", "xp2xb", "xp2xc", "xp2xcas", "xp2xr"]
+              + ["xn1xcas", "xn1ycas"]
+PMOS_BIAS     = ["xp2dcas", "xp2fcas", "xp2xa", "xp2xb", "xp2xc", "xp2xcas",
+                 "xp2ya", "xp2yb", "xp2yc", "xp2yd", "xp2ycas"]
 # the stage-2 bit cascodes and keep-alives take a row of their own, which
 # keeps every row within the width of the stage-2 array
 PMOS_BITS     = [name for bit in (4, 3, 2, 1, 0)

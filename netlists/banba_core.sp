@@ -30,6 +30,13 @@ xrb   pg    pc vss rppd w=1u l=77.2u b=9                                        
 xmg   pc    ctl ns vss sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 2.0 uA, gm/ID 19
 xrs   ns    vss vss    rppd w=1u l=38u b=9                                              $ 100 k
 
+* While vdd is too low for the master branch, xmg sits in triode, the loop
+* is open and the OTA drives ctl to its ceiling. xmcl then holds ctl a
+* threshold above pc, so that ctl has little to slew back once vdd allows
+* the current. Without it a 1 ms ramp at fast took vref 11.7 mV above its
+* final value. In regulation pc sits over a volt above ctl and xmcl is off.
+xmcl  ctl   ctl pc vss  sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ ctl clamp, off in regulation
+
 * ---- branch A ---------------------------------------------------------------
 * Self-heating is off in every npn13G2 (selft=0). A diode dissipates under
 * 0.2 uW, a rise of about 2 mK, and the thermal node stalled Newton at some

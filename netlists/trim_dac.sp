@@ -80,10 +80,13 @@ xn1b0cas  p2g     iin    ct1_0   vss  sg13_hv_nmos  w=1.13u l=1u as=0.3842p ad=0
 xn1b0cad  vdd     iin    cd1_0   vss  sg13_hv_nmos  w=0.4u l=1u as=0.136p ad=0.136p ps=1.48u pd=1.48u    $ to vdd, bit and keep-alive, 47 nA
 xn1k0     cd1_0   n1g    vss     vss  sg13_hv_nmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* bias current for the stage 2 cascodes
+* bias currents for the two stage 2 cascode replicas
 xn1xa     n1x     n1g    n1x_1   vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ stack of 2, 63 nA, gm/ID 15
 xn1xb     n1x_1   n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xn1xcas   p2casb  iin    n1x     vss  sg13_hv_nmos  w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ cascode, 63 nA, gm/ID 26
+xn1xcas   p2cas   iin    n1x     vss  sg13_hv_nmos  w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ cascode, 63 nA, gm/ID 26
+xn1ya     n1y     n1g    n1y_1   vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ stack of 2, 63 nA, gm/ID 15
+xn1yb     n1y_1   n1g    vss     vss  sg13_hv_nmos  w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1ycas   p2casb  iin    n1y     vss  sg13_hv_nmos  w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ cascode, 63 nA, gm/ID 26
 
 * ---- stage 2 input ----------------------------------------------------------
 * The diode gate is taken above its cascode, so the diode and every output
@@ -158,14 +161,25 @@ xp2d64    p2d     p2g    vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.1
 * The long devices run in triode and set the mirrors' source-drain voltage
 * to about 0.32 V (0.27 V at slow, 0.39 V at fast). The bit stacks need more,
 * because their drain-side unit sees only part of it, so the bit cascodes
-* take p2casb from one more triode device below the replica. The diode's
-* cascode stays on p2cas, because its own margin at fast is what is left of
-* the mirror's V_SG.
+* take p2casb from a replica of their own with four triode devices, which
+* gives them a third more. The diode's cascode stays on p2cas, because its
+* own margin at fast is what is left of the mirror's V_SG.
+*
+* Each replica carries its own sink current. p2casb was once taken from
+* p2cas through a triode device with its gate at vss, which cut off as vdd
+* fell below about 2.5 V. p2casb then fell to vss, the p2cas replica lost its
+* current and rose, the diode's cascode starved, and p2g fell to vss, so the
+* bit cascodes passed their units' full current and lifted vref to twice its
+* value between about 1.4 and 2.2 V (design notes Sect. 4.7).
 xp2xa     p2x1    p2cas  vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ triode, 63 nA
 xp2xb     p2x2    p2cas  p2x1    vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp2xc     p2x     p2cas  p2x2    vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp2xcas   p2cas   p2cas  p2x     vdd  sg13_hv_pmos  w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ cascode replica, 63 nA, gm/ID 16
-xp2xr     p2casb  vss    p2cas   vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ triode, 63 nA, drops the bit cascodes' gates
+xp2ya     p2y1    p2casb vdd     vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ triode, 63 nA
+xp2yb     p2y2    p2casb p2y1    vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2yc     p2y3    p2casb p2y2    vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2yd     p2y     p2casb p2y3    vdd  sg13_hv_pmos  w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp2ycas   p2casb  p2casb p2y     vdd  sg13_hv_pmos  w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ bit cascode replica, 63 nA, gm/ID 16
 
 * ---- stage 2 outputs --------------------------------------------------------
 

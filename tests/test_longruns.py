@@ -96,3 +96,41 @@ def test_startup_table_lists_samples_in_order():
                                          100, 2.7)
     samples = [line.split()[3] for line in table.splitlines()[2:]]
     assert samples == ["nominal", "1", "2"]
+
+
+# ---- supply long runs ------------------------------------------------------
+
+def supply_result(bench, sample, figures):
+    run = longruns.Run(longruns.SUPPLY, bench, "slow", None, 5)
+    return longruns.Result(run=run, folder="f", sample=sample, temp=-40.0, vdd=2.7,
+                           figures=figures)
+
+
+def test_supply_limits_come_from_the_rows_of_supply_long():
+    limits = longruns.supply_limits()
+    assert set(limits) == set(longruns.SUPPLY_BENCHES) | {"por_dip"}
+    assert all(limit == 6 for limit in limits.values())
+
+
+def test_supply_limits_refuse_a_configuration_without_the_rows(tmp_path):
+    config = tmp_path / "supply.toml"
+    config.write_text('include = "signoff/willow.toml"\n')
+    with pytest.raises(longruns.RunError, match="no row with a max"):
+        longruns.supply_limits(config)
+
+
+def test_supply_table_judges_every_die_and_refuses_a_missing_figure():
+    limits = {bench: 6 for bench in longruns.SUPPLY_BENCHES + ["por_dip"]}
+    dip = {"fall_peak_mv": 11.8, "return_peak_mv": 18.0, "step_peak_mv": 19.6}
+    results = [
+        supply_result("supply_sweep_5ms", None,
+                      {"ramp_rise_mv": 0.0, "dc_rise_mv": 0.0, "rise_mv": 0.0}),
+        supply_result("supply_dip_10us", 1, {**dip, "rise_mv": 12.3}),
+        supply_result("supply_dip_depths", 2, dip),
+        supply_result("por_dip", None, {"dip_rise_mv": 0.4, "return_us": 34.7}),
+    ]
+    table, misses, problems = longruns.supply_table(results, limits)
+    assert len(misses) == 1 and "supply_dip_10us_slow sample 1" in misses[0]
+    assert len(problems) == 1 and "no rise_mv" in problems[0]
+    benches = [line.split()[1] for line in table.splitlines()[2:]]
+    assert benches == ["supply_sweep_5ms", "supply_dip_depths", "supply_dip_10us", "por_dip"]

@@ -13,7 +13,7 @@ from tests.test_trim import (UNIT_B1, UNIT_B2, covered_dies, die_mv, die_reading
 
 CASES = Path(__file__).parent / "cases"
 
-# First line of the error budget (README Sect. 3.2): code grid, resolution and
+# First line of the error budget (README Sect. 4.2): code grid, resolution and
 # reading noise through the fit, on dies at 4 sigma of the kit's mismatch
 FIT_BUDGET_PCT   = 0.17
 METER_BUDGET_PCT = 0.01

@@ -47,6 +47,21 @@ POR_DELAY_US    = 10          # rst_n follows vddd good after this delay
 BOOT_US         = 230         # otp_load asserted by the boot sequence
 BOOT_WORD       = trim.register_word(14, 30)
 
+# Boot and power-on reset dip, us. The settled value is read at 250 us
+# because the DAC's slowest stacks charge from power-up for about 200 us
+# before vref rests within the tester's resolution.
+BOOT_VDDD_US    = 20          # vddd ramp start
+BOOT_LOAD_US    = 50          # otp_load asserted
+BOOT_STOP_US    = 250
+BOOT_LOAD_WORD  = trim.register_word(26, 12)
+BAND            = measure.SETTLE_BAND
+DIP_US          = BOOT_STOP_US   # supplies start to fall
+DIP_HOLD_US     = 50
+DIP_EDGE_US     = 1
+DIP_VDD         = 0.8         # V, vddd falls to 0 V
+RELOAD_US       = 30          # otp_load again after vddd is good
+DIP_STOP_US     = 250         # after the return
+
 # The nominal die trims to the reset code, where every d pin stays low, so
 # the chain takes the fit's prediction at a word of alternating bits. A
 # shift by one place, a reversed word or swapped B1 and B2 each read as
@@ -105,6 +120,29 @@ def largest_pin_v(wave, start_us, stop_us):
     if not inside.any():
         raise ChainError(f"no time point between {start_us:g} and {stop_us:g} us")
     return max(float(wave[pin][inside].max()) for pin in tester.PINS)
+
+
+def band_entry_us(wave, settled_mv, start_us=0.0, band=BAND):
+    """Time from start_us until vref stays within band of settled_mv, taken
+    at the first point after the last one outside."""
+    if not (np.isfinite(settled_mv) and settled_mv > 0):
+        raise ChainError(f"settled value {settled_mv} mV is not a positive number")
+    inside = wave["time_us"] >= start_us
+    if inside.sum() < 2:
+        raise ChainError(f"fewer than two time points from {start_us:g} us")
+    entry = measure.settle_time(wave["time_us"][inside], wave["vref"][inside] * 1e3,
+                                settled_mv, band)
+    if entry is None:
+        raise ChainError(f"vref ends outside {band:.0%} of {settled_mv:.2f} mV")
+    return entry - start_us
+
+
+def end_vref_mv(wave, time_us, step):
+    """settled_vref_mv, with a moving or insane value as an error of the bench."""
+    try:
+        return settled_vref_mv(wave, time_us, step)
+    except tester.InsaneReading as exc:
+        raise ChainError(str(exc)) from None
 
 
 def disturbance_mv(wave, start_us, stop_us, reference_us):
@@ -368,15 +406,20 @@ def run_chain(header, netlist, folder, process, vdd, temp, vddd):
 # vddd late
 # ----------------------------------------------------------------------------
 
+def otp_loads(starts_us):
+    """otp_load high for two sclk periods from each start, with two sclk
+    edges under it and sclk idle otherwise."""
+    sclk, otp_load = [], []
+    for start in starts_us:
+        sclk += clock_edges(start + CLOCK_US / 2, 2)
+        otp_load += [(start, 1), (start + 2 * CLOCK_US, 0)]
+    return {"sclk": sclk, "sdi": [], "sle": [], "otp_load": otp_load}
+
+
 def late_schedule():
     otp_edge = BOOT_US + CLOCK_US / 2
     return {
-        "changes": {
-            "sclk": clock_edges(otp_edge, 2),
-            "sdi": [],
-            "sle": [],
-            "otp_load": [(BOOT_US, 1), (BOOT_US + 2 * CLOCK_US, 0)],
-        },
+        "changes": otp_loads([BOOT_US]),
         "otp_edge": otp_edge,
         "boot_read": otp_edge + SLOT_US,
     }
@@ -428,13 +471,165 @@ def run_vddd_late(header, netlist, folder, vddd):
     print(f"boot_vref_mv = {boot_mv:.4f}")
 
 # ----------------------------------------------------------------------------
+# Boot and power-on reset dip
+# ----------------------------------------------------------------------------
+
+def boot_schedule(vdd, vddd):
+    """Supplies as (time_us, volts) and the register's inputs from power-up
+    to the boot load. rst_n comes from the power-good model."""
+    vddd_good = BOOT_VDDD_US + GOOD_FRACTION * RAMP_US
+    return {
+        "vdd": [(0.0, 0.0), (RAMP_US, vdd)],
+        "vddd": [(0.0, 0.0), (BOOT_VDDD_US, 0.0), (BOOT_VDDD_US + RAMP_US, vddd)],
+        "changes": otp_loads([BOOT_LOAD_US]),
+        "releases": [vddd_good + POR_DELAY_US],
+        "loads": [BOOT_LOAD_US],
+        "stop": BOOT_STOP_US,
+    }
+
+
+def dip_schedule(vdd, vddd):
+    """The boot, then both supplies dip and the boot sequence loads again."""
+    schedule = boot_schedule(vdd, vddd)
+    fall = DIP_US
+    low = fall + DIP_EDGE_US
+    rise = low + DIP_HOLD_US
+    back = rise + DIP_EDGE_US
+    schedule["vdd"] += [(fall, vdd), (low, DIP_VDD), (rise, DIP_VDD), (back, vdd)]
+    schedule["vddd"] += [(fall, vddd), (low, 0.0), (rise, 0.0), (back, vddd)]
+
+    # power-good falls early on the falling edge and returns late on the rising one
+    vddd_bad = fall + (1 - GOOD_FRACTION) * DIP_EDGE_US
+    vddd_good = rise + GOOD_FRACTION * DIP_EDGE_US
+    reload = vddd_good + RELOAD_US
+    schedule["releases"].append(vddd_good + POR_DELAY_US)
+
+    # rst_n is a source with the power-good model's timing. When the model's
+    # own edge cleared d, ngspice rejected that time point after Icarus had
+    # passed it ('time reversal' in the shim), also with a 2 us fall delay. A
+    # source edge holds the time step short where the register switches.
+    first, second = schedule["releases"]
+    schedule["changes"] = otp_loads([BOOT_LOAD_US, reload])
+    reset = vddd_bad + OUTPUT_EDGE_US
+    schedule["changes"]["rst_n"] = [(first, 1), (reset, 0), (second, 1)]
+    schedule["loads"].append(reload)
+    schedule.update(dip=fall, reset=reset, back=rise, stop=rise + DIP_STOP_US)
+    return schedule
+
+
+def supply_lines(schedule):
+    return [f"vvdd   vdd   0  {tester.pwl(schedule['vdd'])}",
+            f"vvddd  vddd  0  {tester.pwl(schedule['vddd'])}"]
+
+
+def power_run(header, netlist, folder, name, schedule, word, vddd):
+    compiled = compile_register(folder)
+    reset = None if "rst_n" in schedule["changes"] else power_good(vddd)
+    block = register_block(compiled, vddd, schedule["changes"], word, reset=reset)
+    supplies = supply_lines(schedule)
+    load = ["cload vref 0 2p"]
+    stop_us = schedule["stop"]
+    return run_deck(folder, name,
+                    lambda step, data: deck(header, netlist, supplies, block, load,
+                                            step, stop_us, data), stop_us)
+
+
+def check_word(wave, time_us, vddd, wanted, label):
+    seen = pin_word(wave, time_us, vddd)
+    if seen != wanted:
+        raise ChainError(f"the d pins hold {trim.format_word(seen)} {label}, "
+                         f"not {trim.format_word(wanted)}")
+
+
+def check_quiet(wave, until_us, vddd):
+    highest = largest_pin_v(wave, 0, until_us)
+    if highest > LOW_FRACTION * vddd:
+        raise ChainError(f"a d pin reached {highest:.3f} V before the boot load")
+    return highest
+
+
+def load_read_us(start_us):
+    return start_us + CLOCK_US / 2 + SLOT_US
+
+
+def end_movement_mv(wave, time_us):
+    return (value_at(wave, "vref", time_us)
+            - value_at(wave, "vref", time_us - tester.CHECK_US)) * 1e3
+
+
+def describe_word(word):
+    b1, b2 = trim.word_codes(word)
+    return f"B1 {b1}, B2 {b2}, d[9:0] {trim.format_word(word)}"
+
+
+def run_boot(header, netlist, folder, vdd, vddd):
+    schedule = boot_schedule(vdd, vddd)
+    word = BOOT_LOAD_WORD
+    wave = power_run(header, netlist, folder, "boot", schedule, word, vddd)
+
+    load = schedule["loads"][0]
+    stop = schedule["stop"]
+    highest = check_quiet(wave, load, vddd)
+    check_word(wave, load_read_us(load), vddd, word, "after the boot load")
+    check_word(wave, stop, vddd, word, "at the end of the run")
+    settled = end_vref_mv(wave, stop, "the end of the run")
+    boot = band_entry_us(wave, settled)
+
+    print(f"vdd ramps from 0 us, vddd from {BOOT_VDDD_US:g} us, rst_n released at "
+          f"{schedule['releases'][0]:g} us, otp_load at {load:g} us")
+    print(f"boot word {describe_word(word)}")
+    print(f"largest d pin before the boot load {highest * 1e3:.1f} mV")
+    print(f"vref moved {end_movement_mv(wave, stop):+.4f} mV over the last "
+          f"{tester.CHECK_US} us to {stop:g} us")
+    print(f"word = {word}")
+    print(f"settled_mv = {settled:.4f}")
+    print(f"boot_us = {boot:.2f}")
+
+
+def run_por_dip(header, netlist, folder, vdd, vddd):
+    schedule = dip_schedule(vdd, vddd)
+    word = BOOT_LOAD_WORD
+    wave = power_run(header, netlist, folder, "por_dip", schedule, word, vddd)
+
+    # the word before the dip, cleared by the reset and loaded again
+    boot, reload = schedule["loads"]
+    dip, back, stop = schedule["dip"], schedule["back"], schedule["stop"]
+    check_quiet(wave, boot, vddd)
+    check_word(wave, load_read_us(boot), vddd, word, "after the boot load")
+    check_word(wave, dip, vddd, word, "when the dip starts")
+    check_word(wave, reload, vddd, 0, "before the second load")
+    check_word(wave, load_read_us(reload), vddd, word, "after the second load")
+    check_word(wave, stop, vddd, word, "at the end of the run")
+
+    settled = end_vref_mv(wave, dip, "the start of the dip")
+    final = end_vref_mv(wave, stop, "the end of the run")
+    after = wave["time_us"] >= dip
+    peak = int(np.argmax(wave["vref"][after]))
+    rise = wave["vref"][after][peak] * 1e3 - settled
+    returned = band_entry_us(wave, settled, back)
+
+    print(f"boot word {describe_word(word)}, loaded at {boot:g} us")
+    print(f"vdd to {DIP_VDD:g} V and vddd to 0 V from {dip:g} us, back from {back:g} us, "
+          f"{DIP_EDGE_US:g} us edges")
+    print(f"rst_n falls at {schedule['reset']:g} us and is released at "
+          f"{schedule['releases'][1]:g} us, otp_load again at {reload:g} us")
+    print(f"highest vref from the dip on at {wave['time_us'][after][peak]:.2f} us")
+    print(f"vref at the end {final - settled:+.4f} mV from its value before the dip")
+    print(f"word = {word}")
+    print(f"settled_mv = {settled:.4f}")
+    print(f"final_mv = {final:.4f}")
+    print(f"dip_rise_mv = {rise:.4f}")
+    print(f"return_us = {returned:.2f}")
+
+# ----------------------------------------------------------------------------
 # Entry
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv not in (["chain"], ["vddd_late"]):
-        print("usage: python -m willow.chain chain|vddd_late", file=sys.stderr)
+    modes = ("chain", "vddd_late", "boot", "por_dip")
+    if len(argv) != 1 or argv[0] not in modes:
+        print(f"usage: python -m willow.chain {'|'.join(modes)}", file=sys.stderr)
         return 2
 
     try:
@@ -443,8 +638,12 @@ def main(argv=None):
         if argv[0] == "chain":
             run_chain(header, netlist, folder, run["process"], run["vdd"], run["temp"],
                       run["vddd"])
-        else:
+        elif argv[0] == "vddd_late":
             run_vddd_late(header, netlist, folder, run["vddd"])
+        elif argv[0] == "boot":
+            run_boot(header, netlist, folder, run["vdd"], run["vddd"])
+        else:
+            run_por_dip(header, netlist, folder, run["vdd"], run["vddd"])
     except (ChainError, tester.SimulationError, measure.MeasureError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1

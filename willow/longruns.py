@@ -15,6 +15,7 @@ from willow.sim import LIMITS, ROOT, figures as read_figures
 OUT       = ROOT / "build/longruns"
 CONFIG    = "signoff/willow.toml"
 CROSSINGS = "benches/crossings.toml"
+SUPPLY    = "benches/supply_long.toml"
 SAMPLE    = re.compile(r"_sample_(\d+)$")
 TEMP      = re.compile(r"^\.temp\s+(\S+)", re.MULTILINE)
 VDD       = re.compile(r"^\.param\s+vdd\s*=\s*(\S+)", re.MULTILINE | re.IGNORECASE)
@@ -26,11 +27,20 @@ FIGURES = {
     "loop":    ["vout_mv", "pm_deg", "crossover_khz"],
     "psrr":    ["vout_mv", "dc_db", "khz_db"],
     "drift":   ["trim_error_pct", "vout_mv", "tc_ppm"],
+    "supply_sweep_5ms":  ["ramp_rise_mv", "dc_rise_mv", "rise_mv"],
+    "supply_dip_depths": ["fall_peak_mv", "return_peak_mv", "step_peak_mv", "rise_mv"],
+    "supply_dip_10us":   ["fall_peak_mv", "return_peak_mv", "step_peak_mv", "rise_mv"],
+    "por_dip":           ["dip_rise_mv", "return_us"],
 }
 
 CROSSING_CORNERS = ["slow_hot", "slow_cold_high", "fast_cold", "fast_low",
                     "fast_mos_wcs", "slow_mos_bcs"]
 CROSSING_BENCHES = ["ref", "startup", "loop", "psrr"]
+
+SUPPLY_CORNERS = ["slow", "fast"]
+SUPPLY_BENCHES = ["supply_sweep_5ms", "supply_dip_depths", "supply_dip_10us"]
+POR_CORNERS    = ["typ", "slow", "fast"]
+SUPPLY_RISE    = {"por_dip": "dip_rise_mv"}     # the other benches print rise_mv
 
 
 class RunError(Exception):
@@ -280,9 +290,52 @@ def drift_table(results):
     return format_table(header, rows), [], problems
 
 
+# The supply benches' variants of benches/supply_long.toml, each judged on
+# every die by the max of its row there.
+def supply_limits(config=SUPPLY):
+    with open(ROOT / config, "rb") as handle:
+        specs = {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
+    benches = SUPPLY_BENCHES + list(SUPPLY_RISE)
+    missing = [bench for bench in benches if "max" not in specs.get(bench, {})]
+    if missing:
+        raise RunError(f"{config}: no row with a max for {', '.join(missing)}")
+    return {bench: specs[bench]["max"] for bench in benches}
+
+
+def supply_long(samples):
+    limits = supply_limits()
+    runs = [Run(SUPPLY, bench, corner, None, samples)
+            for corner in SUPPLY_CORNERS for bench in SUPPLY_BENCHES]
+    runs += [Run(SUPPLY, "por_dip", corner) for corner in POR_CORNERS]
+    return runs, lambda results: supply_table(results, limits)
+
+
+def supply_table(results, limits):
+    rows, misses, problems = [], [], []
+    columns = ["rise_mv", "ramp_rise_mv", "dc_rise_mv", "fall_peak_mv", "return_peak_mv",
+               "step_peak_mv", "return_us"]
+    order = SUPPLY_BENCHES + list(SUPPLY_RISE)
+    for result in sorted(ordered(results), key=lambda r: order.index(r.run.bench)):
+        bench = result.run.bench
+        rise_name = SUPPLY_RISE.get(bench, "rise_mv")
+        figures = {**result.figures, "rise_mv": result.figures.get(rise_name)}
+        rows.append([result.run.corner, bench, sample_name(result)]
+                    + [number(figures.get(name), 3) for name in columns])
+        where = f"{result.run.label} sample {sample_name(result)}"
+        missing = missing_figures(result)
+        rise = figures["rise_mv"]
+        if missing:
+            problems.append(f"{where}: no {', '.join(missing)} printed; " + " | ".join(result.notes))
+        elif rise > limits[bench]:
+            misses.append(f"{where}: rise_mv = {rise:.3f}, over {limits[bench]:g} mV")
+    header = ["corner", "bench", "sample"] + columns
+    return format_table(header, rows), misses, problems
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="willow.longruns")
-    parser.add_argument("target", choices=["startup-mismatch", "crossings", "drift-mismatch"])
+    parser.add_argument("target", choices=["startup-mismatch", "crossings", "drift-mismatch",
+                                           "supply-long"])
     parser.add_argument("--samples", type=int)
     parser.add_argument("--jobs", type=int, default=2)
     arguments = parser.parse_args(argv)
@@ -291,6 +344,12 @@ def main(argv=None):
         runs, tabulate = startup_mismatch(arguments.samples or 20)
     elif arguments.target == "crossings":
         runs, tabulate = crossings()
+    elif arguments.target == "supply-long":
+        try:
+            runs, tabulate = supply_long(arguments.samples or 5)
+        except (OSError, RunError) as error:
+            print(f"{arguments.target}: {error}", file=sys.stderr)
+            return 1
     else:
         runs, tabulate = drift_mismatch(arguments.samples or 10)
 

@@ -20,7 +20,7 @@ FULL       = 2**BITS - 1
 RESET_B1   = 16
 VERIFY     = "verify"
 
-# The tester (README Sect. 3.1 and 3.2). A reading is the mean of vref over
+# The tester (README Sect. 4.1 and 4.2). A reading is the mean of vref over
 # 100 ms, rounded to RESOLUTION_MV, and carries the output's noise from
 # 0.1 Hz to 5 Hz (noise_tester bench). Every reading goes through the same
 # meter, whose error at 600 mV passes one to one into the trimmed error.
@@ -31,7 +31,7 @@ METER_GAIN       = 50e-6    # largest gain error of the meter, 0.03 mV at 600 mV
 
 # A verify reading further than SUSPECT_K sigma of the reading noise, carried
 # through the fit to the prediction, plus DEPARTURE_MV from the fit's
-# prediction marks the die as a suspect miss (README Sect. 3.4). Of 20000
+# prediction marks the die as a suspect miss (README Sect. 4.4). Of 20000
 # synthetic dies with reading noise alone, 16 are marked.
 SUSPECT_K    = 3.3
 DEPARTURE_MV = 0.02         # transistors against the fit's product form; the

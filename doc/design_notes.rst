@@ -49,6 +49,33 @@ Setting Rout to 300.0 kΩ (l = 115.6 µm, b = 9) moved vref to 603.3 mV at
 typical. R2a, R2b and R0 were scaled by 1.0054 together, which keeps their
 ratio and brings Icore back to 2.000 µA.
 
+1.5 Loop recovery as vdd rises
+------------------------------
+
+Below about 1.55 V at fast the master branch lacks headroom: xmg sits in
+triode with pc within a few tens of mV of ns, the loop is open and the OTA
+drives ctl to its ceiling, about 0.27 V above its regulated value. Once vdd
+allows the master current, ctl has to come back down at the OTA's gm over
+the 0.95 pF at ctl, while the loop gain is still low, so the core current
+overshoots. A 1 ms ramp of vdd from 0 V took vref 11.7 mV above its final
+value at fast (1.59 V, supply_sweep bench, extracted DAC, the DAC fix of 4.7
+in place), a 0.2 ms ramp 41 mV, and a 5 ms ramp nothing. The return edge of
+a 1 µs dip to 1.56 V peaked 93.6 mV high for the same reason. Half the
+compensation capacitance halved the ramp's overshoot and twice the OTA's
+tail current took it to 6.7 mV, but both move the phase margin, and the
+larger ctl capacitor that a later noise cut plans would make it worse.
+
+Fix: xmcl, a 0.5/4 µm NMOS with gate and drain on ctl and source on pc,
+holds ctl a threshold above pc while xmg is in triode, so that ctl has
+almost nothing to slew back. In regulation pc stands over a volt above ctl
+and xmcl is off. After the fix the 1 ms and the 0.2 ms ramps rise by 0 mV
+at typ, slow and fast, and the fast return edge peaks 29.7 mV high
+(supply_sweep and supply_dip benches, extracted DAC). The startup row was
+run again at every corner and at both of its temperatures: 15.7 to 20.1 µs,
+against 15.6 to 19.9 µs before (startup bench, schematic core). The
+clamp's leakage in regulation is a few pA at 125 C into the OTA's output,
+which the loop takes out.
+
 2. OTA
 ======
 
@@ -135,7 +162,7 @@ drain-side unit sees only part of the source-drain voltage that p2cas sets
 for the single units, and the stage-2 current grows with alpha while p2cas
 stays put. The bit cascodes (and, before 4.5, their dump cascodes) now take
 p2casb from one more triode device (0.5/10 µm, gate at vss) under the bias
-replica. The shift
+replica, since replaced by a replica of its own (4.7). The shift
 is larger at slow than at fast, which suits the diode cascode, whose margin at
 fast is what the mirror's V_SG leaves over the units' own.
 
@@ -436,6 +463,65 @@ The margins of 4.4 moved by under 15 mV (dac_margin bench, slow and fast,
 schematic, which the bench needs because it reads devices by name): the
 thinnest are still the stage-2 diode and fixed units at slow, 109 mV, and
 the stage-2 bit stacks at fast, now 132 mV.
+
+4.7 Stage-2 cascode bias at low supply
+--------------------------------------
+
+A DC sweep of vdd downward on the whole top, at the word B1 = 26, B2 = 12,
+put vref more than 1% above its value at the corner's supply from about 2.0
+to 1.4 V at typ, with a peak 634 mV high at 1.66 V, and from about 2.2 to
+1.4 V at slow, 1005 mV high at 1.94 V (supply_sweep bench, extracted DAC;
+the band's edges from the same sweep on the schematic DAC). A 1 ms ramp from 0 V passed the same band on
+the way up. p2casb was taken from p2cas through xp2xr, a triode PMOS with its
+gate at vss and its body at vdd. As vdd fell below about 2.5 V, p2cas fell
+towards the threshold of xp2xr, raised by its body effect, and xp2xr cut
+off. The n1x sink then pulled p2casb to vss and lost its own current, so the
+p2cas replica carried almost none and p2cas rose towards vdd. The diode's
+cascode starved, and p2g fell until the diode units, pressed into triode,
+passed the stage-1 current, at 0.08 V at 1.6 V and typ. The units behind
+the bit cascodes, whose gates sat at vss, kept their full source-drain
+voltage at that gate drive and passed many times their current into out.
+
+Fix: p2casb comes from a replica of its own, four triode devices under a
+cascode replica diode (xp2ya to xp2yd, xp2ycas), with a sink of its own
+from stage 1 (xn1ya, xn1yb, xn1ycas, 63 nA). Both replicas conduct whatever
+vdd is, and at low vdd the two lines lose their currents together, so the
+bit units can no longer pass more than the diode units. The bit stacks now
+get a third more source-drain voltage than the diode at every supply,
+which was the intent of xp2xr. vref no longer rises above its final value
+at any vdd, at typ, slow or fast, in the sweep or on a 1 ms ramp (the next
+table, supply_sweep bench, extracted DAC; before: the tree as landed at
+commit 104f6df, each corner by signoff sim; after: commit 9041d3a).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before, ramp
+     - Before, DC sweep
+     - After, both
+   * - typ
+     - 665.5 mV at 1.68 V
+     - 633.9 mV at 1.66 V
+     - 0 mV
+   * - slow
+     - 1017.8 mV at 1.95 V
+     - 1005.2 mV at 1.94 V
+     - 0 mV
+   * - fast
+     - 35.0 mV at 1.59 V
+     - 16.2 mV at 1.56 V
+     - 0 mV
+
+The DAC fix alone left the 11.7 mV of 1.5 on the fast ramp. The DAC now has
+295 MOS and draws 63 nA more. The code grid stays at 0.04977% at fast
+(signoff run signoff/trim_dac.toml, extracted DAC), with DRC clean and LVS
+matching. The margins of 4.4 rose for the bit stacks, and at ss, 3.6 V and
+-40 C with A = 1.151 the b2_2 stack keeps 125 mV and the b2_1 stack 124 mV,
+against 93 and 95 mV before (dac_margin bench, crossing corner
+slow_cold_high, schematic). Over the six crossing corners of 7.2 the
+thinnest margin is 109 mV, on the stage-2 diode and fixed units at ss,
+-40 C, as before.
 
 5. Benches
 ==========
@@ -904,7 +990,7 @@ with 10 µs slots moved the steps by up to 30 µV, 1 µs edges cost more time
 points, and one part of 256 codes saved 12 % but moved the steps by 12 µV.
 
 5.9 Pin load of the tester bench
--------------------------------
+--------------------------------
 
 With the DAC of 4.6, out carries 33 fF and no switch, against 62 fF before,
 and vref's only other load in the tester's transients was the 300 kΩ of
@@ -1168,6 +1254,19 @@ The block grew from 140.1 by 319.6 µm to 141.2 by 372.1 µm, the width by
 the spine's new trunks, the height by the row of stage-2 bit cascodes, the
 channel tracks of the ten fixed units that now drain apart, and the equal
 channel differences of 6.1.
+
+6.10 Second cascode replica
+---------------------------
+
+The replica of 4.7 takes the two dummies at the left end of the top row and
+the right end of the bottom row of the stage-1 array for its sink units,
+so that xn1ya and xn1yb mirror each other through the centre as the n1x
+pair does. Its cascode sits beside xn1xcas in the NMOS bias row, and the
+four triode devices and the cascode replica of p2casb take the place of xp2xr
+in the PMOS bias row. The block grew from 141.2 by 372.1 µm to 141.2 by
+375.7 µm (53046 µm²), by the channel tracks of the new nets. DRC is clean and
+LVS matches (signoff run signoff/trim_dac.toml, commit 9041d3a), and
+doc/trim_dac_layout.png was drawn again.
 
 7. Corners and mismatch
 =======================
@@ -1905,6 +2004,122 @@ longer within the simulator's tolerance: as vddd rises, each latch's xinb
 turns on and pulls nodeb low wherever it had floated high while vddd was
 absent, and out does not change. The disturbance stays under 0.1 mV,
 0.016% of vref.
+
+8.3 Boot of a trimmed die
+-------------------------
+
+The startup row takes the output at the reset code, which an untrimmed die
+reaches, but a trimmed die reaches its own output only at the boot load,
+and the untrimmed error runs from -3.3% to +6.1% over CI's 60 dies. In the
+vddd_late bench at typ vref went from 600.21 to 608.49 mV at the boot load,
+1.38% from its final value. The boot bench (``willow.chain boot``) runs the
+whole top with the register of 8.2 in d_cosim and its power-good model: vdd
+ramps to the corner's supply in 10 µs from 0 µs, vddd in 10 µs from 20 µs,
+rst_n is released 10 µs after vddd reaches 90%, and otp_load loads B1 = 26,
+B2 = 12 at 50 µs with two sclk edges. vref is loaded by 2 pF, and the
+settled value is read at 250 µs, where it must move by under 0.02 mV over
+10 µs. The figure is the time from the start of the vdd ramp until vref
+stays within 1% of that value, held by the row boot to 100 µs at typ, slow
+and fast. The datasheet states 20 µs and 50 µs as the latest times at
+which the chip must have vddd ramping and the word loaded.
+
+The next table gives the figures (boot bench, extracted DAC; before: the
+tree as landed at commit 104f6df; after: commit 9041d3a). Most of each is the
+50 µs of the load, and the DAC settles about 4 µs after it. Each run takes
+about 22 CPU-s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settled value
+     - Before
+     - After
+   * - typ
+     - 654.85 mV
+     - 53.68 µs
+     - 53.42 µs
+   * - slow
+     - 656.49 mV
+     - 54.63 µs
+     - 53.95 µs
+   * - fast
+     - 651.88 mV
+     - 53.06 µs
+     - 53.14 µs
+
+The por_dip bench (``willow.chain por_dip``, make por-dip, no row) boots the
+same way, then takes vdd to 0.8 V and vddd to 0 V for 50 µs with 1 µs edges
+at 250 µs, so that the chip's power-on reset fires, and the boot sequence
+loads the word again 30 µs after vddd is good. The d pins must hold the
+word before the dip, read zero before the second load and hold the word
+after it. In this bench rst_n is a source with the power-good model's
+timing, because with the model's own edge ngspice rejected the time point
+at which the register cleared d after Icarus had passed it ('time reversal'
+in the shim), also with a 2 µs fall delay.
+
+8.4 Supply ramps and dips
+-------------------------
+
+A power-management chip ramps its rail slowly, lets it dip and brings it
+back, and its regulators need the trimmed value once the supply has
+settled. Two benches hold the nominal die at the word B1 = 26, B2 = 12 on
+its d pins through 1 kΩ, with vddd present and vref loaded by 2 pF
+(willow/supply_events.py). supply_sweep ramps vdd from 0 V to the corner's
+supply in 1 ms from all nodes at 0 V and holds it 300 µs, then sweeps vdd
+in DC from the corner's supply down to 0.8 V in 10 mV steps. Its figure is
+how far vref rises above its final value at any vdd in either part, and
+the ramp's end must agree with the sweep's operating point within 0.2 mV.
+supply_dip takes vdd from the corner's supply to 1.64 V (typ), 1.93 V
+(slow) or 1.56 V (fast), and later to 0.8 V, where the core stops, each
+with 1 µs edges and 50 µs at the bottom and 300 µs after each return, and
+ends with a plain step from 2.7 to 3.6 V in 1 µs. Its figure is how far vref
+rises above its settled value before the dip while vdd is held low and from
+10 µs after vdd is back on. Each edge with the 10 µs after it is set by the
+supply rejection above 100 kHz, which a later issue takes, so its peak is
+printed beside the figure with no row (fall_peak_mv, return_peak_mv and
+step_peak_mv). vref must settle within 0.2 mV of its value before each
+dip. Both rows, supply_sweep and supply_dip, allow 6 mV at typ, slow and
+fast. Each run takes 30 to 60 CPU-s.
+
+The next table gives supply_dip's figures in mV (supply_dip bench,
+extracted DAC; before: the tree as landed at commit 104f6df; after: commit
+9041d3a). Before the fixes of 1.5 and 4.7 the 1.64 V dip held vref 608 mV
+high at typ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Figure before
+     - Figure after
+     - Fall edge before / after
+     - Return edge before / after
+     - Step 2.7 to 3.6 V before / after
+   * - typ
+     - 607.7
+     - 0
+     - 538.2 / 0
+     - 1627.8 / 5.4
+     - 22.0 / 19.8
+   * - slow
+     - 992.4
+     - 0
+     - 857.0 / 11.8
+     - 1788.4 / 18.1
+     - 20.2 / 19.6
+   * - fast
+     - 16.2
+     - 0
+     - 135.4 / 0
+     - 184.4 / 29.7
+     - 22.7 / 20.1
+
+The fall to 1.93 V at slow still lifts vref 11.8 mV for about 2 µs after
+the edge, and the DAC alone, fed from an ideal 2 µA, rises 6 mV on the same
+edge. 1 pF from p2cas and p2casb to vdd, or 3 pF on p2g, n1g or pg, left it
+as it was (scratch decks, extracted DAC, slow). It stays on the pending list
+beside the return edge until the supply rejection above 100 kHz is taken.
 
 9. Model
 ========

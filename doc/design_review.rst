@@ -18,7 +18,9 @@ review of the DAC's new bit switches and bit cascode bias by a reviewer with
 no part in them, by reading, arithmetic and two dac_margin runs. R21 to R23
 come from a review of the release, as a designer would review it, from its
 operating points, its word changes, its trim code and its documents, and R24
-from the same review of its word changes on the whole top. The table
+from the same review of its word changes on the whole top. R25 and R26 come
+from a third review of the release, of its supply ramps and dips and of the
+boot of a trimmed die. The table
 gives each finding with its failing case, its severity, the fix now in the
 design, the run or test that covers it, and its result so far. Results name
 the bench, the corner and the netlist kind.
@@ -232,11 +234,12 @@ the bench, the corner and the netlist kind.
        at slow (2.7 V) and 21 mV at fast (3.6 V). At ss, -40 C and 3.6 V
        with A = 1.151 the b2_2 stack keeps 93 mV and the b2_1 stack 95 mV.
      - low
-     - Proposed: derive p2casb from a second replica with four triode units
-       whose gates are at p2cas, so that the bits get a fixed share more
-       than the diode at every supply. Not built.
-     - dac_margin bench at slow with vdd at 3.6 V
-     - open: 93 mV at ss, 3.6 V, -40 C (dac_margin bench, schematic); no row of the specification depends on it; listed in signoff/pending
+     - p2casb comes from a replica of its own, four triode devices under a
+       cascode replica diode with a sink of its own, so that the bits get a
+       third more source-drain voltage than the diode at every supply. The
+       same change removes the cause of R25 (design notes 4.7).
+     - dac_margin bench at the six crossing corners
+     - fixed: 125 mV on the b2_2 stack and 124 mV on the b2_1 stack at ss, 3.6 V, -40 C, A = 1.151, against 93 and 95 mV; the thinnest margin over the six crossing corners is 109 mV, on the stage-2 diode and fixed units (dac_margin bench, schematic, commit 9041d3a)
    * - R21
      - No budget line for the tester's meter
      - Every reading goes through the same meter, and the fit takes its
@@ -308,6 +311,41 @@ the bench, the corner and the netlist kind.
        from 7 to 8 of both stages, each both ways (row word_change, at most
        6 mV at typ, slow and fast); dac_edge prints excursion_mv
      - met: largest excursion 2.73 mV at typ, 2.20 mV at slow and 2.49 mV at fast, against 135.1, 108.4 and 147.6 mV before (word_change bench, extracted DAC, other blocks schematic; after: CI run of commit 67bcb99; before: the netlists and layout of commit eb64999, each corner by signoff sim); design notes 4.6 gives each change
+
+   * - R25
+     - vref rises to twice its value while vdd sits between about 1.4 and 2.2 V
+     - A DC sweep of vdd downward on the whole top at B1 = 26, B2 = 12 lifts
+       vref 634 mV above its final value at 1.66 V (typ) and 1005 mV at
+       1.94 V (slow); a 1 ms ramp from 0 V lifts it 666, 1018 and 35 mV at
+       typ, slow and fast, and a 50 µs dip to 1.64 V holds it 608 mV high
+       at typ. xp2xr cuts off as vdd falls, p2casb and then p2g fall to vss,
+       and the bit cascodes pass their units' full current. With that fixed,
+       the loop's recovery from the master branch's headroom limit still
+       overshoots by 11.7 mV on a 1 ms ramp at fast.
+     - high
+     - p2casb from a replica of its own (R20, design notes 4.7), and xmcl,
+       which holds ctl a threshold above pc while xmg is in triode, so that
+       the OTA has little to slew back (design notes 1.5)
+     - supply_sweep bench (1 ms ramp and DC sweep) and supply_dip bench
+       (dips to the process's depth and to 0.8 V, 1 µs edges, 50 µs held),
+       rows supply_sweep and supply_dip, at most 6 mV at typ, slow and fast;
+       make supply-long (other depths, 10 µs returns, 5 ms ramps on mismatch
+       dies, a dip that fires the power-on reset)
+     - met: supply_sweep 0 mV and supply_dip 0 mV at typ, slow and fast, against 665.5, 1017.8 and 35.0 mV and 607.7, 992.4 and 16.2 mV before (extracted DAC, other blocks schematic; before: commit 104f6df, after: commit 9041d3a, each corner by signoff sim). Edge peaks printed without a row: the fall to 1.93 V at slow 11.8 mV (listed in signoff/pending), the return edges 5.4, 18.1 and 29.7 mV against 1627.8, 1788.4 and 184.4 mV, the plain step 19.8, 19.6 and 20.1 mV
+   * - R26
+     - The start-up row is met against the untrimmed output
+     - The startup bench never loads a code, while a trimmed die reaches its
+       own output only at the boot load. In the vddd_late bench at typ vref
+       went from 600.21 to 608.49 mV at the boot load, 1.38% from its final
+       value.
+     - medium
+     - A boot bench on the whole top with the register in d_cosim and the
+       power-good model: vdd from 0 µs, vddd from 20 µs, the boot load of
+       B1 = 26, B2 = 12 at 50 µs. The datasheet states 20 µs and 50 µs as the
+       latest times for vddd and the boot load (design notes 8.3).
+     - boot bench, row boot, at most 100 µs from the start of the vdd ramp to
+       within 1% of the word's settled output, at typ, slow and fast
+     - met: 53.42, 53.95 and 53.14 µs at typ, slow and fast, against 53.68, 54.63 and 53.06 µs on the tree as landed (boot bench, extracted DAC, other blocks schematic; before: commit 104f6df, after: commit 9041d3a, each by signoff sim)
 
 2. Points without a failing case
 ================================

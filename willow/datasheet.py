@@ -470,8 +470,21 @@ is absent, so the DAC starts at B1 = 16, B2 = 0 whatever the register does.
 The chip must hold rst_n low until vddd is within its range, because the
 register's flops come up unknown and only the reset clears them. With vddd
 ramping 200 µs after vdd and rst_n released 10 µs after vddd reaches 90%,
-vref moved by at most 0.6 µV before the boot load (vddd_late bench, typ, slow
+vref moved by at most 0.1 mV before the boot load (vddd_late bench, typ, slow
 and fast, extracted DAC, run outside CI by make vddd-late).
+
+A trimmed die reaches its own output only at the boot load. When vdd starts
+its ramp at 0 µs, vddd must start its ramp by 20 µs and the word must be
+loaded from OTP by 50 µs. vref is then within 1% of the trimmed value
+within 100 µs of the start of the vdd ramp (boot bench, row boot in Sect. 3,
+a word of B1 = 26, B2 = 12).
+
+vref never rises more than 6 mV above its settled value while vdd ramps up
+in 1 ms, falls slowly, or is held low in a dip and after it returns (rows
+supply_sweep and supply_dip in Sect. 3). A supply edge of 1 µs is met by the
+supply rejection above 100 kHz, and the edges of those benches lift vref by
+up to 30 mV for a few microseconds. A dip that fires the chip's power-on
+reset clears the word, and the boot sequence must load it again.
 
 6.4 Boot from OTP
 -----------------

@@ -305,12 +305,14 @@ Every target runs from the project's root. The next table lists them.
 | `make startup-mismatch` | the startup bench on 20 mismatch samples at slow and fast, -40 and 125 C, 2.7 V, outside CI |
 | `make crossings` | the ref, startup, loop and psrr benches at the crossing corners of `benches/crossings.toml`, outside CI |
 | `make drift-mismatch` | the drift bench on 10 mismatch samples at typical, outside CI |
+| `make supply-long` | the supply benches of `benches/supply_long.toml` at slow and fast on the nominal die and 5 mismatch samples (a 5 ms ramp, dips to 2.2, 1.8, 1.4 and 1.0 V, dips with 10 µs returns), and the por_dip bench at typ, slow and fast, outside CI |
 | `make model` | writes the model's records into build/model from the model that the last signoff run fitted at each corner: vref over all 1024 codes at typ, vref against temperature and the noise density from 0.1 Hz to 1 MHz at each corner |
 | `make soa` | runs the kit's safe-operating-area flags on the whole reference at the fast corner (soa bench) into build/soa |
 | `make datasheet` | runs `make model` and `make soa`, then writes doc/datasheet.rst and its plots from the last signoff run |
 | `make logic` | runs the trim register's Icarus testbenches and prints failures and unknown_outputs |
 | `make chain CORNER=typ` | runs the chain bench at one corner, 3.3 V and 27 C |
 | `make vddd-late CORNER=slow` | runs the start-up with vddd late at one corner, outside CI |
+| `make por-dip CORNER=slow` | runs the por_dip bench at one corner, outside CI: a dip of vdd and vddd that fires the power-on reset, and the boot load after it |
 | `make flow` | runs the trim register through the stock OpenROAD flow (ihp-sg13g2) in build/flow and prints the slack at the slow and fast corners and the routing violations |
 | `make flow-plot` | draws the routed register into doc/trim_reg_layout.png with KLayout's Python (`$PYTHON_EXE`) |
 
@@ -322,7 +324,7 @@ many are drawn and `--seed` draws another set. `make trim SAMPLE=N` therefore
 simulates samples 1 to N (at least 2) and prints sample N, so it costs N trims
 of about half a minute each.
 
-The three long runs print a table of every run, keep it in
+The four long runs print a table of every run, keep it in
 `build/longruns/TARGET.txt`, and fail when a run stops, prints no figure or
 misses. `SAMPLES=2` shortens a mismatch run, and every `signoff sim` runs under
 `nice -n 10` on `JOBS` cores (2 by default).
@@ -354,6 +356,10 @@ first, and the other blocks are their schematics.
 | soa | deck, operating point with the kit's SOA flags set, no row | devices_over and the largest voltage of each flagged quantity |
 | chain | command, `willow.chain chain`, typ at 3.3 V and 27 C: the trim register in d_cosim (Icarus) loads 1010101010 from sdi and then from otp_code through the shifters to the DAC | sdi_error_mv, otp_error_mv against the trim's prediction (rows of the project's own, 0.3 mV) |
 | vddd_late | command, `willow.chain vddd_late`, no row: vddd ramps 200 µs after vdd with rst_n held low until vddd is good, then the boot load | vddd_disturb_mv, boot_vref_mv |
+| boot | command, `willow.chain boot`: the register in d_cosim, vdd from 0 µs, vddd from 20 µs, rst_n from the power-good model, the boot load of B1 = 26, B2 = 12 at 50 µs | boot_us, the time from the start of the vdd ramp until vref stays within 1% of its settled value (a row of the project's own, at most 100 µs) |
+| por_dip | command, `willow.chain por_dip`, no row: the boot, then vdd to 0.8 V and vddd to 0 V for 50 µs, and the word loaded again | dip_rise_mv, return_us |
+| supply_sweep | command, `willow.supply_events sweep`, the word B1 = 26, B2 = 12 held: a 1 ms ramp of vdd from all nodes at 0 V, then a DC sweep from the corner's supply down to 0.8 V | rise_mv, how far vref rises above its final value in either part (a row of the project's own, at most 6 mV) |
+| supply_dip | command, `willow.supply_events dip`, the same word: dips of vdd to 1.64 V (typ), 1.93 V (slow) or 1.56 V (fast) and to 0.8 V, 1 µs edges and 50 µs held, then a step from 2.7 to 3.6 V in 1 µs | rise_mv, how far vref rises above its settled value while vdd is held low and from 10 µs after its return (a row of the project's own, at most 6 mV); fall_peak_mv, return_peak_mv and step_peak_mv, each edge with the 10 µs after it, have no row |
 | logic | command, `benches/logic.sh`, Icarus, no corner | failures, unknown_outputs |
 | flow | command, `flow/trim_reg.py`, stock OpenROAD flow, no corner | slack_slow_ns, slack_fast_ns, route_violations |
 

@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+from test_chain import level_at as bit_at, rising_edges
 from willow import chain, measure, tester, trim
 
 VDD  = 3.3
@@ -15,21 +16,6 @@ def level_at(points, time_us):
     return float(np.interp(time_us, *zip(*points)))
 
 
-def rising_edges(changes):
-    edges, level = [], 0
-    for when, bit in sorted(changes):
-        if bit and not level:
-            edges.append(when)
-        level = bit
-    return edges
-
-
-def bit_at(changes, time_us):
-    level = 0
-    for when, bit in sorted(changes):
-        if when <= time_us:
-            level = bit
-    return level
 
 
 def wave_of(time_us, vref_mv):

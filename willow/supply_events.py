@@ -334,15 +334,8 @@ def head(title, paths, vdd, vddd, source=None, nodeset=True):
     lines += ["", ".options klu"]
     levels = tester.pin_levels(*WORD, vddd)
     lines += ["", f"* d pins held at B1 {WORD[0]}, B2 {WORD[1]} through {DRIVE_OHM:g} Ohm"]
-    for pin in tester.PINS:
-        lines.append(f"v{pin}   s{pin}  0  {levels[pin]:g}")
-        lines.append(f"r{pin}   s{pin}  {pin}  {DRIVE_OHM:g}")
-    lines += [
-        "",
-        "xref vdd vddd 0 vref " + " ".join(tester.PINS) + " willow_ref",
-        f"cload vref 0 {LOAD_FARAD:g}",
-    ]
-    return lines
+    sources = {pin: f"{level:g}" for pin, level in levels.items()}
+    return lines + tester.driven_top(sources, DRIVE_OHM, LOAD_FARAD)
 
 
 def tran_deck(title, paths, vdd, vddd, temp, points, max_step_us, trtol, uic):

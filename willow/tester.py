@@ -200,6 +200,19 @@ def deck_head(title, header, netlist, top, nodeset, vdd, vddd):
     ]
 
 
+def driven_top(sources, drive_ohm, load_farad):
+    """Each d pin from its source through drive_ohm, the top, and vref's load."""
+    lines = []
+    for pin in PINS:
+        lines.append(f"v{pin}   s{pin}  0  {sources[pin]}")
+        lines.append(f"r{pin}   s{pin}  {pin}  {drive_ohm:g}")
+    return lines + [
+        "",
+        "xref vdd vddd 0 vref " + " ".join(PINS) + " willow_ref",
+        f"cload vref 0 {load_farad:g}",
+    ]
+
+
 def slots_deck(header, netlist, top, nodeset, slots, vdd, temp, vddd, max_step_us, reltol,
                trtol):
     pins = [pin_levels(b1, b2, vddd) for (b1, b2), _, _ in slots]

@@ -61,13 +61,9 @@ def deck(header, netlist, top, nodeset, vdd, vddd, temp):
     lines = tester.deck_head("willow_ref word changes", header, netlist, top, nodeset,
                              vdd, vddd)
     lines += ["", f"* d pins through {DRIVE_OHM:g} Ohm with {EDGE_NS:g} ns edges"]
-    for pin in tester.PINS:
-        lines.append(f"v{pin}   s{pin}  0  {pin_pwl([levels[pin] for levels in pins])}")
-        lines.append(f"r{pin}   s{pin}  {pin}  {DRIVE_OHM:g}")
+    sources = {pin: pin_pwl([levels[pin] for levels in pins]) for pin in tester.PINS}
+    lines += tester.driven_top(sources, DRIVE_OHM, LOAD_FARAD)
     lines += [
-        "",
-        "xref vdd vddd 0 vref " + " ".join(tester.PINS) + " willow_ref",
-        f"cload vref 0 {LOAD_FARAD:g}",
         "",
         ".control",
         f"option temp={temp:g}",

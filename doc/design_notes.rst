@@ -851,6 +851,13 @@ its net groups (the same decks and the same geometry), gave the same figure
 in every row and took 82.7 CPU-minutes (82 min 1 s user, 42 s sys) and
 13 min 40 s, with KLayout's DRC at 255 s.
 
+The run of b8ce75d, with the second cascode replica of 4.7, the ctl clamp
+of 1.5 and the supply_sweep, supply_dip and boot benches at three corners,
+took 88.8 CPU-minutes (87 min 59 s user, 51 s sys) and 15 min 10 s on a
+clean clone, with every row met and KLayout's DRC at 269 s. The
+reference's spec check took 623 s of wall time and its planted faults
+240 s, and the nine new bench runs took about 5 CPU-minutes of it (their signoff sim runs, 22 to 60 CPU-s each).
+
 5.8 Readings from the die's own operating point
 -----------------------------------------------
 
@@ -1569,6 +1576,14 @@ ngspice aborted (startup bench, schematic).
      - 17.14
      - 630.1
 
+With the ctl clamp of 1.5 and the cascode replica of 4.7 (commit 9041d3a,
+``make startup-mismatch JOBS=4``, DAC extracted) all 84 runs settled again
+and gave their figures: 17.3 to 19.0 µs at slow and -40 C, 19.3 to 20.7 µs
+at slow and 125 C, 15.0 to 16.4 µs at fast and -40 C and 16.9 to 18.0 µs at
+fast and 125 C, with the nominal dies at 18.09, 20.11, 15.70 and 17.43 µs
+(startup bench). These draws differ from the table's, because the added
+DAC devices take their own mismatch.
+
 7.2 Crossings
 -------------
 
@@ -2114,6 +2129,63 @@ high at typ.
      - 135.4 / 0
      - 184.4 / 29.7
      - 22.7 / 20.1
+
+``make supply-long`` runs the benches of benches/supply_long.toml at slow
+and fast on the nominal die and five mismatch dies: supply_sweep with a 5 ms
+ramp, supply_dip with dips to 2.2, 1.8, 1.4 and 1.0 V in turn, and supply_dip
+with 10 µs returns, and the por_dip bench of 8.3 at typ, slow and fast on the
+nominal die. It was run once on commit 9041d3a (extracted DAC, the other
+blocks schematic) with every figure met, and the next table gives the worst
+die of each run in mV. The 10 µs returns cut the return edge's peak to under
+4 mV, and the falling edges are the only part above 6 mV. The por_dip runs
+held the word before the dip, read zero before the second load and the word
+after it, and came back within 1% 34.2 to 35.1 µs after vdd returned.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Figure
+     - Fall edge
+     - Return edge
+     - Step
+   * - supply_sweep_5ms
+     - slow, fast
+     - 0
+     - -
+     - -
+     - -
+   * - supply_dip_depths
+     - slow
+     - 0
+     - 11.12
+     - 12.96
+     - 19.82
+   * - supply_dip_depths
+     - fast
+     - 0
+     - 33.50
+     - 35.34
+     - 20.20
+   * - supply_dip_10us
+     - slow
+     - 0
+     - 12.47
+     - 0.49
+     - 19.78
+   * - supply_dip_10us
+     - fast
+     - 0
+     - 0
+     - 3.97
+     - 20.19
+   * - por_dip
+     - typ, slow, fast
+     - 0.47, 0.37, 0.36
+     - -
+     - -
+     - -
 
 The fall to 1.93 V at slow still lifts vref 11.8 mV for about 2 µs after
 the edge, and the DAC alone, fed from an ideal 2 µA, rises 6 mV on the same

@@ -44,7 +44,7 @@ the bench, the corner and the netlist kind.
      - R2/R0 from a temperature sweep of the core at typical. The sweep put
        the zero TC at 7.88 (design notes 1.1).
      - drift and ref benches at every corner
-     - met: box drift after trim 7.80 ppm/C at typ, 20.00 at slow and 10.09 at fast (drift bench, extracted DAC, other blocks schematic, CI run of commit 67bcb99); 600.21 mV at the reset code at typ (ref bench, same run). The first cut gave 20.3 and 10.8 on the schematic DAC
+     - met: box drift after trim 7.79 ppm/C at typ, 20.18 at slow and 10.26 at fast (drift bench, extracted DAC, other blocks schematic, CI run of commit b8ce75d); 600.22 mV at the reset code at typ (ref bench, same run). The first cut gave 20.3 and 10.8 on the schematic DAC
    * - R2
      - Start-up released inside the Banba dead zone
      - A release by a branch-current copy lets a die with a wrong-sign OTA
@@ -54,14 +54,14 @@ the bench, the corner and the netlist kind.
        below R2a, so vb lies below va while the diodes are off.
      - startup bench at every corner and both temperature ends; 20
        mismatch samples at slow, once outside CI
-     - met: 15.64 to 19.91 µs at every corner and both temperature ends (startup bench, DAC extracted, the rest schematic, CI run of commit 67bcb99); on the whole top, 20 mismatch samples and the nominal die at slow and fast, -40 and 125 C, all settled in 15.1 to 20.8 µs (design notes Sect. 7.1); an earlier run on the schematic DAC had five stops at -40 C, which did not come back
+     - met: 15.70 to 20.11 µs at every corner and both temperature ends (startup bench, DAC extracted, the rest schematic, CI run of commit b8ce75d); on the whole top, 20 mismatch samples and the nominal die at slow and fast, -40 and 125 C, all settled in 15.0 to 20.7 µs with the ctl clamp and cascode replica of R25 (make startup-mismatch on commit 9041d3a; 15.1 to 20.8 µs before, design notes Sect. 7.1); an earlier run on the schematic DAC had five stops at -40 C, which did not come back
    * - R3
      - No inverted shifter output for B1[4]
      - A reset register or an absent vddd gives B1 = 0 and 525 mV.
      - high
      - level_shift has out and outb, and b1_4 takes outb.
      - ref bench (word at zero), startup bench (vddd at 0 V)
-     - met: 600.21 mV at typ, 601.76 at slow and 597.49 at fast with the word at zero (ref bench); 596.9 to 603.7 mV with vddd at 0 V (startup bench); extracted DAC, other blocks schematic, CI run of commit 67bcb99
+     - met: 600.22 mV at typ, 601.74 at slow and 597.50 at fast with the word at zero (ref bench); 596.9 to 603.7 mV with vddd at 0 V (startup bench); extracted DAC, other blocks schematic, CI run of commit b8ce75d
    * - R4
      - Noise budget counted only Rout
      - The core's noise reaches vref with a gain of about Rout/R0; the
@@ -69,7 +69,7 @@ the bench, the corner and the netlist kind.
      - medium
      - Per-source estimate; the stretch row is printed with its figure.
      - noise bench at typical, with its largest sources
-     - missed as expected: 244.9 µVrms at typ (noise bench, extracted DAC, other blocks schematic, CI run of commit 67bcb99), led by the OTA pair and load and the core mirrors; printed, listed as a stretch miss
+     - missed as expected: 244.8 µVrms at typ (noise bench, extracted DAC, other blocks schematic, CI run of commit b8ce75d), led by the OTA pair and load and the core mirrors; printed, listed as a stretch miss
    * - R5
      - Untrimmed spread underestimated
      - A 10% area spread on every npn13G2 instance and the OTA offset give
@@ -77,7 +77,7 @@ the bench, the corner and the netlist kind.
      - medium
      - Q1 of 4 and Q2 of 32 separate npn13G2; OTA load devices of 40 µm².
      - trim bench, 20 samples at every corner (untrimmed_pct)
-     - reported: untrimmed error from -3.34% to +6.09% (mean +0.89%, σ 2.46%) over 60 dies, 20 at each corner, all inside the trim's reach (trim bench, extracted DAC, other blocks schematic, CI run of commit 67bcb99); the first cut gave -2.5% to +6.5% on the schematic
+     - reported: untrimmed error from -5.86% to +4.25% (mean +0.17%, σ 2.74%) over 60 dies, 20 at each corner, all inside the trim's reach (trim bench, extracted DAC, other blocks schematic, CI run of commit b8ce75d, whose added DAC devices drew another set of mismatch; -3.34% to +6.09% in the run of 67bcb99); the first cut gave -2.5% to +6.5% on the schematic
    * - R6
      - Trim budget lines too small
      - Tester rounding through the quadratic and 15% bit mismatch widen the
@@ -85,7 +85,7 @@ the bench, the corner and the netlist kind.
      - medium
      - Grid 0.08%, tester 0.04%, model departure 0.05%, margin 0.08%.
      - trim unit tests (rounded readings, 15% mismatch); trim bench
-     - met: unit tests on 12 seeded dies with 15% mismatch and 0.1 mV rounding; worst trimmed error 0.114% over 60 dies, 20 at each corner, with 0.16 mV rms of reading noise (trim bench, typ sample 13, extracted DAC, other blocks schematic, CI run of commit 67bcb99); the first cut gave 0.051% on the schematic without reading noise. The budget now stands in README Sect. 4.2 with the lines of R13 and R21
+     - met: unit tests on 12 seeded dies with 15% mismatch and 0.1 mV rounding; worst trimmed error 0.125% over 60 dies, 20 at each corner, with 0.16 mV rms of reading noise (trim bench, slow sample 8, extracted DAC, other blocks schematic, CI run of commit b8ce75d); the first cut gave 0.051% on the schematic without reading noise. The budget now stands in README Sect. 4.2 with the lines of R13 and R21
    * - R7
      - Unknown code while vddd ramps after vdd
      - With the core running, the shifters follow a register that may still
@@ -112,7 +112,7 @@ the bench, the corner and the netlist kind.
        0.2 nA. The trim bench applies that load to all twelve readings and
        takes the error with it removed.
      - trim bench
-     - met: the trim bench reads with the tester load and reports the unloaded error; worst trimmed error 0.114% over 60 dies, 20 at each corner (trim bench, extracted DAC, other blocks schematic, CI run of commit 67bcb99); the first cut gave 0.051% on the schematic without reading noise
+     - met: the trim bench reads with the tester load and reports the unloaded error; worst trimmed error 0.125% over 60 dies, 20 at each corner (trim bench, extracted DAC, other blocks schematic, CI run of commit b8ce75d); the first cut gave 0.051% on the schematic without reading noise
    * - R10
      - Start-up, PSRR and loop rows can pass with the core at rest
      - settle_us to 1% of a wrong final value, and a PSRR or loop figure
@@ -142,7 +142,7 @@ the bench, the corner and the netlist kind.
        pins, through the shifters, to the DAC.
      - trim unit tests (word mapping); trim bench (code through the
        shifters); register path from sdi and otp_code
-     - met: the mapping is tested both ways, the trim bench drives every chosen word through the shifters, and the chain bench loads 1010101010 into the register from sdi and from otp_code in d_cosim, with vref 0.0254 mV from the trim's prediction both times (chain bench, typ, extracted DAC, CI run of commit 67bcb99)
+     - met: the mapping is tested both ways, the trim bench drives every chosen word through the shifters, and the chain bench loads 1010101010 into the register from sdi and from otp_code in d_cosim, with vref 0.0081 mV from the trim's prediction both times (chain bench, typ, extracted DAC, CI run of commit b8ce75d)
    * - R13
      - Reading noise missing from the trim
      - The output's flicker noise, about 145 µVrms from 0.1 to 10 Hz at typ
@@ -181,7 +181,7 @@ the bench, the corner and the netlist kind.
        error_pct is the testbench's own, not a tester reading, and is not
        counted.
      - trim unit test with a fake session; trim bench
-     - met: 13 readings taken and 12 printed before; 12 counted of 12 taken now (unit test); measurements = 12 on all 60 dies, untrimmed error -0.95% and +3.44% from the fit on samples 1 and 2 at typ (trim bench, extracted DAC, other blocks schematic, CI run of commit 67bcb99); the first cut gave -1.02% and +1.91% on the schematic
+     - met: 13 readings taken and 12 printed before; 12 counted of 12 taken now (unit test); measurements = 12 on all 60 dies, untrimmed error +1.54% and -2.02% from the fit on samples 1 and 2 at typ (trim bench, extracted DAC, other blocks schematic, CI run of commit b8ce75d); the first cut gave -1.02% and +1.91% on the schematic
    * - R16
      - make trim simulates more dies than it prints
      - make trim SAMPLE=7 runs seven dies to print one, because signoff sim
@@ -287,7 +287,7 @@ the bench, the corner and the netlist kind.
        each configuration's verdict beside the commit.
      - willow/results.py and willow/datasheet.py with their unit tests;
        this table against the CI run
-     - fixed: R1, R2, R3, R4, R5, R6, R9, R12, R13 and R15 quote the CI run of commit 67bcb99, the latest; every row of the results tables names its extracted blocks (trim_dac, or no netlist for logic and flow)
+     - fixed: R1, R2, R3, R4, R5, R6, R9, R12, R13 and R15 quote the CI run of commit b8ce75d, the latest; every row of the results tables names its extracted blocks (trim_dac, or no netlist for logic and flow)
    * - R24
      - Word changes take vref far beyond its old and new values
      - Each stage-2 steering pair (xs2Nt, xs2Nd) conducts at once for a few
@@ -310,7 +310,7 @@ the bench, the corner and the netlist kind.
      - word_change bench, the boot change and the carries from 15 to 16 and
        from 7 to 8 of both stages, each both ways (row word_change, at most
        6 mV at typ, slow and fast); dac_edge prints excursion_mv
-     - met: largest excursion 2.73 mV at typ, 2.20 mV at slow and 2.49 mV at fast, against 135.1, 108.4 and 147.6 mV before (word_change bench, extracted DAC, other blocks schematic; after: CI run of commit 67bcb99; before: the netlists and layout of commit eb64999, each corner by signoff sim); design notes 4.6 gives each change
+     - met: largest excursion 2.73 mV at typ, 2.20 mV at slow and 2.49 mV at fast, against 135.1, 108.4 and 147.6 mV before (word_change bench, extracted DAC, other blocks schematic; after: CI run of commit 67bcb99, and 2.83, 2.34 and 2.63 mV in the CI run of commit b8ce75d with the DAC of R25; before: the netlists and layout of commit eb64999, each corner by signoff sim); design notes 4.6 gives each change
 
    * - R25
      - vref rises to twice its value while vdd sits between about 1.4 and 2.2 V
@@ -331,7 +331,7 @@ the bench, the corner and the netlist kind.
        rows supply_sweep and supply_dip, at most 6 mV at typ, slow and fast;
        make supply-long (other depths, 10 µs returns, 5 ms ramps on mismatch
        dies, a dip that fires the power-on reset)
-     - met: supply_sweep 0 mV and supply_dip 0 mV at typ, slow and fast, against 665.5, 1017.8 and 35.0 mV and 607.7, 992.4 and 16.2 mV before (extracted DAC, other blocks schematic; before: commit 104f6df, after: commit 9041d3a, each corner by signoff sim). Edge peaks printed without a row: the fall to 1.93 V at slow 11.8 mV (listed in signoff/pending), the return edges 5.4, 18.1 and 29.7 mV against 1627.8, 1788.4 and 184.4 mV, the plain step 19.8, 19.6 and 20.1 mV
+     - met: supply_sweep 0 mV and supply_dip 0 mV at typ, slow and fast, against 665.5, 1017.8 and 35.0 mV and 607.7, 992.4 and 16.2 mV before (extracted DAC, other blocks schematic; before: commit 104f6df, each corner by signoff sim; after: the CI run of commit b8ce75d, which gave the same figures as signoff sim on commit 9041d3a). Edge peaks printed without a row: the fall to 1.93 V at slow 11.8 mV (listed in signoff/pending), the return edges 5.4, 18.1 and 29.7 mV against 1627.8, 1788.4 and 184.4 mV, the plain step 19.8, 19.6 and 20.1 mV
    * - R26
      - The start-up row is met against the untrimmed output
      - The startup bench never loads a code, while a trimmed die reaches its
@@ -345,7 +345,7 @@ the bench, the corner and the netlist kind.
        latest times for vddd and the boot load (design notes 8.3).
      - boot bench, row boot, at most 100 µs from the start of the vdd ramp to
        within 1% of the word's settled output, at typ, slow and fast
-     - met: 53.42, 53.95 and 53.14 µs at typ, slow and fast, against 53.68, 54.63 and 53.06 µs on the tree as landed (boot bench, extracted DAC, other blocks schematic; before: commit 104f6df, after: commit 9041d3a, each by signoff sim)
+     - met: 53.42, 53.95 and 53.14 µs at typ, slow and fast, against 53.68, 54.63 and 53.06 µs on the tree as landed (boot bench, extracted DAC, other blocks schematic; before: commit 104f6df, each by signoff sim; after: the CI run of commit b8ce75d)
 
 2. Points without a failing case
 ================================

@@ -482,8 +482,8 @@ a word of B1 = 26, B2 = 12).
 vref never rises more than 6 mV above its settled value while vdd ramps up
 in 1 ms, falls slowly, or is held low in a dip and after it returns (rows
 supply_sweep and supply_dip in Sect. 3). A supply edge of 1 µs is met by the
-supply rejection above 100 kHz, and the edges of those benches lift vref by
-up to 30 mV for a few microseconds. A dip that fires the chip's power-on
+supply rejection above 100 kHz, and the edges of those benches and of the
+dips to 2.2 and 1.8 V lift vref by up to 35 mV for a few microseconds. A dip that fires the chip's power-on
 reset clears the word, and the boot sequence must load it again.
 
 6.4 Boot from OTP

@@ -32,7 +32,6 @@ from willow import tester, trim
 WORD          = (26, 12)     # B1, B2, 655 mV at typ
 DRIVE_OHM     = 1e3          # source impedance of each d pin
 LOAD_FARAD    = 2e-12        # the specification's load on vref
-SANE_MV       = tester.SANE_MV
 
 # sweep
 RAMP_US       = 1000         # vdd from 0 V to the corner's supply
@@ -175,11 +174,10 @@ def check_wave(time_us, vref_mv, end_us):
 
 
 def check_sane(value_mv, name):
-    low, high = SANE_MV
-    if not (np.isfinite(value_mv) and low <= value_mv <= high):
-        raise SupplyEventError(f"vref at {name} is {value_mv:.1f} mV, outside {low:.0f} to "
-                               f"{high:.0f} mV, so the core has not settled")
-    return value_mv
+    try:
+        return tester.check_sane(name, value_mv)
+    except tester.InsaneReading as exc:
+        raise SupplyEventError(f"{exc}, so the core has not settled") from None
 
 
 def settled_mv(time_us, vref_mv, end_us, name):

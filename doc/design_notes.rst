@@ -856,7 +856,12 @@ of 1.5 and the supply_sweep, supply_dip and boot benches at three corners,
 took 88.8 CPU-minutes (87 min 59 s user, 51 s sys) and 15 min 10 s on a
 clean clone, with every row met and KLayout's DRC at 269 s. The
 reference's spec check took 623 s of wall time and its planted faults
-240 s, and the nine new bench runs took about 5 CPU-minutes of it (their signoff sim runs, 22 to 60 CPU-s each).
+240 s, and the nine new bench runs took about 5 CPU-minutes of it (their signoff sim runs, 22 to 60 CPU-s each). The run of 3c900d5, whose tree
+differs from it in how the supply benches check vref's range (the same
+test and message) and in the datasheet generator's text, gave the same
+figure in every row and took 107.4 CPU-minutes (106 min 27 s user, 59 s
+sys) and 18 min 29 s, on a slower machine: KLayout's DRC took 523 s in it
+against 269 s, and the DAC's code sweep 513 s against 428 s.
 
 5.8 Readings from the die's own operating point
 -----------------------------------------------

@@ -346,6 +346,14 @@ the bench, the corner and the netlist kind.
      - boot bench, row boot, at most 100 µs from the start of the vdd ramp to
        within 1% of the word's settled output, at typ, slow and fast
      - met: 53.42, 53.95 and 53.14 µs at typ, slow and fast, against 53.68, 54.63 and 53.06 µs on the tree as landed (boot bench, extracted DAC, other blocks schematic; before: commit 104f6df, each by signoff sim; after: the CI run of commit b8ce75d)
+   * - R27
+     - Datasheet overstated three figures
+     - The untrimmed row gave one die's 1.54%, the drift rows did not name
+       nominal devices, and Sect. 6.3 named no vddd ramp.
+     - low
+     - Spread over 60 dies, drift rows nominal, ramp named
+     - make datasheet
+     - fixed
 
 2. Points without a failing case
 ================================

@@ -88,3 +88,23 @@ def test_verdict_missing_fails(tmp_path, text):
         (tmp_path / "report.json").write_text(text)
     with pytest.raises(datasheet.DatasheetError, match="verdict"):
         datasheet.verdicts({"willow": tmp_path})
+
+
+def test_a_row_without_a_limit_gives_its_spread(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "untrimmed_spread,typ temp=27 vdd=3.3 sample 1,1.5412,%,layout\n"
+        "untrimmed_spread,typ temp=27 vdd=3.3 sample 2,-5.8581,%,layout\n"
+        "untrimmed_spread,fast temp=27 vdd=3.3 sample 1,4.2544,%,layout\n")
+    table = {"willow": [{"Row": "Untrimmed error at the reset code, reported",
+                         "Limit": "no limit", "Worst": "1.5412", "Unit": "%",
+                         "Where": "typ temp=27 vdd=3.3 sample 1", "Least": "-5.8581",
+                         "Greatest": "4.2544", "Status": "measured on the schematic (stretch)"}]}
+    spec = {"name": "untrimmed_spread", "figure": "trim.untrimmed_pct", "samples": 20,
+            "about": "Untrimmed error at the reset code, reported"}
+    limits = {"willow": {"rows": [spec], spec["about"]: spec["name"]}}
+    rows, missed = datasheet.characteristics(table, limits, {"willow": tmp_path})
+    assert rows[0][2] == "-5.86 to +4.25, σ 5.23, 3 dies"
+    assert rows[0][4] == "typ, fast 27 C, 3.3 V"
+    assert missed == []

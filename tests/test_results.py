@@ -21,6 +21,13 @@ name   = "trimmed_error"
 figure = "trim.error_pct"
 max    = 0.25
 about  = "Trimmed error against 600 mV, magnitude"
+
+[[spec]]
+name    = "untrimmed_spread"
+figure  = "trim.untrimmed_pct"
+stretch = true
+samples = 2
+about   = "Untrimmed error at the reset code, reported"
 '''
 
 CONFIG = '''
@@ -122,4 +129,38 @@ def test_a_run_outside_git_fails(tmp_path):
     run = project(tmp_path)
     subprocess.run(["rm", "-rf", str(tmp_path / ".git")], check=True)
     with pytest.raises(results.ResultsError, match="commit"):
+        results.section(run, root=tmp_path)
+
+
+# a row with no limit, and the values behind it as signoff writes them
+SPREAD_ROW = ("| Untrimmed error at the reset code, reported | no limit | 1.5 | % | "
+              "typ temp=27 vdd=3.3 sample 1 | -3 | 1.5 | measured (stretch) |\n")
+VALUES = """row,where,value,unit,netlist
+trimmed_error,typ temp=27 vdd=3.3 sample 1,0.1,%,layout
+untrimmed_spread,typ temp=27 vdd=3.3 sample 1,1.5,%,layout
+untrimmed_spread,typ temp=27 vdd=3.3 sample 2,-3.0,%,layout
+untrimmed_spread,slow temp=27 vdd=3.3 sample 1,0.5,%,layout
+untrimmed_spread,slow temp=27 vdd=3.3 sample 2,1.0,%,layout
+"""
+
+
+def test_a_row_without_a_limit_gives_its_spread(tmp_path):
+    run = project(tmp_path, TABLE + SPREAD_ROW)
+    (run / "spec" / "values.csv").write_text(VALUES)
+    found = results.spread(run, "untrimmed_spread")
+    assert (found["least"], found["greatest"], found["count"]) == (-3.0, 1.5, 4)
+    assert found["sigma"] == pytest.approx(2.0412, abs=1e-4)
+    text = results.section(run, root=tmp_path)
+    assert ("| Untrimmed error at the reset code, reported | trim | trim_dac | no limit | "
+            "σ 2.041 over 4 runs | % | typ, slow temp=27 vdd=3.3 | -3 | 1.5 |") in text
+
+
+@pytest.mark.parametrize("values", [None, VALUES.replace("-3.0", "x"),
+                                    VALUES.replace("slow temp=27", "slow temp=125"),
+                                    "row,where,value,unit,netlist\n"])
+def test_a_spread_that_cant_be_read_fails(tmp_path, values):
+    run = project(tmp_path, TABLE + SPREAD_ROW)
+    if values is not None:
+        (run / "spec" / "values.csv").write_text(values)
+    with pytest.raises(results.ResultsError, match="values.csv"):
         results.section(run, root=tmp_path)

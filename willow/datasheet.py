@@ -211,18 +211,31 @@ def rst_table(header, rows, widths=None):
     return "\n".join(lines)
 
 
-def characteristics(tables, limits):
+def spread_cells(run, spec):
+    """Worst and Where of a row with no limit: its spread over every run, as
+    no one run is its worst."""
+    found = results.spread(run, spec["name"])
+    runs = "dies" if spec.get("samples") else "runs"
+    worst = (f"{found['least']:+.2f} to {found['greatest']:+.2f}, σ {found['sigma']:.2f}, "
+             f"{found['count']} {runs}")
+    return worst, found["where"]
+
+
+def characteristics(tables, limits, runs):
     rows = []
     missed = []
     for config, table in tables.items():
+        specs = {spec["name"]: spec for spec in limits[config]["rows"]}
         for row in table:
             name = limits[config].get(row["Row"])
             bench = bench_of(limits[config]["rows"], name) if name else ""
             status = row["Status"].replace(" on the schematic", "").replace(
                 " after extraction", "")
-            worst = row["Worst"] or "not measured"
-            where = row["Where"].replace("temp=", "").replace(" vdd=", " C, ").replace(
-                " sample ", " V, sample ") if row["Where"] else ""
+            worst, where = row["Worst"] or "not measured", row["Where"]
+            if row["Limit"] == results.NO_LIMIT and name:
+                worst, where = spread_cells(runs[config], specs[name])
+            where = where.replace("temp=", "").replace(" vdd=", " C, ").replace(
+                " sample ", " V, sample ") if where else ""
             if where and "C, " in where and "sample" not in where:
                 where += " V"
             source = SOURCES.get(bench, bench)
@@ -356,13 +369,20 @@ The macro has the pins in the next table.
 
 The next table gives every row of the specification with its limit and the
 worst figure over the corners typ (tt, 3.3 V, 27 C), slow (ss, 2.7 V, -40 C)
-and fast (ff, 3.6 V, 125 C), 20 mismatch samples a corner for the trim. The
-figures come from {run_label}. The reference's blocks are simulated as
-schematics with junction areas and wire loads, and the trim DAC from its
-extracted layout, so every transistor row names the extracted DAC.
+and fast (ff, 3.6 V, 125 C), with 20 mismatch samples a corner for the trim
+rows and nominal devices for the drift rows. The untrimmed error has no
+limit, so its row gives the spread over every trimmed die in place of a
+worst figure. The figures come from {run_label}. The reference's blocks are
+simulated as schematics with junction areas and wire loads, and the trim DAC
+from its extracted layout, so every transistor row names the extracted DAC.
 
 {rst_table(["Parameter", "Limit", "Worst", "Unit", "Where", "Source", "Status"], rows,
            (30, 12, 8, 6, 16, 16, 16))}
+
+Trimmed mismatched dies drift more, because the trim corrects the output and
+not its temperature coefficient. Ten such dies at typ drifted 4.3 to
+51.9 ppm/C (drift bench, make drift-mismatch on commit ec2b3ae, extracted
+DAC), and a mismatched die at the slow corner can exceed 100 ppm/C.
 
 4. Trim
 =======
@@ -414,8 +434,8 @@ derate at the slow and fast library corners, as the table of Sect. 3 shows.
 
 Every curve names the bench, corner and netlist that made it.
 
-Output against temperature at the code chosen at 27 C, from the model fitted
-at each corner:
+Output of nominal devices against temperature at the code chosen at 27 C,
+from the model fitted at each corner (a mismatched die drifts more, Sect. 3):
 
 .. image:: {plots['temperature'].name}
 
@@ -469,9 +489,11 @@ vdd may ramp before vddd. The level shifters hold every bit clear while vddd
 is absent, so the DAC starts at B1 = 16, B2 = 0 whatever the register does.
 The chip must hold rst_n low until vddd is within its range, because the
 register's flops come up unknown and only the reset clears them. With vddd
-ramping 200 µs after vdd and rst_n released 10 µs after vddd reaches 90%,
-vref moved by at most 0.1 mV before the boot load (vddd_late bench, typ, slow
-and fast, extracted DAC, run outside CI by make vddd-late).
+ramping in 10 µs, 200 µs after vdd, and rst_n released 10 µs after vddd
+reaches 90%, vref moved by at most 0.1 mV before the boot load (vddd_late
+bench, typ, slow and fast, extracted DAC, run outside CI by make vddd-late).
+A faster vddd ramp moves it further, and a 1 µs ramp moves it by more than
+0.1 mV.
 
 A trimmed die reaches its own output only at the boot load. When vdd starts
 its ramp at 0 µs, vddd must start its ramp by 20 µs and the word must be
@@ -533,7 +555,7 @@ def main(argv=None):
     try:
         tables = {name: read_table(run / "spec" / "table.md") for name, run in runs.items()}
         limits = {name: limits_index(f"signoff/{name}.toml") for name in runs}
-        rows, missed = characteristics(tables, limits)
+        rows, missed = characteristics(tables, limits, runs)
         soa, soa_devices = soa_summary(args.build / SOA)
 
         # the runs' commit, read before the plots change the work tree

@@ -3,8 +3,10 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import csv
 import json
 import re
+import statistics
 import subprocess
 import sys
 import tomllib
@@ -18,7 +20,10 @@ NOTE = ("Status is signoff's own wording, in which 'on the schematic' means that
         "blocks that each bench ran from their extracted layout, read from the cells "
         "that the run gave the bench (build/signoff/NAME/spec/BENCH/*/cells.spice); "
         "its other blocks ran from their schematics, and 'no netlist' marks a bench "
-        "that simulates no transistors.")
+        "that simulates no transistors. A row with no limit has no worst run, so its "
+        "Worst gives the standard deviation over its runs and their number, and its "
+        "Where the corners and conditions they ran at.")
+NO_LIMIT = "no limit"
 
 
 class ResultsError(Exception):
@@ -69,9 +74,9 @@ def config_rows(config):
 
 
 def bench_of_rows(config):
-    """Each row's bench, from the figure of its [[spec]], keyed by the row's
-    words as the table prints them."""
-    return {spec.get("about", spec["name"]): spec["figure"].split(".")[0]
+    """Each row's bench and name, from the figure of its [[spec]], keyed by
+    the row's words as the table prints them."""
+    return {spec.get("about", spec["name"]): (spec["figure"].split(".")[0], spec["name"])
             for spec in config_rows(config)}
 
 
@@ -95,6 +100,36 @@ def extracted(run_dir, bench):
     return ", ".join(drawn) or "none"
 
 
+def spread(run_dir, name):
+    """Least, greatest, standard deviation and count of a row's figures over
+    every run, from signoff's spec/values.csv, with the corners and the
+    conditions of those runs."""
+    path = Path(run_dir) / "spec" / "values.csv"
+    if not path.is_file():
+        raise ResultsError(f"{path}: missing, so the spread of row {name} is unknown")
+    values, corners, conditions = [], [], set()
+    with open(path, newline="") as stream:
+        for record in csv.DictReader(stream):
+            if record.get("row") != name:
+                continue
+            try:
+                values.append(float(record["value"]))
+            except (TypeError, ValueError):
+                raise ResultsError(f"{path}: row {name} has a value that is not a "
+                                   f"number, '{record.get('value')}'") from None
+            corner, _, condition = (record.get("where") or "").partition(" ")
+            if corner not in corners:
+                corners.append(corner)
+            conditions.add(re.sub(r"\s*sample \d+$", "", condition))
+    if len(values) < 2:
+        raise ResultsError(f"{path}: row {name} has {len(values)} values, too few for a spread")
+    if len(conditions) != 1:
+        raise ResultsError(f"{path}: the runs of row {name} differ in their conditions")
+    where = ", ".join(corners) + (f" {conditions.pop()}" if conditions != {""} else "")
+    return {"least": min(values), "greatest": max(values), "count": len(values),
+            "sigma": statistics.stdev(values), "where": where}
+
+
 def with_benches(rows, benches, run_dir):
     lines = rows.splitlines()
     out = []
@@ -109,7 +144,11 @@ def with_benches(rows, benches, run_dir):
             row = cells[1].strip()
             if row not in benches:
                 raise ResultsError(f"the row '{row}' has no [[spec]] in the limits file")
-            bench = benches[row]
+            bench, name = benches[row]
+            if cells[2].strip() == NO_LIMIT:
+                found = spread(run_dir, name)
+                cells[3] = f" σ {found['sigma']:.4g} over {found['count']} runs "
+                cells[5] = f" {found['where']} "
             if bench not in drawn:
                 drawn[bench] = extracted(run_dir, bench)
             cells[2:2] = [f" {bench} ", f" {drawn[bench]} "]

@@ -358,7 +358,7 @@ first, and the other blocks are their schematics.
 | model | command, `willow.model_bench`: fits the model at the corner, then reads 64 codes on the transistors in four transients, with a DC sweep over temperature at the reset code | max_err_mv, rms_err_mv, with the fitted weights, the temperature curve and the noise fit |
 | soa | deck, operating point with the kit's SOA flags set, no row | devices_over and the largest voltage of each flagged quantity |
 | chain | command, `willow.chain chain`, typ at 3.3 V and 27 C: the trim register in d_cosim (Icarus) loads 1010101010 from sdi and then from otp_code through the shifters to the DAC | sdi_error_mv, otp_error_mv against the trim's prediction (rows of the project's own, 0.3 mV) |
-| vddd_late | command, `willow.chain vddd_late`, no row: vddd ramps 200 µs after vdd with rst_n held low until vddd is good, then the boot load | vddd_disturb_mv, boot_vref_mv |
+| vddd_late | command, `willow.chain vddd_late`, no row: vddd ramps in 10 µs, 200 µs after vdd, with rst_n held low until vddd is good, then the boot load | vddd_disturb_mv, boot_vref_mv |
 | boot | command, `willow.chain boot`: the register in d_cosim, vdd from 0 µs, vddd from 20 µs, rst_n from the power-good model, the boot load of B1 = 26, B2 = 12 at 50 µs | boot_us, the time from the start of the vdd ramp until vref stays within 1% of its settled value (a row of the project's own, at most 100 µs) |
 | por_dip | command, `willow.chain por_dip`, no row: the boot, then vdd to 0.8 V and vddd to 0 V for 50 µs, and the word loaded again | dip_rise_mv, return_us |
 | supply_sweep | command, `willow.supply_events sweep`, the word B1 = 26, B2 = 12 held: a 1 ms ramp of vdd from all nodes at 0 V, then a DC sweep from the corner's supply down to 0.8 V | rise_mv, how far vref rises above its final value in either part (a row of the project's own, at most 6 mV) |

@@ -287,7 +287,7 @@ the bench, the corner and the netlist kind.
        each configuration's verdict beside the commit.
      - willow/results.py and willow/datasheet.py with their unit tests;
        this table against the CI run
-     - fixed: R1, R2, R3, R4, R5, R6, R9, R12, R13 and R15 quote the CI run of commit b8ce75d, and the latest, of commit 3c900d5, gave the same figure in every row; every row of the results tables names its extracted blocks (trim_dac, or no netlist for logic and flow)
+     - fixed: R1, R2, R3, R4, R5, R6, R9, R12, R13 and R15 quote the CI run of commit b8ce75d, and the later ones, of commits 3c900d5 and cf1a818, gave the same figure in every row; every row of the results tables names its extracted blocks (trim_dac, or no netlist for logic and flow)
    * - R24
      - Word changes take vref far beyond its old and new values
      - Each stage-2 steering pair (xs2Nt, xs2Nd) conducts at once for a few

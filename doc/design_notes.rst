@@ -867,10 +867,10 @@ The run of cf1a818, whose simulations, benches and layout are those of
 and their tests), gave the same figure in every row and took 183.4
 CPU-minutes (182 min 4 s user, 1 min 18 s sys) and 31 min 35 s on a clean
 clone, past the 150 CPU-minutes that CI allows. KLayout's DRC took 947 s
-in it against 269 s on the same layout in the run of b8ce75d, the DAC's
-configuration 926 s of spec check and the reference's 1260 s against
-623 s, so the machine and not the tree made the difference. The miss stays
-on the pending list until a whole run fits again.
+in it against 269 s on the same layout in the run of b8ce75d, and the
+reference's spec check 1260 s of wall time against 623 s, so the machine and
+not the tree made the difference. The miss stays on the pending list until
+a whole run fits again.
 
 5.8 Readings from the die's own operating point
 -----------------------------------------------
